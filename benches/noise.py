@@ -1,0 +1,187 @@
+"""noise bench: ENC of the channel from .noise at the output, referred through the measured gain.
+
+A command bench (signoff runs it once per corner and sample, from the project's root, with
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set). For each case it writes a deck
+into SIGNOFF_DIR that includes the corner's header, the leaf netlist and the levels above, then:
+  1. chooses the trim code at 27 C as benches/pulse.sp does (its 'trim search' lines, read from it),
+  2. at the corner's temperature: a 20 fC transient at 1 nA leakage for the gain (peak per charge),
+  3. .noise at v(out) (one-sided density, V/sqrt(Hz)), 1 Hz to 100 MHz,
+  4. .ac with a 1 A current into the input for the transimpedance h_i, which carries the leakage's
+     shot noise 2.q.I (ngspice's current sources are noiseless) to the output.
+ENC = sqrt(integral of onoise^2 + 2.q.I.|h_i|^2) / gain / q (fantail.measure.enc_parts).
+Cases: Cd 40 pF (enc_e), Cd 20 pF (for enc_slope_e_pf), and Cd 40 pF with the degeneration resistors
+shorted (RD and RDR in csa_core, and the vbn replica's in bias) so that the replica keeps the sinks'
+currents (enc_nodegen_e; the sink currents of both are printed). The five largest contributors to
+the integrated output noise at Cd 40 pF are printed as noise_top1..5 lines on standard error and
+as their shares (top1_pct..top5_pct).
+Exits non-zero when a simulation or a measurement fails.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
+from fantail.measure import MeasureError, enc_parts, enc_slope, read_wrdata  # noqa: E402
+
+ILEAK = 1e-9
+QTEST = 20e-15
+# the degeneration resistors and the bias replica's, shorted in the copy without degeneration
+DEGEN = [("xcsa", "XRD"), ("xcsa", "XRDR"), ("xbias", "XRN")]
+
+
+def search_lines():
+    text = open(os.path.join(ROOT, "benches", "pulse.sp")).read()
+    m = re.search(r"\* trim search: begin\n(.*?)\* trim search: end\n", text, re.S)
+    if not m:
+        raise RuntimeError("benches/pulse.sp has no 'trim search' block")
+    return m.group(1)
+
+
+def short_degeneration(netlist):
+    """The netlist with each degeneration rppd replaced by a 0 V source (a noiseless short)."""
+    out, done = [], set()
+    cell = None
+    for line in netlist.splitlines():
+        m = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if m:
+            cell = m.group(1).lower()
+        parts = line.split()
+        for sub, dev in DEGEN:
+            owner = {"xcsa": "csa_core", "xbias": "bias"}[sub]
+            if cell == owner and parts and parts[0].upper() == dev:
+                line = f"V{dev[1:]}_SHORT {parts[1]} {parts[2]} 0"
+                done.add(dev)
+        out.append(line)
+    missing = {d for _, d in DEGEN} - done
+    if missing:
+        raise RuntimeError(f"degeneration resistors not found in the netlist: {sorted(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def deck(tag, header, netlist_path, cd):
+    return f"""* noise case {tag}
+.include {header}
+.include {netlist_path}
+.include {ROOT}/cells/shaper.spice
+.include {ROOT}/cells/channel.spice
+.param tc0=1 tc1=1 tc2=0 qtrain=0
+vdd vdd 0 {{vdd}}
+cd in 0 {cd}
+ileak in 0 {ILEAK}
+vstep st 0 dc 0 ac 0 pwl(0 0 2u 0 2.005u -20m)
+rst st st2 50
+ctest st2 in 1p
+iac in 0 dc 0 ac 0
+xch in out t0 t1 t2 vdd 0 channel
+vt0 t0s 0 {{vdd*tc0}}
+rt0 t0s t0 1k
+vt1 t1s 0 {{vdd*tc1}}
+rt1 t1s t1 1k
+vt2 t2s 0 {{vdd*tc2}}
+rt2 t2s t2 1k
+cl out 0 2p
+btc tcel 0 v=temper
+rtc tcel 0 1meg
+.control
+set num_threads=1
+save v(out) v(st2) v(tcel)
+{search_lines()}option temp=$tcv
+reset
+tran 5n 6u
+wrdata {tag}_tran.dat v(out) v(st2)
+let isink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
+echo "sink_ua = $&isink"
+noise v(out) vstep dec 20 1 100meg 1
+print all > {tag}_contrib.txt
+setplot noise1
+wrdata {tag}_noise.dat onoise_spectrum
+alter iac ac=1
+ac dec 20 1 100meg
+wrdata {tag}_hi.dat v(out)
+echo "trim_code = $cv"
+.endc
+.end
+"""
+
+
+def run_case(tag, header, netlist_path, cd, workdir):
+    path = os.path.join(workdir, f"{tag}.sp")
+    with open(path, "w") as fh:
+        fh.write(deck(tag, header, netlist_path, cd))
+    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    with open(os.path.join(workdir, f"{tag}.log"), "w") as fh:
+        fh.write(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or re.search(r"^\s*Error|failed", proc.stdout + proc.stderr, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {path} (see {tag}.log)")
+    m = re.search(r"sink_ua = (\S+)", proc.stdout)
+    isink = float(m.group(1)) * 1e6 if m else float("nan")
+    m = re.search(r"trim_code = (\S+)", proc.stdout)
+    code = int(float(m.group(1))) if m else -1
+    from fantail.measure import pulse_figures, step_time
+    t, (vout, vst) = read_wrdata(os.path.join(workdir, f"{tag}_tran.dat"), 2)
+    fig = pulse_figures(t, vout, step_time(t, vst), tail_after=1e-6)
+    gain = fig["peak"] / QTEST
+    f, (on,) = read_wrdata(os.path.join(workdir, f"{tag}_noise.dat"), 1)
+    fh_, (hi,) = read_wrdata(os.path.join(workdir, f"{tag}_hi.dat"), 1, complex_=True)
+    parts = enc_parts(f, on, gain, ileak=ILEAK, f_h=np.real(fh_), h_i=hi)
+    return parts, gain, isink, code
+
+
+def contributors(workdir, tag):
+    """The five largest integrated output-noise contributors (V^2) from 'print all' of noise2."""
+    text = open(os.path.join(workdir, f"{tag}_contrib.txt")).read()
+    vals = {}
+    for name, val in re.findall(r"^\s*(onoise_\S+)\s*=\s*(\S+)", text, re.M):
+        if name.lower() in ("onoise_total", "onoise_spectrum"):
+            continue
+        try:
+            vals[name] = float(val)
+        except ValueError:
+            continue
+    total = sum(vals.values())
+    if not vals or total <= 0:
+        raise RuntimeError(f"no noise contributors in {tag}_contrib.txt")
+    top = sorted(vals.items(), key=lambda kv: -kv[1])[:5]
+    return [(n, v, 100.0 * v / total) for n, v in top]
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (workdir and header and netlist):
+        print("noise: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    try:
+        nodegen = os.path.join(workdir, "netlist_nodegen.spice")
+        with open(nodegen, "w") as fh:
+            fh.write(short_degeneration(open(netlist).read()))
+        p40, g40, i40, code = run_case("cd40", header, netlist, "40p", workdir)
+        p20, _, _, _ = run_case("cd20", header, netlist, "20p", workdir)
+        pnd, _, ind, _ = run_case("nodegen", header, nodegen, "40p", workdir)
+        top = contributors(workdir, "cd40")
+    except (MeasureError, RuntimeError, OSError) as exc:
+        print(f"noise: {exc}", file=sys.stderr)
+        return 1
+    print(f"enc_e = {p40['enc_e']:.1f}")
+    print(f"enc_circuit_e = {p40['enc_circuit_e']:.1f}")
+    print(f"enc_shot_e = {p40['enc_shot_e']:.1f}")
+    print(f"enc20_e = {p20['enc_e']:.1f}")
+    print(f"enc_slope_e_pf = {enc_slope([20.0, 40.0], [p20['enc_e'], p40['enc_e']]):.2f}")
+    print(f"enc_nodegen_e = {pnd['enc_e']:.1f}")
+    print(f"gain_mv_fc = {g40 * 1e-12:.4f}")
+    print(f"sink_ua = {i40:.1f}")
+    print(f"sink_nodegen_ua = {ind:.1f}")
+    print(f"trim_code = {code}")
+    for k, (name, v, pct) in enumerate(top, 1):
+        print(f"noise_top{k}: {name} {pct:.1f} % of the output noise power", file=sys.stderr)
+        print(f"top{k}_pct = {pct:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+* stab: loop gain of the CSA loop (A0 with Cf and Mf, detector cd), and of the two shaper loops (A1 with
+* R1||C1 and the passive T, A2 with R2||C2), each opened by a probe at the point where the cells
+* split an amplifier's output from its feedback network (csa_core vcsa|fb, shaper v1o|v1, v2o|v2).
+* The blocks are wired as in cells/channel.spice, with the three probes in those joins. Each loop takes
+* two AC runs (voltage, then current injection); benches/stab_post.py combines them into T(f) and prints
+* csa_pm_deg, sh1_pm_deg, sh2_pm_deg, the crossing frequencies and csa_a0_db (A0 at 100 Hz).
+* Trim at the reset code 4 through 1 kohm; operating point from the full bias with its start-up.
+.include $ROOT/cells/shaper.spice
+.param cd=40p
+.param av0=0 ai0=0 av1=0 ai1=0 av2=0 ai2=0
+vdd vdd 0 {vdd}
+cdet in 0 {max(cd,1e-18)}
+ctest in st2 1p
+rst st2 0 50
+xcsa in vcsa fb sum1 vin_rep vbp vbpc vbn vbnc visat vdd 0 csa_core
+xsh sum1 vref1 vref2 v1o v1 v2o v2 t0 t1 t2 vbps vbpcs vbns vbncs vdd 0 shaper
+xsf v2o out vbsf vdd 0 sf_buf
+xbias vin_rep vref1 vref2 vlo vbn vbnc vbp vbpc vbps vbpcs vbns vbncs vbsf visat vdd 0 bias
+* probes: a voltage source from the amplifier's side to the network's side, a current source into the latter
+vp0 vcsa fb dc 0 ac {av0}
+ip0 0 fb dc 0 ac {ai0}
+vp1 v1o v1 dc 0 ac {av1}
+ip1 0 v1 dc 0 ac {ai1}
+vp2 v2o v2 dc 0 ac {av2}
+ip2 0 v2 dc 0 ac {ai2}
+vt0 t0s 0 0
+rt0 t0s t0 1k
+vt1 t1s 0 0
+rt1 t1s t1 1k
+vt2 t2s 0 {vdd}
+rt2 t2s t2 1k
+cl out 0 2p
+.control
+set num_threads=1
+op
+let iref = @n.xbias.xmref.nsg13_lv_nmos[ids]
+echo "stab_iref_ua = $&iref"
+alterparam av0=1
+reset
+ac dec 20 10 1g
+let vx1 = v(vcsa)
+let vy1 = v(fb)
+let vin1 = v(in)
+set pv = $curplot
+alterparam av0=0
+alterparam ai0=1
+reset
+ac dec 20 10 1g
+let iv2 = i(vp0)
+wrdata stab_csa.dat {$pv}.vx1 {$pv}.vy1 iv2 {$pv}.vin1
+alterparam ai0=0
+alterparam av1=1
+reset
+ac dec 20 10 1g
+let vx1 = v(v1o)
+let vy1 = v(v1)
+set pv = $curplot
+alterparam av1=0
+alterparam ai1=1
+reset
+ac dec 20 10 1g
+let iv2 = i(vp1)
+wrdata stab_sh1.dat {$pv}.vx1 {$pv}.vy1 iv2
+alterparam ai1=0
+alterparam av2=1
+reset
+ac dec 20 10 1g
+let vx1 = v(v2o)
+let vy1 = v(v2)
+set pv = $curplot
+alterparam av2=0
+alterparam ai2=1
+reset
+ac dec 20 10 1g
+let iv2 = i(vp2)
+wrdata stab_sh2.dat {$pv}.vx1 {$pv}.vy1 iv2
+.endc
+.end
