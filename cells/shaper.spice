@@ -3,8 +3,8 @@
 * sum1; C1 = 5 units of Cf and R1 = 4 rtrim units (4 x 106 kohm) make the CR: v1 = vref1 - (N.Cf/C1).(Q/Cf).
 * exp(-t/tau1), tau1 = R1.C1 = 0.42 us, g1 = N.Cf/C1 = 1.
 * The passive T (Ra, Cm, Rb) gives the first RC pole: Cm.(Ra||Rb) = 8 pF x 53 kohm = 0.42 us.
-* A2 with R2 (13 rtrim units, 1.38 Mohm) || C2 (0.309 pF) gives the second RC pole R2.C2 = 0.42 us and
-* the gain g2 = R2/(Ra+Rb) = 6.5, a ratio of identical units. The three time constants sit 15 % below
+* A2 with R2 (14 rtrim units, 1.48 Mohm) || C2 (0.288 pF) gives the second RC pole R2.C2 = 0.42 us and
+* the gain g2 = R2/(Ra+Rb) = 7, a ratio of identical units. The three time constants sit 15 % below
 * 0.5 us because the CSA's own rise (about 0.1 us) and the amplifiers' finite speed delay the peak:
 * the peak falls 1.0 us after the step at the middle trim code (run: benches/pulse.sp at tt).
 * Every rtrim unit has its switched end (b) towards the summing node (sum1, m, sum2), where the
@@ -33,9 +33,9 @@ xcm m vss cap_cmim w=73e-6 l=73e-6 m=1
 xrb m sum2 t0 t1 t2 vdd vss rtrim
 * A2: inverting input sum2, reference vref2, output v2
 xa2 sum2 vref2 v2o vbp vbpc vbn vbnc vdd vss sh_amp
-* C2: 0.309 pF (14.3 um square)
-xc2 sum2 v2 cap_cmim w=14.3e-6 l=14.3e-6 m=1
-* R2: thirteen trimmed units in series, the last one's switched end on sum2
+* C2: 0.288 pF (13.8 um square)
+xc2 sum2 v2 cap_cmim w=13.8e-6 l=13.8e-6 m=1
+* R2: fourteen trimmed units in series, the last one's switched end on sum2
 xr2a v2 r2a t0 t1 t2 vdd vss rtrim
 xr2b r2a r2b t0 t1 t2 vdd vss rtrim
 xr2c r2b r2c t0 t1 t2 vdd vss rtrim
@@ -48,5 +48,6 @@ xr2i r2h r2i t0 t1 t2 vdd vss rtrim
 xr2j r2i r2j t0 t1 t2 vdd vss rtrim
 xr2k r2j r2k t0 t1 t2 vdd vss rtrim
 xr2l r2k r2l t0 t1 t2 vdd vss rtrim
-xr2m r2l sum2 t0 t1 t2 vdd vss rtrim
+xr2m r2l r2m t0 t1 t2 vdd vss rtrim
+xr2n r2m sum2 t0 t1 t2 vdd vss rtrim
 .ends shaper
