@@ -11,9 +11,10 @@ into SIGNOFF_DIR that includes the corner's header, the leaf netlist and the lev
 ENC = sqrt(integral of onoise^2 + 2.q.I.|h_i|^2) / gain / q (fantail.measure.enc_parts).
 Cases: Cd 40 pF (enc_e), Cd 20 pF (for enc_slope_e_pf), and Cd 40 pF with the degeneration resistors
 shorted (RD and RDR in csa_core, and the vbn replica's in bias) so that the replica keeps the sinks'
-currents (enc_nodegen_e; the sink currents of both are printed). The five largest contributors to
-the integrated output noise at Cd 40 pF are printed as noise_top1..5 lines on standard error and
-as their shares (top1_pct..top5_pct).
+currents (enc_nodegen_e; the replica's width is corrected once from the measured current, and the
+sink currents of both are printed). The five largest contributors to
+the output noise power at Cd 40 pF (from ngspice's per-device noise spectra) are printed as
+noise_top1..5 lines on standard error and as their shares (top1_pct..top5_pct).
 Exits non-zero when a simulation or a measurement fails.
 """
 import os
@@ -25,12 +26,13 @@ import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
-from fantail.measure import MeasureError, enc_parts, enc_slope, read_wrdata  # noqa: E402
+from fantail.measure import (  # noqa: E402
+    MeasureError, enc_parts, enc_slope, integrate_psd, pulse_figures, read_wrdata, step_time)
 
 ILEAK = 1e-9
 QTEST = 20e-15
 # the degeneration resistors and the bias replica's, shorted in the copy without degeneration
-DEGEN = [("xcsa", "XRD"), ("xcsa", "XRDR"), ("xbias", "XRN")]
+DEGEN = [("xcsa", "XRD"), ("xcsa", "XRDR"), ("xbias", "XRDN")]
 
 
 def search_lines():
@@ -41,8 +43,9 @@ def search_lines():
     return m.group(1)
 
 
-def short_degeneration(netlist):
-    """The netlist with each degeneration rppd replaced by a 0 V source (a noiseless short)."""
+def short_degeneration(netlist, replica_scale=1.0):
+    """The netlist with each degeneration rppd replaced by a 0 V source (a noiseless short), and
+    the bias's vbn replica (MDN) widened by replica_scale, to bring the sinks back to their current."""
     out, done = [], set()
     cell = None
     for line in netlist.splitlines():
@@ -55,24 +58,56 @@ def short_degeneration(netlist):
             if cell == owner and parts and parts[0].upper() == dev:
                 line = f"V{dev[1:]}_SHORT {parts[1]} {parts[2]} 0"
                 done.add(dev)
+        if cell == "bias" and parts and parts[0].upper() == "XMDN":
+            m = re.search(r"\bw=([0-9.eE+-]+)u", line)
+            if not m:
+                raise RuntimeError("bias: XMDN has no w=...u")
+            line = line.replace(m.group(0), f"w={float(m.group(1)) * replica_scale:.4g}u")
+            done.add("XMDN")
         out.append(line)
-    missing = {d for _, d in DEGEN} - done
+    missing = ({d for _, d in DEGEN} | {"XMDN"}) - done
     if missing:
         raise RuntimeError(f"degeneration resistors not found in the netlist: {sorted(missing)}")
     return "\n".join(out) + "\n"
 
 
-def deck(tag, header, netlist_path, cd):
+def deck(tag, header, netlist_path, cd, code=None):
+    """The case's deck. With code None: the trim search and the gain transient; with a code: the
+    .noise and .ac runs at that code (a deck of their own, so that ngspice names their plots
+    noise1 and noise2)."""
+    if code is None:
+        bits = "tc0=1 tc1=1 tc2=0"
+        control = f"""save v(out) v(st2) v(tcel)
+{search_lines()}option temp=$tcv
+reset
+tran 5n 6u
+wrdata {tag}_tran.dat v(out) v(st2)
+let isink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
+echo "sink_ua = $&isink"
+echo "trim_code = $cv"
+"""
+    else:
+        bits = f"tc0={code & 1} tc1={(code >> 1) & 1} tc2={(code >> 2) & 1}"
+        control = f"""noise v(out) vstep dec 20 1 100meg 1
+setplot noise1
+wrdata {tag}_noise.dat onoise_spectrum
+set filetype=ascii
+write {tag}_noise1.raw
+alter vstep ac=0
+alter iac ac=1
+ac dec 20 1 100meg
+wrdata {tag}_hi.dat v(out)
+"""
     return f"""* noise case {tag}
 .include {header}
 .include {netlist_path}
 .include {ROOT}/cells/shaper.spice
 .include {ROOT}/cells/channel.spice
-.param tc0=1 tc1=1 tc2=0 qtrain=0
+.param {bits} qtrain=0
 vdd vdd 0 {{vdd}}
 cd in 0 {cd}
 ileak in 0 {ILEAK}
-vstep st 0 dc 0 ac 0 pwl(0 0 2u 0 2.005u -20m)
+vstep st 0 dc 0 ac 1 pwl(0 0 2u 0 2.005u -20m)
 rst st st2 50
 ctest st2 in 1p
 iac in 0 dc 0 ac 0
@@ -88,40 +123,36 @@ btc tcel 0 v=temper
 rtc tcel 0 1meg
 .control
 set num_threads=1
-save v(out) v(st2) v(tcel)
-{search_lines()}option temp=$tcv
-reset
-tran 5n 6u
-wrdata {tag}_tran.dat v(out) v(st2)
-let isink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
-echo "sink_ua = $&isink"
-noise v(out) vstep dec 20 1 100meg 1
-print all > {tag}_contrib.txt
-setplot noise1
-wrdata {tag}_noise.dat onoise_spectrum
-alter iac ac=1
-ac dec 20 1 100meg
-wrdata {tag}_hi.dat v(out)
-echo "trim_code = $cv"
-.endc
+{control}.endc
 .end
 """
+
+
+def ngspice(path, workdir):
+    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    out = proc.stdout + proc.stderr
+    with open(path[:-3] + ".log", "w") as fh:
+        fh.write(out)
+    if proc.returncode != 0 or re.search(r"^\s*Error|failed!", out, re.M):
+        raise RuntimeError(f"ngspice failed on {path} (see its .log)")
+    return out
 
 
 def run_case(tag, header, netlist_path, cd, workdir):
     path = os.path.join(workdir, f"{tag}.sp")
     with open(path, "w") as fh:
         fh.write(deck(tag, header, netlist_path, cd))
-    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    with open(os.path.join(workdir, f"{tag}.log"), "w") as fh:
-        fh.write(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or re.search(r"^\s*Error|failed", proc.stdout + proc.stderr, re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {path} (see {tag}.log)")
-    m = re.search(r"sink_ua = (\S+)", proc.stdout)
+    out = ngspice(path, workdir)
+    m = re.search(r"sink_ua = (\S+)", out)
     isink = float(m.group(1)) * 1e6 if m else float("nan")
-    m = re.search(r"trim_code = (\S+)", proc.stdout)
-    code = int(float(m.group(1))) if m else -1
-    from fantail.measure import pulse_figures, step_time
+    m = re.search(r"trim_code = (\S+)", out)
+    if not m:
+        raise RuntimeError(f"{path}: no trim code printed")
+    code = int(float(m.group(1)))
+    path = os.path.join(workdir, f"{tag}_noise.sp")
+    with open(path, "w") as fh:
+        fh.write(deck(tag, header, netlist_path, cd, code))
+    ngspice(path, workdir)
     t, (vout, vst) = read_wrdata(os.path.join(workdir, f"{tag}_tran.dat"), 2)
     fig = pulse_figures(t, vout, step_time(t, vst), tail_after=1e-6)
     gain = fig["peak"] / QTEST
@@ -131,22 +162,45 @@ def run_case(tag, header, netlist_path, cd, workdir):
     return parts, gain, isink, code
 
 
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII rawfile (one plot): {name: numpy array}."""
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError) as exc:
+        raise RuntimeError(f"{path}: not an ngspice ASCII rawfile ({exc})") from None
+    names = [lines[iv + 1 + k].split()[1] for k in range(nvar)]
+    nums = []
+    for line in lines[ival + 1:]:
+        parts = line.split()
+        if parts:
+            nums.append(float(parts[-1]))
+    if len(nums) != nvar * npts:
+        raise RuntimeError(f"{path}: {len(nums)} values, expected {nvar * npts}")
+    data = np.array(nums).reshape(npts, nvar)
+    return {n: data[:, k] for k, n in enumerate(names)}
+
+
 def contributors(workdir, tag):
-    """The five largest integrated output-noise contributors (V^2) from 'print all' of noise2."""
-    text = open(os.path.join(workdir, f"{tag}_contrib.txt")).read()
-    vals = {}
-    for name, val in re.findall(r"^\s*(onoise_\S+)\s*=\s*(\S+)", text, re.M):
-        if name.lower() in ("onoise_total", "onoise_spectrum"):
-            continue
-        try:
-            vals[name] = float(val)
-        except ValueError:
-            continue
-    total = sum(vals.values())
-    if not vals or total <= 0:
-        raise RuntimeError(f"no noise contributors in {tag}_contrib.txt")
-    top = sorted(vals.items(), key=lambda kv: -kv[1])[:5]
-    return [(n, v, 100.0 * v / total) for n, v in top]
+    """The five largest devices in the output noise power, from the noise1 spectra.
+
+    ngspice lists onoise_<device> and, for each, its parts (<device>_flicker, _idid, ...); a device's
+    spectrum is a name that no other name extends by an underscore part. (The noise2 summary of
+    ngspice with the kit's OSDI models is not used: its per-device figures do not add up.)"""
+    vec = read_ascii_raw(os.path.join(workdir, f"{tag}_noise1.raw"))
+    f = vec.get("frequency")
+    if f is None or "onoise_spectrum" not in vec:
+        raise RuntimeError(f"{tag}_noise1.raw has no frequency or onoise_spectrum")
+    total = integrate_psd(f, vec["onoise_spectrum"] ** 2)
+    names = sorted(n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum")
+    devices = [n for n in names if not any(o != n and n.startswith(o + "_") for o in names)]
+    power = {n: integrate_psd(f, vec[n] ** 2) for n in devices}
+    top = sorted(devices, key=lambda n: -power[n])[:5]
+    return [(n[len("onoise_"):], power[n], 100.0 * power[n] / total) for n in top]
 
 
 def main():
@@ -163,6 +217,13 @@ def main():
         p40, g40, i40, code = run_case("cd40", header, netlist, "40p", workdir)
         p20, _, _, _ = run_case("cd20", header, netlist, "20p", workdir)
         pnd, _, ind, _ = run_case("nodegen", header, nodegen, "40p", workdir)
+        if abs(ind / i40 - 1.0) > 0.02:
+            # one correction of the replica's width brings the sinks back to the current they
+            # carry with their degeneration (a square-law or exponential device would need a
+            # second step; the printed currents show what was reached)
+            with open(nodegen, "w") as fh:
+                fh.write(short_degeneration(open(netlist).read(), ind / i40))
+            pnd, _, ind, _ = run_case("nodegen", header, nodegen, "40p", workdir)
         top = contributors(workdir, "cd40")
     except (MeasureError, RuntimeError, OSError) as exc:
         print(f"noise: {exc}", file=sys.stderr)

@@ -1,9 +1,10 @@
-* power: supply power of the whole channel, idle, from a transient after start-up (not from .op,
-* which can hide a bias that failed to start). Trim at the reset code 4 through 1 kohm, Cd 40 pF,
-* 1 nA leakage, 2 pF load. Prints power_mw and idd_ua, the mean over 40..50 us.
+* power: supply power of the whole channel, idle, from a transient (that starts at the DC solution;
+* benches/startup.sp checks that the bias starts from a supply ramp, and this bench prints the
+* reference current beside the power, so a bias that is off shows). Trim at the reset code 4 through 1 kohm, Cd 40 pF,
+* 1 nA leakage, 2 pF load. Prints power_mw and idd_ua, the mean over 10..20 us.
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/channel.spice
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 {vdd}
 cd in 0 40p
 ileak in 0 1n
 xch in out t0 t1 t2 vdd 0 channel
@@ -11,18 +12,21 @@ vt0 t0s 0 0
 rt0 t0s t0 1k
 vt1 t1s 0 0
 rt1 t1s t1 1k
-vt2 t2s 0 pwl(0 0 1u {vdd})
+vt2 t2s 0 {vdd}
 rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-save i(vdd) v(vdd)
-tran 50n 50u uic
-meas tran idd avg i(vdd) from=40u to=50u
-meas tran vsup avg v(vdd) from=40u to=50u
+save i(vdd) v(vdd) @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
+tran 0.1u 20u
+meas tran idd avg i(vdd) from=10u to=20u
+meas tran vsup avg v(vdd) from=10u to=20u
 let p = -idd*vsup*1e3
 let ia = -idd*1e6
 echo "power_mw = $&p"
 echo "idd_ua = $&ia"
+meas tran iref avg @n.xch.xbias.xmref.nsg13_lv_nmos[ids] from=10u to=20u
+let ir = iref*1e6
+echo "power_iref_ua = $&ir"
 .endc
 .end

@@ -219,16 +219,16 @@ T {MDN 4.8u/1u on RDN 11.9 kohm: the main sink (400u/1u on 143 ohm) scaled by 1/
 C {sg13g2_pr/rppd.sym} 1800 -300 0 0 {name=RDN w=1e-6 l=45.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -330 0 1 {name=l91 lab=sdn}
 C {lab_pin.sym} 1800 -270 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 -100 0 0 {name=RFN1 w=0.5e-6 l=1945.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RFN1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l93 lab=dn}
 C {lab_pin.sym} 1800 -70 0 1 {name=l94 lab=fn}
-T {RFN1, RFN2 2 x 1 Mohm and CFN 10 pF: 8 kHz low-pass. The 83x mirror copies the noise of
-the replica and its sources into A0; at 316 kHz the sink noise is 16 pA/rtHz against 10 of
-its own (37 with 1 Mohm, 5 pF). vbn settles within 1 % 100..120 us after power-up.} 1870 -145 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1800 100 0 0 {name=RFN2 w=0.5e-6 l=1945.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RFN1, RFN2 2 x 5 Mohm rhigh and CFN 20 pF: 0.8 kHz low-pass. The 83x mirror copies the noise
+of the replica and its sources into A0, and the filter resistor adds its own: with 2 Mohm of rppd
+and 10 pF, vbn alone cost about 1100 e at tt. vbn settles within 1 % about 1 ms after power-up.} 1870 -145 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1800 100 0 0 {name=RFN2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 70 0 1 {name=l95 lab=fn}
 C {lab_pin.sym} 1800 130 0 1 {name=l96 lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=CFN model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=CFN model=cap_cmim w=115.47e-6 l=115.47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 1 {name=l97 lab=vbn}
 C {lab_pin.sym} 1800 330 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPNC l=2u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -236,7 +236,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.8p ad=1.8p ps=11.44u pd=11.44u}
 C {lab_pin.sym} 1820 470 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l100 lab=vgp}
-C {lab_pin.sym} 1820 530 0 1 {name=l101 lab=vbnc}
+C {lab_pin.sym} 1820 530 0 1 {name=l101 lab=vbncr}
 C {lab_pin.sym} 1820 500 0 1 {name=l102 lab=vdd}
 T {MPNC 3 P units (3.9 uA) and MCNC 3 C units (3.3 uA) into RDNC: vbnc is the level at which
 A0's booster holds the folding node, 0.15 V for the degeneration (C-like) plus the sink's
@@ -246,394 +246,408 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.8p ad=1.8p ps=11.44u pd=11.44u}
 C {lab_pin.sym} 1820 670 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 1780 700 0 0 {name=l104 lab=vgc}
-C {lab_pin.sym} 1820 730 0 1 {name=l105 lab=vbnc}
+C {lab_pin.sym} 1820 730 0 1 {name=l105 lab=vbncr}
 C {lab_pin.sym} 1820 700 0 1 {name=l106 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1800 900 0 0 {name=RDNC w=0.5e-6 l=91.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 870 0 1 {name=l107 lab=vbnc}
+C {lab_pin.sym} 1800 870 0 1 {name=l107 lab=vbncr}
 C {lab_pin.sym} 1800 930 0 1 {name=l108 lab=vss}
 T {RDNC 47.2 kohm: vbnc = 0.34 V at 27 C (about 0.31 slow cold, 0.37 fast hot), leaving
 the sink 0.19 V and A0 output its NMOS cascode saturation above the folding node.} 1870 855 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1800 1100 0 0 {name=RFNC1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1070 0 1 {name=l109 lab=vbncr}
+C {lab_pin.sym} 1800 1130 0 1 {name=l110 lab=fnc}
+T {RFNC1, RFNC2 2 x 5 Mohm rhigh and CFNC 10 pF: 1.6 kHz low-pass. The booster holds the
+folding node at vbnc, and the node voltage noise reaches vcsa through the sink and M1 output
+conductance: unfiltered, RDNC and its current sources were the largest noise source of the
+channel (tt: 2830 e with, 1750 e with an ideal vbnc).} 1870 1055 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1800 1300 0 0 {name=RFNC2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1270 0 1 {name=l111 lab=fnc}
+C {lab_pin.sym} 1800 1330 0 1 {name=l112 lab=vbnc}
+C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CFNC model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1470 0 1 {name=l113 lab=vbnc}
+C {lab_pin.sym} 1800 1530 0 1 {name=l114 lab=vss}
 T {VBP VBPC VBPS VBPCS VISAT} 3260 -1140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -900 0 0 {name=MNP l=2u w=12.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.75p ad=2.75p ps=17.2u pd=17.2u}
-C {lab_pin.sym} 3320 -930 0 1 {name=l109 lab=knp}
-C {lab_pin.sym} 3280 -900 0 0 {name=l110 lab=vgn}
-C {lab_pin.sym} 3320 -870 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 3320 -900 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 3320 -930 0 1 {name=l115 lab=knp}
+C {lab_pin.sym} 3280 -900 0 0 {name=l116 lab=vgn}
+C {lab_pin.sym} 3320 -870 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 3320 -900 0 1 {name=l118 lab=vss}
 T {MNP 5 P units (6.4 uA), cascoded by MNPK on vcn.} 3370 -945 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -700 0 0 {name=MNPK l=1u w=12.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.75p ad=2.75p ps=17.2u pd=17.2u}
-C {lab_pin.sym} 3320 -730 0 1 {name=l113 lab=dp}
-C {lab_pin.sym} 3280 -700 0 0 {name=l114 lab=vcn}
-C {lab_pin.sym} 3320 -670 0 1 {name=l115 lab=knp}
-C {lab_pin.sym} 3320 -700 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 3320 -730 0 1 {name=l119 lab=dp}
+C {lab_pin.sym} 3280 -700 0 0 {name=l120 lab=vcn}
+C {lab_pin.sym} 3320 -670 0 1 {name=l121 lab=knp}
+C {lab_pin.sym} 3320 -700 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -500 0 0 {name=MDP l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 3320 -530 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 3280 -500 0 0 {name=l118 lab=dp}
-C {lab_pin.sym} 3320 -470 0 1 {name=l119 lab=dp}
-C {lab_pin.sym} 3320 -500 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 3320 -530 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 3280 -500 0 0 {name=l124 lab=dp}
+C {lab_pin.sym} 3320 -470 0 1 {name=l125 lab=dp}
+C {lab_pin.sym} 3320 -500 0 1 {name=l126 lab=vdd}
 T {MDP 10u/2u, one finger: 1/8 of A0's load (80u/2u) and 1/2 of its replica (20u/2u).} 3370 -545 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3300 -300 0 0 {name=RFP w=0.5e-6 l=1945.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 -330 0 1 {name=l121 lab=dp}
-C {lab_pin.sym} 3300 -270 0 1 {name=l122 lab=vbp}
-T {RFP 1 Mohm and CFP 5 pF to vdd: 32 kHz low-pass for the 8x copy; the cap to vdd keeps
-the loads' Vsg steady under supply noise.} 3370 -345 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 -100 0 0 {name=CFP model=cap_cmim w=57.74e-6 l=57.74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3300 -130 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 3300 -70 0 1 {name=l124 lab=vbp}
+C {sg13g2_pr/rhigh.sym} 3300 -300 0 0 {name=RFP w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 -330 0 1 {name=l127 lab=dp}
+C {lab_pin.sym} 3300 -270 0 1 {name=l128 lab=vbp}
+T {RFP 5 Mohm rhigh and CFP 10 pF to vdd: 3 kHz low-pass for the 8x copy; the cap to vdd
+keeps the loads' Vsg steady under supply noise.} 3370 -345 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -100 0 0 {name=CFP model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -130 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 3300 -70 0 1 {name=l130 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=MNPC l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 3320 70 0 1 {name=l125 lab=vbpc}
-C {lab_pin.sym} 3280 100 0 0 {name=l126 lab=vgn}
-C {lab_pin.sym} 3320 130 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 3320 100 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 3320 70 0 1 {name=l131 lab=vbpc}
+C {lab_pin.sym} 3280 100 0 0 {name=l132 lab=vgn}
+C {lab_pin.sym} 3320 130 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 3320 100 0 1 {name=l134 lab=vss}
 T {MNPC 2 P units into MDPC 4u/1u: the density of A0's PMOS cascode (50 uA in 80u/1u).} 3370 55 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 300 0 0 {name=MDPC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 3320 270 0 1 {name=l129 lab=spc}
-C {lab_pin.sym} 3280 300 0 0 {name=l130 lab=vbpc}
-C {lab_pin.sym} 3320 330 0 1 {name=l131 lab=vbpc}
-C {lab_pin.sym} 3320 300 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 3320 270 0 1 {name=l135 lab=spc}
+C {lab_pin.sym} 3280 300 0 0 {name=l136 lab=vbpc}
+C {lab_pin.sym} 3320 330 0 1 {name=l137 lab=vbpc}
+C {lab_pin.sym} 3320 300 0 1 {name=l138 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 500 0 0 {name=MNPCC l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 3320 470 0 1 {name=l133 lab=knpcc}
-C {lab_pin.sym} 3280 500 0 0 {name=l134 lab=vgcn}
-C {lab_pin.sym} 3320 530 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 3320 500 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 3320 470 0 1 {name=l139 lab=knpcc}
+C {lab_pin.sym} 3280 500 0 0 {name=l140 lab=vgcn}
+C {lab_pin.sym} 3320 530 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 3320 500 0 1 {name=l142 lab=vss}
 T {MNPCC 2 C units (cascode MNPCCK) pulled through RDPC only.} 3370 455 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 700 0 0 {name=MNPCCK l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 3320 670 0 1 {name=l137 lab=spc}
-C {lab_pin.sym} 3280 700 0 0 {name=l138 lab=vcn}
-C {lab_pin.sym} 3320 730 0 1 {name=l139 lab=knpcc}
-C {lab_pin.sym} 3320 700 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 3320 670 0 1 {name=l143 lab=spc}
+C {lab_pin.sym} 3280 700 0 0 {name=l144 lab=vcn}
+C {lab_pin.sym} 3320 730 0 1 {name=l145 lab=knpcc}
+C {lab_pin.sym} 3320 700 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/rppd.sym} 3300 900 0 0 {name=RDPC w=0.5e-6 l=52.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 870 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 3300 930 0 1 {name=l142 lab=spc}
+C {lab_pin.sym} 3300 870 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 3300 930 0 1 {name=l148 lab=spc}
 T {RDPC 27 kohm: the load's drain sits 0.16 V below vdd at 27 C, past the knee of its
 80u/2u load (at 0.12 V it carries only 87 % of its saturated current).} 3370 855 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1100 0 0 {name=MNPS l=2u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.65p ad=1.9p ps=17.12u pd=11.52u}
-C {lab_pin.sym} 3320 1070 0 1 {name=l143 lab=knps}
-C {lab_pin.sym} 3280 1100 0 0 {name=l144 lab=vgn}
-C {lab_pin.sym} 3320 1130 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 3320 1100 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 3320 1070 0 1 {name=l149 lab=knps}
+C {lab_pin.sym} 3280 1100 0 0 {name=l150 lab=vgn}
+C {lab_pin.sym} 3320 1130 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 3320 1100 0 1 {name=l152 lab=vss}
 T {MNPS 4 P units (5.2 uA), cascode MNPSK.} 3370 1055 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1300 0 0 {name=MNPSK l=1u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.65p ad=1.9p ps=17.12u pd=11.52u}
-C {lab_pin.sym} 3320 1270 0 1 {name=l147 lab=vbps}
-C {lab_pin.sym} 3280 1300 0 0 {name=l148 lab=vcn}
-C {lab_pin.sym} 3320 1330 0 1 {name=l149 lab=knps}
-C {lab_pin.sym} 3320 1300 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 3320 1270 0 1 {name=l153 lab=vbps}
+C {lab_pin.sym} 3280 1300 0 0 {name=l154 lab=vcn}
+C {lab_pin.sym} 3320 1330 0 1 {name=l155 lab=knps}
+C {lab_pin.sym} 3320 1300 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1500 0 0 {name=MDPS l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 3320 1470 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 3280 1500 0 0 {name=l152 lab=vbps}
-C {lab_pin.sym} 3320 1530 0 1 {name=l153 lab=vbps}
-C {lab_pin.sym} 3320 1500 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 3320 1470 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 3280 1500 0 0 {name=l158 lab=vbps}
+C {lab_pin.sym} 3320 1530 0 1 {name=l159 lab=vbps}
+C {lab_pin.sym} 3320 1500 0 1 {name=l160 lab=vdd}
 T {MDPS 5u/2u: 1/4 of a shaper tail (20u/2u, 20 uA).} 3370 1455 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1700 0 0 {name=MNPCS l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 3320 1670 0 1 {name=l155 lab=vbpcs}
-C {lab_pin.sym} 3280 1700 0 0 {name=l156 lab=vgn}
-C {lab_pin.sym} 3320 1730 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 3320 1700 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 3320 1670 0 1 {name=l161 lab=vbpcs}
+C {lab_pin.sym} 3280 1700 0 0 {name=l162 lab=vgn}
+C {lab_pin.sym} 3320 1730 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 3320 1700 0 1 {name=l164 lab=vss}
 T {MNPCS 2 P units into MDPCS 5u/1u: the density of the shaper cascodes (10 uA in 20u/1u).} 3370 1655 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1900 0 0 {name=MDPCS l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 3320 1870 0 1 {name=l159 lab=spcs}
-C {lab_pin.sym} 3280 1900 0 0 {name=l160 lab=vbpcs}
-C {lab_pin.sym} 3320 1930 0 1 {name=l161 lab=vbpcs}
-C {lab_pin.sym} 3320 1900 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 3320 1870 0 1 {name=l165 lab=spcs}
+C {lab_pin.sym} 3280 1900 0 0 {name=l166 lab=vbpcs}
+C {lab_pin.sym} 3320 1930 0 1 {name=l167 lab=vbpcs}
+C {lab_pin.sym} 3320 1900 0 1 {name=l168 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2100 0 0 {name=MNPCSC l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 3320 2070 0 1 {name=l163 lab=knpcsc}
-C {lab_pin.sym} 3280 2100 0 0 {name=l164 lab=vgcn}
-C {lab_pin.sym} 3320 2130 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 3320 2100 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 3320 2070 0 1 {name=l169 lab=knpcsc}
+C {lab_pin.sym} 3280 2100 0 0 {name=l170 lab=vgcn}
+C {lab_pin.sym} 3320 2130 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 3320 2100 0 1 {name=l172 lab=vss}
 T {MNPCSC 2 C units (cascode MNPCSCK) pulled through RDPCS only.} 3370 2055 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2300 0 0 {name=MNPCSCK l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 3320 2270 0 1 {name=l167 lab=spcs}
-C {lab_pin.sym} 3280 2300 0 0 {name=l168 lab=vcn}
-C {lab_pin.sym} 3320 2330 0 1 {name=l169 lab=knpcsc}
-C {lab_pin.sym} 3320 2300 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 3320 2270 0 1 {name=l173 lab=spcs}
+C {lab_pin.sym} 3280 2300 0 0 {name=l174 lab=vcn}
+C {lab_pin.sym} 3320 2330 0 1 {name=l175 lab=knpcsc}
+C {lab_pin.sym} 3320 2300 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/rppd.sym} 3300 2500 0 0 {name=RDPCS w=0.5e-6 l=47.99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 2470 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 3300 2530 0 1 {name=l172 lab=spcs}
+C {lab_pin.sym} 3300 2470 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 3300 2530 0 1 {name=l178 lab=spcs}
 T {RDPCS 24.8 kohm: the mirrors' drains sit 0.13 V below vdd at 27 C (0.11..0.16 V).} 3370 2455 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2700 0 0 {name=MNSP1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 2670 0 1 {name=l173 lab=visat}
-C {lab_pin.sym} 3280 2700 0 0 {name=l174 lab=vgn}
-C {lab_pin.sym} 3320 2730 0 1 {name=l175 lab=sp1}
-C {lab_pin.sym} 3320 2700 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 3320 2670 0 1 {name=l179 lab=visat}
+C {lab_pin.sym} 3280 2700 0 0 {name=l180 lab=vgn}
+C {lab_pin.sym} 3320 2730 0 1 {name=l181 lab=sp1}
+C {lab_pin.sym} 3320 2700 0 1 {name=l182 lab=vss}
 T {MNSP1..MNSP8: 8 P unit fingers in series act as one 2.5u/16u device: 0.15 uA.} 3370 2655 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2900 0 0 {name=MNSP2 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 2870 0 1 {name=l177 lab=sp1}
-C {lab_pin.sym} 3280 2900 0 0 {name=l178 lab=vgn}
-C {lab_pin.sym} 3320 2930 0 1 {name=l179 lab=sp2}
-C {lab_pin.sym} 3320 2900 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 3320 2870 0 1 {name=l183 lab=sp1}
+C {lab_pin.sym} 3280 2900 0 0 {name=l184 lab=vgn}
+C {lab_pin.sym} 3320 2930 0 1 {name=l185 lab=sp2}
+C {lab_pin.sym} 3320 2900 0 1 {name=l186 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3100 0 0 {name=MNSP3 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3070 0 1 {name=l181 lab=sp2}
-C {lab_pin.sym} 3280 3100 0 0 {name=l182 lab=vgn}
-C {lab_pin.sym} 3320 3130 0 1 {name=l183 lab=sp3}
-C {lab_pin.sym} 3320 3100 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 3320 3070 0 1 {name=l187 lab=sp2}
+C {lab_pin.sym} 3280 3100 0 0 {name=l188 lab=vgn}
+C {lab_pin.sym} 3320 3130 0 1 {name=l189 lab=sp3}
+C {lab_pin.sym} 3320 3100 0 1 {name=l190 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3300 0 0 {name=MNSP4 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3270 0 1 {name=l185 lab=sp3}
-C {lab_pin.sym} 3280 3300 0 0 {name=l186 lab=vgn}
-C {lab_pin.sym} 3320 3330 0 1 {name=l187 lab=sp4}
-C {lab_pin.sym} 3320 3300 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 3320 3270 0 1 {name=l191 lab=sp3}
+C {lab_pin.sym} 3280 3300 0 0 {name=l192 lab=vgn}
+C {lab_pin.sym} 3320 3330 0 1 {name=l193 lab=sp4}
+C {lab_pin.sym} 3320 3300 0 1 {name=l194 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3500 0 0 {name=MNSP5 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3470 0 1 {name=l189 lab=sp4}
-C {lab_pin.sym} 3280 3500 0 0 {name=l190 lab=vgn}
-C {lab_pin.sym} 3320 3530 0 1 {name=l191 lab=sp5}
-C {lab_pin.sym} 3320 3500 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 3320 3470 0 1 {name=l195 lab=sp4}
+C {lab_pin.sym} 3280 3500 0 0 {name=l196 lab=vgn}
+C {lab_pin.sym} 3320 3530 0 1 {name=l197 lab=sp5}
+C {lab_pin.sym} 3320 3500 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3700 0 0 {name=MNSP6 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3670 0 1 {name=l193 lab=sp5}
-C {lab_pin.sym} 3280 3700 0 0 {name=l194 lab=vgn}
-C {lab_pin.sym} 3320 3730 0 1 {name=l195 lab=sp6}
-C {lab_pin.sym} 3320 3700 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 3320 3670 0 1 {name=l199 lab=sp5}
+C {lab_pin.sym} 3280 3700 0 0 {name=l200 lab=vgn}
+C {lab_pin.sym} 3320 3730 0 1 {name=l201 lab=sp6}
+C {lab_pin.sym} 3320 3700 0 1 {name=l202 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3900 0 0 {name=MNSP7 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3870 0 1 {name=l197 lab=sp6}
-C {lab_pin.sym} 3280 3900 0 0 {name=l198 lab=vgn}
-C {lab_pin.sym} 3320 3930 0 1 {name=l199 lab=sp7}
-C {lab_pin.sym} 3320 3900 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 3320 3870 0 1 {name=l203 lab=sp6}
+C {lab_pin.sym} 3280 3900 0 0 {name=l204 lab=vgn}
+C {lab_pin.sym} 3320 3930 0 1 {name=l205 lab=sp7}
+C {lab_pin.sym} 3320 3900 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4100 0 0 {name=MNSP8 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 4070 0 1 {name=l201 lab=sp7}
-C {lab_pin.sym} 3280 4100 0 0 {name=l202 lab=vgn}
-C {lab_pin.sym} 3320 4130 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 3320 4100 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 3320 4070 0 1 {name=l207 lab=sp7}
+C {lab_pin.sym} 3280 4100 0 0 {name=l208 lab=vgn}
+C {lab_pin.sym} 3320 4130 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 3320 4100 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4300 0 0 {name=MNSC1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 4270 0 1 {name=l205 lab=visat}
-C {lab_pin.sym} 3280 4300 0 0 {name=l206 lab=vgcn}
-C {lab_pin.sym} 3320 4330 0 1 {name=l207 lab=sc1}
-C {lab_pin.sym} 3320 4300 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 3320 4270 0 1 {name=l211 lab=visat}
+C {lab_pin.sym} 3280 4300 0 0 {name=l212 lab=vgcn}
+C {lab_pin.sym} 3320 4330 0 1 {name=l213 lab=sc1}
+C {lab_pin.sym} 3320 4300 0 1 {name=l214 lab=vss}
 T {MNSC1..MNSC4: 4 C unit fingers in series: 0.28 uA; P plus C keeps visat within -11..+22 %.} 3370 4255 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4500 0 0 {name=MNSC2 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 4470 0 1 {name=l209 lab=sc1}
-C {lab_pin.sym} 3280 4500 0 0 {name=l210 lab=vgcn}
-C {lab_pin.sym} 3320 4530 0 1 {name=l211 lab=sc2}
-C {lab_pin.sym} 3320 4500 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 3320 4470 0 1 {name=l215 lab=sc1}
+C {lab_pin.sym} 3280 4500 0 0 {name=l216 lab=vgcn}
+C {lab_pin.sym} 3320 4530 0 1 {name=l217 lab=sc2}
+C {lab_pin.sym} 3320 4500 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4700 0 0 {name=MNSC3 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 4670 0 1 {name=l213 lab=sc2}
-C {lab_pin.sym} 3280 4700 0 0 {name=l214 lab=vgcn}
-C {lab_pin.sym} 3320 4730 0 1 {name=l215 lab=sc3}
-C {lab_pin.sym} 3320 4700 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 3320 4670 0 1 {name=l219 lab=sc2}
+C {lab_pin.sym} 3280 4700 0 0 {name=l220 lab=vgcn}
+C {lab_pin.sym} 3320 4730 0 1 {name=l221 lab=sc3}
+C {lab_pin.sym} 3320 4700 0 1 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4900 0 0 {name=MNSC4 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 4870 0 1 {name=l217 lab=sc3}
-C {lab_pin.sym} 3280 4900 0 0 {name=l218 lab=vgcn}
-C {lab_pin.sym} 3320 4930 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 3320 4900 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 3320 4870 0 1 {name=l223 lab=sc3}
+C {lab_pin.sym} 3280 4900 0 0 {name=l224 lab=vgcn}
+C {lab_pin.sym} 3320 4930 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 3320 4900 0 1 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 5100 0 0 {name=MDSAT l=10u w=13u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.62p ad=2.62p ps=19.24u pd=19.24u}
-C {lab_pin.sym} 3320 5070 0 1 {name=l221 lab=vdd}
-C {lab_pin.sym} 3280 5100 0 0 {name=l222 lab=visat}
-C {lab_pin.sym} 3320 5130 0 1 {name=l223 lab=visat}
-C {lab_pin.sym} 3320 5100 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 3320 5070 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 3280 5100 0 0 {name=l228 lab=visat}
+C {lab_pin.sym} 3320 5130 0 1 {name=l229 lab=visat}
+C {lab_pin.sym} 3320 5100 0 1 {name=l230 lab=vdd}
 T {MDSAT 13 fingers of 1u/10u fed 0.43 uA: 33 nA in each 1u/10u copy.} 3370 5055 0 0 0.18 0.18 {}
 T {VBNS VBNCS VBSF VLO} 4760 -1140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -900 0 0 {name=MPNS l=2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.65p ad=1.9p ps=17.12u pd=11.52u}
-C {lab_pin.sym} 4820 -930 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} 4780 -900 0 0 {name=l226 lab=vgp}
-C {lab_pin.sym} 4820 -870 0 1 {name=l227 lab=vbns}
-C {lab_pin.sym} 4820 -900 0 1 {name=l228 lab=vdd}
+C {lab_pin.sym} 4820 -930 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 4780 -900 0 0 {name=l232 lab=vgp}
+C {lab_pin.sym} 4820 -870 0 1 {name=l233 lab=vbns}
+C {lab_pin.sym} 4820 -900 0 1 {name=l234 lab=vdd}
 T {MPNS 4 P units (5.2 uA) into MDNS 5.3u/4u: width set for 20 uA in each 20u/4u sink
 at its 0.14 V drain (the 10u fingers of the sinks carry more per um than one narrow finger).} 4870 -945 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -700 0 0 {name=MDNS l=4u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.802p ad=1.802p ps=11.28u pd=11.28u}
-C {lab_pin.sym} 4820 -730 0 1 {name=l229 lab=vbns}
-C {lab_pin.sym} 4780 -700 0 0 {name=l230 lab=vbns}
-C {lab_pin.sym} 4820 -670 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 4820 -700 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 4820 -730 0 1 {name=l235 lab=vbns}
+C {lab_pin.sym} 4780 -700 0 0 {name=l236 lab=vbns}
+C {lab_pin.sym} 4820 -670 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 4820 -700 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -500 0 0 {name=MPNCS l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 4820 -530 0 1 {name=l233 lab=vdd}
-C {lab_pin.sym} 4780 -500 0 0 {name=l234 lab=vgp}
-C {lab_pin.sym} 4820 -470 0 1 {name=l235 lab=vbncs}
-C {lab_pin.sym} 4820 -500 0 1 {name=l236 lab=vdd}
+C {lab_pin.sym} 4820 -530 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 4780 -500 0 0 {name=l240 lab=vgp}
+C {lab_pin.sym} 4820 -470 0 1 {name=l241 lab=vbncs}
+C {lab_pin.sym} 4820 -500 0 1 {name=l242 lab=vdd}
 T {MPNCS 2 P units into MDNCS 2.5u/1u: the density of the shaper NMOS cascodes (10 uA in 10u).} 4870 -545 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MDNCS l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 4820 -330 0 1 {name=l237 lab=vbncs}
-C {lab_pin.sym} 4780 -300 0 0 {name=l238 lab=vbncs}
-C {lab_pin.sym} 4820 -270 0 1 {name=l239 lab=sncs}
-C {lab_pin.sym} 4820 -300 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} 4820 -330 0 1 {name=l243 lab=vbncs}
+C {lab_pin.sym} 4780 -300 0 0 {name=l244 lab=vbncs}
+C {lab_pin.sym} 4820 -270 0 1 {name=l245 lab=sncs}
+C {lab_pin.sym} 4820 -300 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 0 {name=MCNCS l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 4820 -130 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 4780 -100 0 0 {name=l242 lab=vgc}
-C {lab_pin.sym} 4820 -70 0 1 {name=l243 lab=sncs}
-C {lab_pin.sym} 4820 -100 0 1 {name=l244 lab=vdd}
+C {lab_pin.sym} 4820 -130 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 4780 -100 0 0 {name=l248 lab=vgc}
+C {lab_pin.sym} 4820 -70 0 1 {name=l249 lab=sncs}
+C {lab_pin.sym} 4820 -100 0 1 {name=l250 lab=vdd}
 T {MCNCS 2 C units, through RDNCS only.} 4870 -145 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 4800 100 0 0 {name=RDNCS w=0.5e-6 l=45.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4800 70 0 1 {name=l245 lab=sncs}
-C {lab_pin.sym} 4800 130 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 4800 70 0 1 {name=l251 lab=sncs}
+C {lab_pin.sym} 4800 130 0 1 {name=l252 lab=vss}
 T {RDNCS 23.7 kohm: the sinks' drains sit at 0.14 V at 27 C (0.125..0.16 V).} 4870 55 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 300 0 0 {name=MPSF l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 4820 270 0 1 {name=l247 lab=vdd}
-C {lab_pin.sym} 4780 300 0 0 {name=l248 lab=vgp}
-C {lab_pin.sym} 4820 330 0 1 {name=l249 lab=vbsf}
-C {lab_pin.sym} 4820 300 0 1 {name=l250 lab=vdd}
+C {lab_pin.sym} 4820 270 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 4780 300 0 0 {name=l254 lab=vgp}
+C {lab_pin.sym} 4820 330 0 1 {name=l255 lab=vbsf}
+C {lab_pin.sym} 4820 300 0 1 {name=l256 lab=vdd}
 T {MPSF 2 P units into MDSF 5.95u/4u: width set for 20 uA in the follower's 40u/4u sink.} 4870 255 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 500 0 0 {name=MDSF l=4u w=5.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.023p ad=2.023p ps=12.58u pd=12.58u}
-C {lab_pin.sym} 4820 470 0 1 {name=l251 lab=vbsf}
-C {lab_pin.sym} 4780 500 0 0 {name=l252 lab=vbsf}
-C {lab_pin.sym} 4820 530 0 1 {name=l253 lab=vss}
-C {lab_pin.sym} 4820 500 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 4820 470 0 1 {name=l257 lab=vbsf}
+C {lab_pin.sym} 4780 500 0 0 {name=l258 lab=vbsf}
+C {lab_pin.sym} 4820 530 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 4820 500 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 700 0 0 {name=MPLO l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 4820 670 0 1 {name=l255 lab=vdd}
-C {lab_pin.sym} 4780 700 0 0 {name=l256 lab=vgp}
-C {lab_pin.sym} 4820 730 0 1 {name=l257 lab=vlo}
-C {lab_pin.sym} 4820 700 0 1 {name=l258 lab=vdd}
+C {lab_pin.sym} 4820 670 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 4780 700 0 0 {name=l262 lab=vgp}
+C {lab_pin.sym} 4820 730 0 1 {name=l263 lab=vlo}
+C {lab_pin.sym} 4820 700 0 1 {name=l264 lab=vdd}
 T {MPLO 2 P units into MDLO 12.5u/1u, 2 fingers: the follower's density (0.2 uA/um).} 4870 655 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 900 0 0 {name=MDLO l=1u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.25p ad=2.375p ps=26.36u pd=13.26u}
-C {lab_pin.sym} 4820 870 0 1 {name=l259 lab=vlo}
-C {lab_pin.sym} 4780 900 0 0 {name=l260 lab=vlo}
-C {lab_pin.sym} 4820 930 0 1 {name=l261 lab=slo}
-C {lab_pin.sym} 4820 900 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 4820 870 0 1 {name=l265 lab=vlo}
+C {lab_pin.sym} 4780 900 0 0 {name=l266 lab=vlo}
+C {lab_pin.sym} 4820 930 0 1 {name=l267 lab=slo}
+C {lab_pin.sym} 4820 900 0 1 {name=l268 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1100 0 0 {name=MCLO l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 4820 1070 0 1 {name=l263 lab=vdd}
-C {lab_pin.sym} 4780 1100 0 0 {name=l264 lab=vgc}
-C {lab_pin.sym} 4820 1130 0 1 {name=l265 lab=slo}
-C {lab_pin.sym} 4820 1100 0 1 {name=l266 lab=vdd}
+C {lab_pin.sym} 4820 1070 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 4780 1100 0 0 {name=l270 lab=vgc}
+C {lab_pin.sym} 4820 1130 0 1 {name=l271 lab=slo}
+C {lab_pin.sym} 4820 1100 0 1 {name=l272 lab=vdd}
 T {MCLO 2 C units, through RDLO only.} 4870 1055 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 4800 1300 0 0 {name=RDLO w=0.5e-6 l=49.94e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4800 1270 0 1 {name=l267 lab=slo}
-C {lab_pin.sym} 4800 1330 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 4800 1270 0 1 {name=l273 lab=slo}
+C {lab_pin.sym} 4800 1330 0 1 {name=l274 lab=vss}
 T {RDLO 25.8 kohm: 0.12 V; the follower, at 1 V Vds, needs 25 mV less Vgs than its
 replica, so its output idles at 0.156 V (0.143..0.175 V).} 4870 1255 0 0 0.18 0.18 {}
 T {VREF1 VREF2} 6260 -1140 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 6300 -900 0 0 {name=RF1 w=0.5e-6 l=388.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -930 0 1 {name=l269 lab=vin_rep}
-C {lab_pin.sym} 6300 -870 0 1 {name=l270 lab=vref1}
-T {RF1 200 kohm and CF1 1 pF: 0.8 MHz low-pass of vin_rep; gate load only, no DC current.} 6370 -945 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 6300 -700 0 0 {name=CF1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6300 -730 0 1 {name=l271 lab=vref1}
-C {lab_pin.sym} 6300 -670 0 1 {name=l272 lab=vss}
+C {lab_pin.sym} 6300 -930 0 1 {name=l275 lab=vin_rep}
+C {lab_pin.sym} 6300 -870 0 1 {name=l276 lab=vref1}
+T {RF1 200 kohm and CF1 5 pF: 0.16 MHz low-pass of vin_rep; gate load only, no DC current.} 6370 -945 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 6300 -700 0 0 {name=CF1 model=cap_cmim w=57.74e-6 l=57.74e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 -730 0 1 {name=l277 lab=vref1}
+C {lab_pin.sym} 6300 -670 0 1 {name=l278 lab=vss}
 C {sg13g2_pr/rppd.sym} 6300 -500 0 0 {name=RD1 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -530 0 1 {name=l273 lab=vin_rep}
-C {lab_pin.sym} 6300 -470 0 1 {name=l274 lab=vref2}
+C {lab_pin.sym} 6300 -530 0 1 {name=l279 lab=vin_rep}
+C {lab_pin.sym} 6300 -470 0 1 {name=l280 lab=vref2}
 T {RD1..RD8: 8 equal 600 kohm segments, vref2 at the first tap: vref2 = vin_rep + (vlo - vin_rep)/8.
 4.8 Mohm keeps the current from vin_rep under 100 nA (93 nA at fast, hot).} 6370 -545 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 6300 -300 0 0 {name=RD2 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -330 0 1 {name=l275 lab=vref2}
-C {lab_pin.sym} 6300 -270 0 1 {name=l276 lab=d2}
+C {lab_pin.sym} 6300 -330 0 1 {name=l281 lab=vref2}
+C {lab_pin.sym} 6300 -270 0 1 {name=l282 lab=d2}
 C {sg13g2_pr/rppd.sym} 6300 -100 0 0 {name=RD3 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -130 0 1 {name=l277 lab=d2}
-C {lab_pin.sym} 6300 -70 0 1 {name=l278 lab=d3}
+C {lab_pin.sym} 6300 -130 0 1 {name=l283 lab=d2}
+C {lab_pin.sym} 6300 -70 0 1 {name=l284 lab=d3}
 C {sg13g2_pr/rppd.sym} 6300 100 0 0 {name=RD4 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 70 0 1 {name=l279 lab=d3}
-C {lab_pin.sym} 6300 130 0 1 {name=l280 lab=d4}
+C {lab_pin.sym} 6300 70 0 1 {name=l285 lab=d3}
+C {lab_pin.sym} 6300 130 0 1 {name=l286 lab=d4}
 C {sg13g2_pr/rppd.sym} 6300 300 0 0 {name=RD5 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 270 0 1 {name=l281 lab=d4}
-C {lab_pin.sym} 6300 330 0 1 {name=l282 lab=d5}
+C {lab_pin.sym} 6300 270 0 1 {name=l287 lab=d4}
+C {lab_pin.sym} 6300 330 0 1 {name=l288 lab=d5}
 C {sg13g2_pr/rppd.sym} 6300 500 0 0 {name=RD6 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 470 0 1 {name=l283 lab=d5}
-C {lab_pin.sym} 6300 530 0 1 {name=l284 lab=d6}
+C {lab_pin.sym} 6300 470 0 1 {name=l289 lab=d5}
+C {lab_pin.sym} 6300 530 0 1 {name=l290 lab=d6}
 C {sg13g2_pr/rppd.sym} 6300 700 0 0 {name=RD7 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 670 0 1 {name=l285 lab=d6}
-C {lab_pin.sym} 6300 730 0 1 {name=l286 lab=d7}
+C {lab_pin.sym} 6300 670 0 1 {name=l291 lab=d6}
+C {lab_pin.sym} 6300 730 0 1 {name=l292 lab=d7}
 C {sg13g2_pr/rppd.sym} 6300 900 0 0 {name=RD8 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 870 0 1 {name=l287 lab=d7}
-C {lab_pin.sym} 6300 930 0 1 {name=l288 lab=vlo}
-C {sg13g2_pr/cap_cmim.sym} 6300 1100 0 0 {name=CF2 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6300 1070 0 1 {name=l289 lab=vref2}
-C {lab_pin.sym} 6300 1130 0 1 {name=l290 lab=vss}
-T {CF2 1 pF: filters vref2 (0.5 us with the 525 kohm the divider shows at the tap).} 6370 1055 0 0 0.18 0.18 {}
+C {lab_pin.sym} 6300 870 0 1 {name=l293 lab=d7}
+C {lab_pin.sym} 6300 930 0 1 {name=l294 lab=vlo}
+C {sg13g2_pr/cap_cmim.sym} 6300 1100 0 0 {name=CF2 model=cap_cmim w=57.74e-6 l=57.74e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 1070 0 1 {name=l295 lab=vref2}
+C {lab_pin.sym} 6300 1130 0 1 {name=l296 lab=vss}
+T {CF2 5 pF: filters vref2 (2.6 us with the 525 kohm the divider shows at the tap); A2 gives
+vref2 a noise gain of 8, and with 1 pF the divider made 5 % of the channel noise power.} 6370 1055 0 0 0.18 0.18 {}
 T {WIRE LOADS} 7760 -1140 0 0 0.3 0.3 {}
 C {capa.sym} 7800 -900 0 0 {name=CWVBN m=1 value=30f}
-C {lab_pin.sym} 7800 -930 0 1 {name=l291 lab=vbn}
-C {lab_pin.sym} 7800 -870 0 1 {name=l292 lab=vss}
+C {lab_pin.sym} 7800 -930 0 1 {name=l297 lab=vbn}
+C {lab_pin.sym} 7800 -870 0 1 {name=l298 lab=vss}
 T {CW*: estimated wire loads of the outputs until the cell is drawn.} 7870 -945 0 0 0.18 0.18 {}
 C {capa.sym} 7800 -700 0 0 {name=CWVBNC m=1 value=20f}
-C {lab_pin.sym} 7800 -730 0 1 {name=l293 lab=vbnc}
-C {lab_pin.sym} 7800 -670 0 1 {name=l294 lab=vss}
+C {lab_pin.sym} 7800 -730 0 1 {name=l299 lab=vbnc}
+C {lab_pin.sym} 7800 -670 0 1 {name=l300 lab=vss}
 C {capa.sym} 7800 -500 0 0 {name=CWVBP m=1 value=30f}
-C {lab_pin.sym} 7800 -530 0 1 {name=l295 lab=vbp}
-C {lab_pin.sym} 7800 -470 0 1 {name=l296 lab=vss}
+C {lab_pin.sym} 7800 -530 0 1 {name=l301 lab=vbp}
+C {lab_pin.sym} 7800 -470 0 1 {name=l302 lab=vss}
 C {capa.sym} 7800 -300 0 0 {name=CWVBPC m=1 value=20f}
-C {lab_pin.sym} 7800 -330 0 1 {name=l297 lab=vbpc}
-C {lab_pin.sym} 7800 -270 0 1 {name=l298 lab=vss}
+C {lab_pin.sym} 7800 -330 0 1 {name=l303 lab=vbpc}
+C {lab_pin.sym} 7800 -270 0 1 {name=l304 lab=vss}
 C {capa.sym} 7800 -100 0 0 {name=CWVBPS m=1 value=20f}
-C {lab_pin.sym} 7800 -130 0 1 {name=l299 lab=vbps}
-C {lab_pin.sym} 7800 -70 0 1 {name=l300 lab=vss}
+C {lab_pin.sym} 7800 -130 0 1 {name=l305 lab=vbps}
+C {lab_pin.sym} 7800 -70 0 1 {name=l306 lab=vss}
 C {capa.sym} 7800 100 0 0 {name=CWVBPCS m=1 value=20f}
-C {lab_pin.sym} 7800 70 0 1 {name=l301 lab=vbpcs}
-C {lab_pin.sym} 7800 130 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 7800 70 0 1 {name=l307 lab=vbpcs}
+C {lab_pin.sym} 7800 130 0 1 {name=l308 lab=vss}
 C {capa.sym} 7800 300 0 0 {name=CWVBNS m=1 value=20f}
-C {lab_pin.sym} 7800 270 0 1 {name=l303 lab=vbns}
-C {lab_pin.sym} 7800 330 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 7800 270 0 1 {name=l309 lab=vbns}
+C {lab_pin.sym} 7800 330 0 1 {name=l310 lab=vss}
 C {capa.sym} 7800 500 0 0 {name=CWVBNCS m=1 value=20f}
-C {lab_pin.sym} 7800 470 0 1 {name=l305 lab=vbncs}
-C {lab_pin.sym} 7800 530 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 7800 470 0 1 {name=l311 lab=vbncs}
+C {lab_pin.sym} 7800 530 0 1 {name=l312 lab=vss}
 C {capa.sym} 7800 700 0 0 {name=CWVBSF m=1 value=20f}
-C {lab_pin.sym} 7800 670 0 1 {name=l307 lab=vbsf}
-C {lab_pin.sym} 7800 730 0 1 {name=l308 lab=vss}
+C {lab_pin.sym} 7800 670 0 1 {name=l313 lab=vbsf}
+C {lab_pin.sym} 7800 730 0 1 {name=l314 lab=vss}
 C {capa.sym} 7800 900 0 0 {name=CWVISAT m=1 value=10f}
-C {lab_pin.sym} 7800 870 0 1 {name=l309 lab=visat}
-C {lab_pin.sym} 7800 930 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 7800 870 0 1 {name=l315 lab=visat}
+C {lab_pin.sym} 7800 930 0 1 {name=l316 lab=vss}
 C {capa.sym} 7800 1100 0 0 {name=CWVLO m=1 value=10f}
-C {lab_pin.sym} 7800 1070 0 1 {name=l311 lab=vlo}
-C {lab_pin.sym} 7800 1130 0 1 {name=l312 lab=vss}
+C {lab_pin.sym} 7800 1070 0 1 {name=l317 lab=vlo}
+C {lab_pin.sym} 7800 1130 0 1 {name=l318 lab=vss}
 C {capa.sym} 7800 1300 0 0 {name=CWVREF1 m=1 value=10f}
-C {lab_pin.sym} 7800 1270 0 1 {name=l313 lab=vref1}
-C {lab_pin.sym} 7800 1330 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 7800 1270 0 1 {name=l319 lab=vref1}
+C {lab_pin.sym} 7800 1330 0 1 {name=l320 lab=vss}
 C {capa.sym} 7800 1500 0 0 {name=CWVREF2 m=1 value=10f}
-C {lab_pin.sym} 7800 1470 0 1 {name=l315 lab=vref2}
-C {lab_pin.sym} 7800 1530 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 7800 1470 0 1 {name=l321 lab=vref2}
+C {lab_pin.sym} 7800 1530 0 1 {name=l322 lab=vss}

@@ -52,6 +52,12 @@ def res(name, x, y, w, l, p, m):
                  % (x, y, name, fmt(w), fmt(l)))
     lab(x, y-30, p, 1); lab(x, y+30, m, 1)
 
+def resh(name, x, y, w, l, p, m):
+    lines.append('C {sg13g2_pr/rhigh.sym} %d %d 0 0 {name=%s w=%se-6 l=%se-6 model=rhigh body=vss spiceprefix=X b=0 m=1}'
+                 % (x, y, name, fmt(w), fmt(l)))
+    lab(x, y-30, p, 1); lab(x, y+30, m, 1)
+
+
 def cmim(name, x, y, w, l, c0, c1):
     lines.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X}'
                  % (x, y, name, fmt(w), fmt(l)))
@@ -97,6 +103,12 @@ def M(col, name, kind, w, l, ng, d, g, s, b, txt=''):
 def R(col, name, w, Rv, p, m, txt=''):
     x, y = at(col); res(name, x, y, w, rl(Rv, w), p, m)
     if txt: note(x, y, txt)
+def rlh(R, w):
+    """rhigh length (um) for resistance R (ohm) at width w (um), typical sheet 1360 ohm/sq."""
+    return round((R - 80e-6/(w*1e-6)) * (w*1e-6 - 0.04e-6) / 1360 * 1e6, 2)
+def RH(col, name, w, Rv, p, m, txt=''):
+    x, y = at(col); resh(name, x, y, w, rlh(Rv, w), p, m)
+    if txt: note(x, y, txt)
 def C(col, name, Cv, c0, c1, txt=''):
     x, y = at(col); s = cw(Cv); cmim(name, x, y, s, s, c0, c1)
     if txt: note(x, y, txt)
@@ -141,20 +153,23 @@ M(2,'MPN','p',5,2,2,'dn','vgp','vdd','vdd','MPN 2 P units + MCN 9 C units = 12.6
 M(2,'MCN','p',22.5,2,9,'dn','vgc','vdd','vdd')
 M(2,'MDN','n',4.8,1,1,'dn','dn','sdn','vss','MDN 4.8u/1u on RDN 11.9 kohm: the main sink (400u/1u on 143 ohm) scaled by 1/83, so the\n150 mV degeneration drop is copied; width set for 1.05 mA with the sink at 0.19 V Vds.')
 R(2,'RDN',1,11.88e3,'sdn','vss')
-R(2,'RFN1',0.5,1e6,'dn','fn','RFN1, RFN2 2 x 1 Mohm and CFN 10 pF: 8 kHz low-pass. The 83x mirror copies the noise of\nthe replica and its sources into A0; at 316 kHz the sink noise is 16 pA/rtHz against 10 of\nits own (37 with 1 Mohm, 5 pF). vbn settles within 1 % 100..120 us after power-up.')
-R(2,'RFN2',0.5,1e6,'fn','vbn')
-C(2,'CFN',10e-12,'vbn','vss')
-M(2,'MPNC','p',7.5,2,3,'vbnc','vgp','vdd','vdd','MPNC 3 P units (3.9 uA) and MCNC 3 C units (3.3 uA) into RDNC: vbnc is the level at which\nA0\'s booster holds the folding node, 0.15 V for the degeneration (C-like) plus the sink\'s\nsaturation margin (P-like, rising with temperature).')
-M(2,'MCNC','p',7.5,2,3,'vbnc','vgc','vdd','vdd')
-R(2,'RDNC',0.5,47.2e3,'vbnc','vss','RDNC 47.2 kohm: vbnc = 0.34 V at 27 C (about 0.31 slow cold, 0.37 fast hot), leaving\nthe sink 0.19 V and A0 output its NMOS cascode saturation above the folding node.')
+RH(2,'RFN1',0.5,5e6,'dn','fn','RFN1, RFN2 2 x 5 Mohm rhigh and CFN 20 pF: 0.8 kHz low-pass. The 83x mirror copies the noise\nof the replica and its sources into A0, and the filter resistor adds its own: with 2 Mohm of rppd\nand 10 pF, vbn alone cost about 1100 e at tt. vbn settles within 1 % about 1 ms after power-up.')
+RH(2,'RFN2',0.5,5e6,'fn','vbn')
+C(2,'CFN',20e-12,'vbn','vss')
+M(2,'MPNC','p',7.5,2,3,'vbncr','vgp','vdd','vdd','MPNC 3 P units (3.9 uA) and MCNC 3 C units (3.3 uA) into RDNC: vbnc is the level at which\nA0\'s booster holds the folding node, 0.15 V for the degeneration (C-like) plus the sink\'s\nsaturation margin (P-like, rising with temperature).')
+M(2,'MCNC','p',7.5,2,3,'vbncr','vgc','vdd','vdd')
+R(2,'RDNC',0.5,47.2e3,'vbncr','vss','RDNC 47.2 kohm: vbnc = 0.34 V at 27 C (about 0.31 slow cold, 0.37 fast hot), leaving\nthe sink 0.19 V and A0 output its NMOS cascode saturation above the folding node.')
+RH(2,'RFNC1',0.5,5e6,'vbncr','fnc','RFNC1, RFNC2 2 x 5 Mohm rhigh and CFNC 10 pF: 1.6 kHz low-pass. The booster holds the\nfolding node at vbnc, and the node voltage noise reaches vcsa through the sink and M1 output\nconductance: unfiltered, RDNC and its current sources were the largest noise source of the\nchannel (tt: 2830 e with, 1750 e with an ideal vbnc).')
+RH(2,'RFNC2',0.5,5e6,'fnc','vbnc')
+C(2,'CFNC',10e-12,'vbnc','vss')
 
 # ---------------- column 3: PMOS-gate biases ----------------
 G(3, 'VBP VBPC VBPS VBPCS VISAT')
 M(3,'MNP','n',12.5,2,5,'knp','vgn','vss','vss','MNP 5 P units (6.4 uA), cascoded by MNPK on vcn.')
 M(3,'MNPK','n',12.5,1,5,'dp','vcn','knp','vss')
 M(3,'MDP','p',10,2,1,'dp','dp','vdd','vdd','MDP 10u/2u, one finger: 1/8 of A0\'s load (80u/2u) and 1/2 of its replica (20u/2u).')
-R(3,'RFP',0.5,1e6,'dp','vbp','RFP 1 Mohm and CFP 5 pF to vdd: 32 kHz low-pass for the 8x copy; the cap to vdd keeps\nthe loads\' Vsg steady under supply noise.')
-C(3,'CFP',5e-12,'vdd','vbp')
+RH(3,'RFP',0.5,5e6,'dp','vbp','RFP 5 Mohm rhigh and CFP 10 pF to vdd: 3 kHz low-pass for the 8x copy; the cap to vdd\nkeeps the loads\' Vsg steady under supply noise.')
+C(3,'CFP',10e-12,'vdd','vbp')
 M(3,'MNPC','n',5,2,2,'vbpc','vgn','vss','vss','MNPC 2 P units into MDPC 4u/1u: the density of A0\'s PMOS cascode (50 uA in 80u/1u).')
 M(3,'MDPC','p',4,1,1,'vbpc','vbpc','spc','vdd')
 M(3,'MNPCC','n',5,2,2,'knpcc','vgcn','vss','vss','MNPCC 2 C units (cascode MNPCCK) pulled through RDPC only.')
@@ -195,13 +210,13 @@ R(4,'RDLO',0.5,25.8e3,'slo','vss','RDLO 25.8 kohm: 0.12 V; the follower, at 1 V 
 
 # ---------------- column 5: references ----------------
 G(5, 'VREF1 VREF2')
-R(5,'RF1',0.5,200e3,'vin_rep','vref1','RF1 200 kohm and CF1 1 pF: 0.8 MHz low-pass of vin_rep; gate load only, no DC current.')
-C(5,'CF1',1e-12,'vref1','vss')
+R(5,'RF1',0.5,200e3,'vin_rep','vref1','RF1 200 kohm and CF1 5 pF: 0.16 MHz low-pass of vin_rep; gate load only, no DC current.')
+C(5,'CF1',5e-12,'vref1','vss')
 taps = ['vin_rep','vref2'] + ['d%d' % i for i in range(2, 8)] + ['vlo']
 for i in range(8):
     R(5,'RD%d'%(i+1),0.5,600e3,taps[i],taps[i+1],
       'RD1..RD8: 8 equal 600 kohm segments, vref2 at the first tap: vref2 = vin_rep + (vlo - vin_rep)/8.\n4.8 Mohm keeps the current from vin_rep under 100 nA (93 nA at fast, hot).' if i == 0 else '')
-C(5,'CF2',1e-12,'vref2','vss','CF2 1 pF: filters vref2 (0.5 us with the 525 kohm the divider shows at the tap).')
+C(5,'CF2',5e-12,'vref2','vss','CF2 5 pF: filters vref2 (2.6 us with the 525 kohm the divider shows at the tap); A2 gives\nvref2 a noise gain of 8, and with 1 pF the divider made 5 % of the channel noise power.')
 
 # ---------------- column 6: wire loads ----------------
 G(6, 'WIRE LOADS')

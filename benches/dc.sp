@@ -1,0 +1,110 @@
+* dc: the operating point of the channel from a transient that starts at the DC solution (the bias's
+* start-up from a supply ramp is the startup bench's), then one 40 fC charge at 5 us to find each
+* swing's extreme, at 1 nA leakage,
+* Cd 40 pF, 2 pF load, trim at the reset code 4. It prints the plan's DC table: node levels at idle
+* (4.9 us), the levels at the pulse's extremes, and the room each stack keeps. No row judges it;
+* docs/dc-levels.md tabulates it over the five corners.
+*   room_vcsa_mv: v(pc) - max v(vcsa), the PMOS cascode's Vsd at the 40 fC peak
+*   room_casc_mv: v(vcsa) - v(f) at idle, the NMOS cascode's Vds (its bottom)
+*   room_sink_mv: v(f) - v(sd), the degenerated sink's Vds
+*   room_v1_mv:   min v(v1) - v(A1's output-side folding node), A1's NMOS cascode Vds at the 40 fC dip
+*   room_v2_mv:   v(A2's mirror output node) - max v(v2), A2's PMOS cascode Vsd at the 40 fC peak
+*   tail1_mv, tail2_mv: the shaper tails' Vsd; isat_vds_mv: vdd - vgf, the Isat source's Vsd
+*   igate_na: M1's gate current into in (1 nA leakage less Mf's current)
+.include $ROOT/cells/shaper.spice
+.include $ROOT/cells/channel.spice
+vdd vdd 0 {vdd}
+cd in 0 40p
+ileak in 0 1n
+vstep st 0 pwl(0 0 5u 0 5.005u -40m)
+rst st st2 50
+ctest st2 in 1p
+xch in out t0 t1 t2 vdd 0 channel
+vt0 t0s 0 0
+rt0 t0s t0 1k
+vt1 t1s 0 0
+rt1 t1s t1 1k
+vt2 t2s 0 {vdd}
+rt2 t2s t2 1k
+cl out 0 2p
+.control
+set num_threads=1
+save v(vdd) v(in) v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out)
++ v(xch.xcsa.vgf) v(xch.vin_rep) v(xch.vref1) v(xch.vref2) v(xch.vlo) v(xch.xsh.xa1.tail) v(xch.xsh.xa2.tail)
++ v(xch.xsh.xa1.fo) v(xch.xsh.xa2.pb) @n.xch.xcsa.xmf.nsg13_lv_nmos[ids] @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
+tran 10n 11u
+meas tran vin find v(in) at=4.9u
+meas tran vcsa find v(xch.vcsa) at=4.9u
+meas tran vf find v(xch.xcsa.f) at=4.9u
+meas tran vsd find v(xch.xcsa.sd) at=4.9u
+meas tran vpc find v(xch.xcsa.pc) at=4.9u
+meas tran vsum1 find v(xch.sum1) at=4.9u
+meas tran vv1 find v(xch.v1) at=4.9u
+meas tran vv2 find v(xch.v2) at=4.9u
+meas tran vout find v(out) at=4.9u
+meas tran vgf find v(xch.xcsa.vgf) at=4.9u
+meas tran vrep find v(xch.vin_rep) at=4.9u
+meas tran vref1 find v(xch.vref1) at=4.9u
+meas tran vref2 find v(xch.vref2) at=4.9u
+meas tran vlo find v(xch.vlo) at=4.9u
+meas tran vt1 find v(xch.xsh.xa1.tail) at=4.9u
+meas tran vt2 find v(xch.xsh.xa2.tail) at=4.9u
+meas tran vsup find v(vdd) at=4.9u
+meas tran iref find @n.xch.xbias.xmref.nsg13_lv_nmos[ids] at=4.9u
+meas tran imf find @n.xch.xcsa.xmf.nsg13_lv_nmos[ids] at=4.9u
+meas tran vcsamax max v(xch.vcsa) from=5u to=11u
+meas tran pcmin min v(xch.xcsa.pc) from=5u to=11u
+meas tran v1min min v(xch.v1) from=5u to=11u
+meas tran fo1 find v(xch.xsh.xa1.fo) at=4.9u
+meas tran v2max max v(xch.v2) from=5u to=11u
+meas tran pb2 find v(xch.xsh.xa2.pb) at=4.9u
+meas tran outmax max v(out) from=5u to=11u
+let k = 1e3
+let x = vin*k
+echo "dc_vin_mv = $&x"
+let x = vcsa*k
+echo "dc_vcsa_mv = $&x"
+let x = vsum1*k
+echo "dc_sum1_mv = $&x"
+let x = vv1*k
+echo "dc_v1_mv = $&x"
+let x = vv2*k
+echo "dc_v2_mv = $&x"
+let x = vout*k
+echo "dc_out_mv = $&x"
+let x = vgf*k
+echo "dc_vgf_mv = $&x"
+let x = vrep*k
+echo "dc_vin_rep_mv = $&x"
+let x = vref1*k
+echo "dc_vref1_mv = $&x"
+let x = vref2*k
+echo "dc_vref2_mv = $&x"
+let x = vlo*k
+echo "dc_vlo_mv = $&x"
+let x = (pcmin - vcsamax)*k
+echo "room_vcsa_mv = $&x"
+let x = (vcsa - vf)*k
+echo "room_casc_mv = $&x"
+let x = (vf - vsd)*k
+echo "room_sink_mv = $&x"
+let x = vsd*k
+echo "degen_mv = $&x"
+let x = (v1min - fo1)*k
+echo "room_v1_mv = $&x"
+let x = (pb2 - v2max)*k
+echo "room_v2_mv = $&x"
+let x = (vsup - vt1)*k
+echo "tail1_mv = $&x"
+let x = (vsup - vt2)*k
+echo "tail2_mv = $&x"
+let x = (vsup - vgf)*k
+echo "isat_vds_mv = $&x"
+let x = (1n - imf)*1e9
+echo "igate_na = $&x"
+let x = iref*1e6
+echo "dc_iref_ua = $&x"
+let x = (outmax - vout)*k
+echo "peak40_mv = $&x"
+.endc
+.end

@@ -1,0 +1,86 @@
+# Design notes
+
+Each design failure met while building the channel, with its cause and its fix. Figures are
+schematic simulations at tt (1.2 V, 27 C) unless a line says otherwise; each names the bench or
+deck that showed it. Runs under build/ are not committed; the benches reproduce them.
+
+## 1. One wide finger gave a PMOS five to eighteen times too weak
+- Seen: a first characterisation of M1 as a single 3000 um finger needed Vsg 0.73..0.81 V for
+  0.7..1 mA, far above the plan's 0.60 V; the same device drawn as 60 fingers of 50 um carried
+  5 to 18 times more current at the same Vsg (tt and ff_hot, ss_cold).
+- Cause: the kit's PSP model is not meant for single fingers of hundreds of um; its width
+  dependence then gives a wrong threshold. A real layout uses fingers of a few um.
+- Fix: every device keeps W/ng at or below 10 um. M1 as 50 fingers of 10/1 um needs 0.57 V at
+  1 mA (tt), 0.50 V at ff_hot and 0.62 V at ss_cold, close to the plan.
+
+## 2. A0's gain was 45 dB, not 85 dB: the sink in triode, a weak cascode
+- Seen: first cut, 20 fC gave 95 mV at the output instead of about 150 mV, and vcsa stepped
+  42 mV instead of 100 mV (scratch pulse deck, tt). The operating point showed the 200/1 um sink
+  MN1 at Vds 0.13 V with gds 3.4 mS, and the 40/1 um NMOS cascode at gm/gds 24.
+- Cause: the kit's NMOS saturates late (about 0.2..0.3 V at a few uA per um) and its intrinsic
+  gain is low (about 30 at L = 2 um). With 150 mV of degeneration, the 0.35 V stack under vcsa
+  leaves the sink in its linear region.
+- Fix: MN1 400/1 um (2.6 uA/um); the folding node is held at 0.34 V by a booster, an
+  amplifier with a PMOS pair that drives the 80/2 um cascode's gate (a regulated cascode). The
+  bias supplies that level as vbnc. Result: A0 72 dB at 100 Hz (benches/stab.sp, tt). That is
+  still short of the plan's 85 dB. The tail row is met all the same, at 0.04 % at tt
+  (benches/pulse.sp); A0 at the corners is for the next stage.
+
+## 3. vin and vin_rep differed by 18 mV
+- Seen: in 0.634 V and vin_rep 0.616 V at tt (scratch operating point).
+- Cause: the replica's sink and load saw Vds other than the main ones (the replica sink's drain
+  sat at vin_rep, 0.3 V above the folding node), and in this kit an NMOS copy's current moves
+  15..40 % with Vds.
+- Fix: replica cascodes MNRC (on the booster's output) and MPRC (on vbpc) put the replica's
+  sink and load at the main ones' drain levels. Result: vin - vin_rep is 4 mV or less at tt
+  (benches/dc.sp).
+
+## 4. The first shaper peaked late, at 1.14..1.23 us
+- Seen: 1.23 us, then 1.14 us at the middle trim code (scratch pulse deck).
+- Cause: the CSA's own rise (about 0.1 us to its peak), the amplifiers' finite speed and the
+  substrate capacitance of long rppd resistors all delay the peak beyond 2.tau0.
+- Fix: the three time constants sit 15 % below 0.5 us: rtrim unit 106 kohm, C2 0.288 pF.
+  Result: 0.995 us at code 3 (benches/pulse.sp, tt), and the ladder spans 0.91..1.17 us at
+  27 C (benches/trim.py, tt).
+
+## 5. The bias was the channel's largest noise source
+- Seen: ENC 2830 e at Cd 40 pF, 1 nA (benches/noise.py, tt). A study that replaced bias outputs
+  with ideal sources (scratch, tt): 2118 e with vbn ideal, 1751 e with vbnc ideal, 1354 e with
+  all four A0 bias lines ideal, 1286 e with every bias output ideal.
+- Cause: the booster holds the folding node at vbnc, so vbnc's noise (its 47 kohm resistor and
+  its current sources) reaches vcsa through the output conductance of the sink and of M1; vbn's
+  83:1 mirror copies its replica's noise, and its 2 Mohm rppd filter adds its own.
+- Fix: vbnc filtered (2 x 5 Mohm rhigh, 10 pF); vbn's filter 2 x 5 Mohm rhigh with 20 pF;
+  vbp's 5 Mohm rhigh with 10 pF. Intermediate result with 2 Mohm rppd and 10 pF on vbnc:
+  1770 e; with the rhigh filters, 1465 e (benches/noise.py, tt). The filtered lines settle within
+  about 1 ms of power-up: a bench that ramps the supply and waits for them (power, dc) took over
+  ten minutes a corner, so those two start from the DC solution; benches/startup.sp keeps the
+  supply ramps (1 us, 1 ms) for the start-up row.
+- Still open: the channel's own noise (1286 e with an ideal bias) is above the 1000 e row; see
+  the pending list and the README's results.
+
+## 6. ngspice's per-device noise summary does not add up with the kit's OSDI models
+- Seen: the integrated noise summary (noise2) gave device totals that copy input-referred
+  figures, and parts that add to 23 times the total output noise.
+- Fix: benches/noise.py ranks devices by their own output-noise spectra in the noise1 plot,
+  which add up: M1 thermal 2.4 % and M1 flicker 5.1 % of the total at the first cut agree with a
+  hand estimate (440 e thermal).
+
+## 7. ngspice numbers its plots on across analyses
+- Seen: `setplot noise1` failed after three transients and an operating point: the noise plots
+  were named noise3 and noise4.
+- Fix: the noise and AC runs of benches/noise.py are a deck of their own, with the trim code
+  chosen by the first deck.
+
+## 8. vref1 = vin_rep, not vin_rep + 0.1 V (a change from the plan)
+- The plan held sum1 at vin_rep + 0.1 V. Then the pole-zero copies Mp do not see Mf's terminal
+  voltages. Their source sits 0.1 V above Mf's, so they carry N x (Isat - leakage) of DC
+  current into sum1 instead of N x leakage. At tt that is 5 x 7 nA through R1, and it moves v2's
+  baseline by about 0.12 V with Isat's spread. The first shaper stage's PMOS tail also lacks
+  headroom at ss_cold with the input 0.1 V higher (1.08 - 0.56 V against Vsg 0.5 V + 0.1 V).
+- With vref1 = vin_rep, the copies carry N x leakage. v1 still keeps its room at ss_cold
+  (vin 0.46 V less 0.22 V at 40 fC) against A1's 0.2 V NMOS stack; docs/dc-levels.md measures it.
+
+## 9. The sink and load mirrors of the bias sat in this kit's knee
+- Seen (bias bench, tt): A0's 80/2 um PMOS load carried 44.5 uA instead of 50 uA at 0.12 V Vsd.
+- Fix: RDPC 27 kohm gives the load 0.16 V.
