@@ -3,7 +3,7 @@
 A command bench (signoff runs it once per corner and sample, from the project's root, with
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set). For each case it writes a deck
 into SIGNOFF_DIR that includes the corner's header, the leaf netlist and the levels above, then:
-  1. chooses the trim code at 27 C as benches/pulse.sp does (its 'trim search' lines, read from it),
+  1. chooses the trim code at 27 C as the pulse bench does (benches/tb.py),
   2. at the corner's temperature: a 20 fC transient at 1 nA leakage for the gain (peak per charge),
   3. .noise at v(out) (one-sided density, V/sqrt(Hz)), 1 Hz to 100 MHz,
   4. .ac with a 1 A current into the input for the transimpedance h_i, which carries the leakage's
@@ -19,28 +19,21 @@ Exits non-zero when a simulation or a measurement fails.
 """
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
+from benches import tb  # noqa: E402
 from fantail.measure import (  # noqa: E402
     MeasureError, enc_parts, enc_slope, integrate_psd, pulse_figures, read_wrdata, step_time)
 
-ILEAK = 1e-9
+ILEAK = "1n"
+ILEAK_A = 1e-9
 QTEST = 20e-15
 # the degeneration resistors and the bias replica's, shorted in the copy without degeneration
 DEGEN = [("xcsa", "XRD"), ("xcsa", "XRDR"), ("xbias", "XRDN")]
-
-
-def search_lines():
-    text = open(os.path.join(ROOT, "benches", "pulse.sp")).read()
-    m = re.search(r"\* trim search: begin\n(.*?)\* trim search: end\n", text, re.S)
-    if not m:
-        raise RuntimeError("benches/pulse.sp has no 'trim search' block")
-    return m.group(1)
 
 
 def short_degeneration(netlist, replica_scale=1.0):
@@ -71,24 +64,23 @@ def short_degeneration(netlist, replica_scale=1.0):
     return "\n".join(out) + "\n"
 
 
-def deck(tag, header, netlist_path, cd, code=None):
-    """The case's deck. With code None: the trim search and the gain transient; with a code: the
-    .noise and .ac runs at that code (a deck of their own, so that ngspice names their plots
-    noise1 and noise2)."""
-    if code is None:
-        bits = "tc0=1 tc1=1 tc2=0"
-        control = f"""save v(out) v(st2) v(tcel)
-{search_lines()}option temp=$tcv
-reset
+def run_case(tag, header, netlist_path, cd, workdir):
+    """ENC parts, gain (V/C), sink current (uA) and trim code of one case."""
+    code, _ = tb.pick_code(workdir, header, netlist_path, cd=cd, ileak=ILEAK)
+    body = tb.fixture(tb.SEARCH_STEP, code, cd=cd, ileak=ILEAK)
+    out = tb.run(workdir, tag, header, netlist_path, body,
+                 f"""save v(out) v(st2) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
 tran 5n 6u
 wrdata {tag}_tran.dat v(out) v(st2)
-let isink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
+let isink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]
 echo "sink_ua = $&isink"
-echo "trim_code = $cv"
-"""
-    else:
-        bits = f"tc0={code & 1} tc1={(code >> 1) & 1} tc2={(code >> 2) & 1}"
-        control = f"""noise v(out) vstep dec 20 1 100meg 1
+""")
+    m = re.search(r"sink_ua = (\S+)", out)
+    if not m:
+        raise tb.BenchError(f"{tag}: no sink current printed")
+    isink = float(m.group(1)) * 1e6
+    # the noise and AC runs in a deck of their own, so that ngspice names their plots noise1, noise2
+    tb.run(workdir, tag + "_noise", header, netlist_path, body, f"""noise v(out) vstep dec 20 1 100meg 1
 setplot noise1
 wrdata {tag}_noise.dat onoise_spectrum
 set filetype=ascii
@@ -97,68 +89,13 @@ alter vstep ac=0
 alter iac ac=1
 ac dec 20 1 100meg
 wrdata {tag}_hi.dat v(out)
-"""
-    return f"""* noise case {tag}
-.include {header}
-.include {netlist_path}
-.include {ROOT}/cells/shaper.spice
-.include {ROOT}/cells/channel.spice
-.param {bits} qtrain=0
-vdd vdd 0 {{vdd}}
-cd in 0 {cd}
-ileak in 0 {ILEAK}
-vstep st 0 dc 0 ac 1 pwl(0 0 2u 0 2.005u -20m)
-rst st st2 50
-ctest st2 in 1p
-iac in 0 dc 0 ac 0
-xch in out t0 t1 t2 vdd 0 channel
-vt0 t0s 0 {{vdd*tc0}}
-rt0 t0s t0 1k
-vt1 t1s 0 {{vdd*tc1}}
-rt1 t1s t1 1k
-vt2 t2s 0 {{vdd*tc2}}
-rt2 t2s t2 1k
-cl out 0 2p
-btc tcel 0 v=temper
-rtc tcel 0 1meg
-.control
-set num_threads=1
-{control}.endc
-.end
-"""
-
-
-def ngspice(path, workdir):
-    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    with open(path[:-3] + ".log", "w") as fh:
-        fh.write(out)
-    if proc.returncode != 0 or re.search(r"^\s*Error|failed!", out, re.M):
-        raise RuntimeError(f"ngspice failed on {path} (see its .log)")
-    return out
-
-
-def run_case(tag, header, netlist_path, cd, workdir):
-    path = os.path.join(workdir, f"{tag}.sp")
-    with open(path, "w") as fh:
-        fh.write(deck(tag, header, netlist_path, cd))
-    out = ngspice(path, workdir)
-    m = re.search(r"sink_ua = (\S+)", out)
-    isink = float(m.group(1)) * 1e6 if m else float("nan")
-    m = re.search(r"trim_code = (\S+)", out)
-    if not m:
-        raise RuntimeError(f"{path}: no trim code printed")
-    code = int(float(m.group(1)))
-    path = os.path.join(workdir, f"{tag}_noise.sp")
-    with open(path, "w") as fh:
-        fh.write(deck(tag, header, netlist_path, cd, code))
-    ngspice(path, workdir)
+""")
     t, (vout, vst) = read_wrdata(os.path.join(workdir, f"{tag}_tran.dat"), 2)
     fig = pulse_figures(t, vout, step_time(t, vst), tail_after=1e-6)
     gain = fig["peak"] / QTEST
     f, (on,) = read_wrdata(os.path.join(workdir, f"{tag}_noise.dat"), 1)
     fh_, (hi,) = read_wrdata(os.path.join(workdir, f"{tag}_hi.dat"), 1, complex_=True)
-    parts = enc_parts(f, on, gain, ileak=ILEAK, f_h=np.real(fh_), h_i=hi)
+    parts = enc_parts(f, on, gain, ileak=ILEAK_A, f_h=np.real(fh_), h_i=hi)
     return parts, gain, isink, code
 
 
@@ -204,13 +141,8 @@ def contributors(workdir, tag):
 
 
 def main():
-    workdir = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (workdir and header and netlist):
-        print("noise: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
-        return 2
     try:
+        workdir, header, netlist = tb.env()
         nodegen = os.path.join(workdir, "netlist_nodegen.spice")
         with open(nodegen, "w") as fh:
             fh.write(short_degeneration(open(netlist).read()))
@@ -225,7 +157,7 @@ def main():
                 fh.write(short_degeneration(open(netlist).read(), ind / i40))
             pnd, _, ind, _ = run_case("nodegen", header, nodegen, "40p", workdir)
         top = contributors(workdir, "cd40")
-    except (MeasureError, RuntimeError, OSError) as exc:
+    except (MeasureError, RuntimeError, OSError) as exc:  # tb.BenchError is a RuntimeError
         print(f"noise: {exc}", file=sys.stderr)
         return 1
     print(f"enc_e = {p40['enc_e']:.1f}")

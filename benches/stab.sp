@@ -4,10 +4,11 @@
 * The blocks are wired as in cells/channel.spice, with the three probes in those joins. Each loop takes
 * two AC runs (voltage, then current injection); benches/stab_post.py combines them into T(f) and prints
 * csa_pm_deg, sh1_pm_deg, sh2_pm_deg, the crossing frequencies and csa_a0_db (A0 at 100 Hz).
-* Trim at the reset code 4 through 1 kohm; operating point from the full bias with its start-up.
+* Trim at the reset code 4 through 1 kohm; operating point from the full bias with its start-up. The
+* probes' AC sources are altered between runs (no re-read of the netlist), so every run keeps one
+* operating point.
 .include $ROOT/cells/shaper.spice
 .param cd=40p
-.param av0=0 ai0=0 av1=0 ai1=0 av2=0 ai2=0
 vdd vdd 0 {vdd}
 cdet in 0 {max(cd,1e-18)}
 ctest in st2 1p
@@ -17,12 +18,12 @@ xsh sum1 vref1 vref2 v1o v1 v2o v2 t0 t1 t2 vbps vbpcs vbns vbncs vdd 0 shaper
 xsf v2o out vbsf vdd 0 sf_buf
 xbias vin_rep vref1 vref2 vlo vbn vbnc vbp vbpc vbps vbpcs vbns vbncs vbsf visat vdd 0 bias
 * probes: a voltage source from the amplifier's side to the network's side, a current source into the latter
-vp0 vcsa fb dc 0 ac {av0}
-ip0 0 fb dc 0 ac {ai0}
-vp1 v1o v1 dc 0 ac {av1}
-ip1 0 v1 dc 0 ac {ai1}
-vp2 v2o v2 dc 0 ac {av2}
-ip2 0 v2 dc 0 ac {ai2}
+vp0 vcsa fb dc 0 ac 0
+ip0 0 fb dc 0 ac 0
+vp1 v1o v1 dc 0 ac 0
+ip1 0 v1 dc 0 ac 0
+vp2 v2o v2 dc 0 ac 0
+ip2 0 v2 dc 0 ac 0
 vt0 t0s 0 0
 rt0 t0s t0 1k
 vt1 t1s 0 0
@@ -35,43 +36,37 @@ set num_threads=1
 op
 let iref = @n.xbias.xmref.nsg13_lv_nmos[ids]
 echo "stab_iref_ua = $&iref"
-alterparam av0=1
-reset
-ac dec 20 10 1g
+alter vp0 ac = 1
+ac dec 20 1m 1g
 let vx1 = v(vcsa)
 let vy1 = v(fb)
 let vin1 = v(in)
 set pv = $curplot
-alterparam av0=0
-alterparam ai0=1
-reset
-ac dec 20 10 1g
+alter vp0 ac = 0
+alter ip0 ac = 1
+ac dec 20 1m 1g
 let iv2 = i(vp0)
 wrdata stab_csa.dat {$pv}.vx1 {$pv}.vy1 iv2 {$pv}.vin1
-alterparam ai0=0
-alterparam av1=1
-reset
-ac dec 20 10 1g
+alter ip0 ac = 0
+alter vp1 ac = 1
+ac dec 20 1m 1g
 let vx1 = v(v1o)
 let vy1 = v(v1)
 set pv = $curplot
-alterparam av1=0
-alterparam ai1=1
-reset
-ac dec 20 10 1g
+alter vp1 ac = 0
+alter ip1 ac = 1
+ac dec 20 1m 1g
 let iv2 = i(vp1)
 wrdata stab_sh1.dat {$pv}.vx1 {$pv}.vy1 iv2
-alterparam ai1=0
-alterparam av2=1
-reset
-ac dec 20 10 1g
+alter ip1 ac = 0
+alter vp2 ac = 1
+ac dec 20 1m 1g
 let vx1 = v(v2o)
 let vy1 = v(v2)
 set pv = $curplot
-alterparam av2=0
-alterparam ai2=1
-reset
-ac dec 20 10 1g
+alter vp2 ac = 0
+alter ip2 ac = 1
+ac dec 20 1m 1g
 let iv2 = i(vp2)
 wrdata stab_sh2.dat {$pv}.vx1 {$pv}.vy1 iv2
 .endc

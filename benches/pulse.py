@@ -1,0 +1,38 @@
+"""pulse bench: one 20 fC charge into the channel, Cd 40 pF, 2 pF load, at the row's leakage.
+
+A command bench (once per corner and sample). The trim code is chosen first at 27 C for the
+corner's process (benches/tb.py: codes 3 and 4 and the line through them), then held for the run at
+the corner. Prints peak_mv (the output peak above baseline), tpeak_us (from the test step's 50 %
+point to the peak), tail_pct (deviation from baseline 5 us after the peak, either sign, in % of the
+peak), baseline_mv and trim_code. Exits non-zero when a simulation or a measurement fails.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from benches import tb  # noqa: E402
+from fantail.measure import MeasureError, pulse_figures, read_wrdata, step_time  # noqa: E402
+
+
+def main():
+    try:
+        workdir, header, netlist = tb.env()
+        ileak = os.environ.get("SIGNOFF_ILEAK", "0")
+        code, _ = tb.pick_code(workdir, header, netlist, ileak=ileak)
+        tb.run(workdir, "pulse", header, netlist, tb.fixture(tb.SEARCH_STEP, code, ileak=ileak),
+               "save v(out) v(st2)\ntran 5n 9u\nwrdata pulse.dat v(out) v(st2)\n")
+        t, (vout, vst) = read_wrdata(os.path.join(workdir, "pulse.dat"), 2)
+        fig = pulse_figures(t, vout, step_time(t, vst))
+    except (MeasureError, tb.BenchError, OSError) as exc:
+        print(f"pulse: {exc}", file=sys.stderr)
+        return 1
+    print(f"peak_mv = {fig['peak'] * 1e3:.3f}")
+    print(f"tpeak_us = {fig['tpeak'] * 1e6:.4f}")
+    print(f"tail_pct = {fig['tail_pct']:.4f}")
+    print(f"baseline_mv = {fig['baseline'] * 1e3:.2f}")
+    print(f"trim_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+"""The channel's test fixture and the trim search, shared by the command benches.
+
+Every bench deck here includes the corner's header ($SIGNOFF_HEADER: the kit's model sections,
+.temp, .param vdd, the mismatch seed), the leaf netlist ($SIGNOFF_NETLIST) and the levels above
+(cells/shaper.spice, cells/channel.spice). The fixture is the channel as a user wires it: the strip
+(Cd, and its leakage of the signal's sign), a test charge from a voltage step with a 5 ns edge
+through 50 ohm into a 1 pF test capacitor (1 mV = 1 fC, negative charge), the trim bits from
+sources through 1 kohm, and the 2 pF load.
+
+The trim code is chosen at 27 C for the corner's process in a deck of its own (.temp 27 after the
+header): changing the temperature inside one ngspice run (option temp) left the kit's OSDI models
+in a state whose transients drifted away at ss (docs/design-notes.md).
+"""
+import os
+import re
+import subprocess
+
+from fantail.measure import MeasureError, pulse_figures, read_wrdata, step_time
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+RESET_CODE = 4
+TARGET_S = 1.0e-6
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or printed what a bench cannot read."""
+
+
+def env():
+    """(workdir, header, netlist) from the environment signoff sets for a command bench."""
+    workdir = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (workdir and header and netlist):
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return workdir, header, netlist
+
+
+def bits(code):
+    if not 0 <= code <= 7:
+        raise BenchError(f"trim code {code} outside 0..7")
+    return code & 1, (code >> 1) & 1, (code >> 2) & 1
+
+
+def fixture(step, code=RESET_CODE, cd="40p", ileak="1n"):
+    """The channel with its strip, test charge (step: a PWL list of 'time value' pairs), trim and load."""
+    b0, b1, b2 = bits(code)
+    return f"""vdd vdd 0 {{vdd}}
+cd in 0 {cd}
+ileak in 0 {ileak}
+vstep st 0 dc 0 ac 1 pwl({step})
+rst st st2 50
+ctest st2 in 1p
+iac in 0 dc 0 ac 0
+xch in out t0 t1 t2 vdd 0 channel
+vt0 t0s 0 {{vdd*{b0}}}
+rt0 t0s t0 1k
+vt1 t1s 0 {{vdd*{b1}}}
+rt1 t1s t1 1k
+vt2 t2s 0 {{vdd*{b2}}}
+rt2 t2s t2 1k
+cl out 0 2p
+"""
+
+
+def run(workdir, name, header, netlist, body, control, temp27=False):
+    """Writes NAME.sp into workdir, runs ngspice there and returns its output; fails on any error."""
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(f"""* {name}
+.include {header}
+{'.temp 27' if temp27 else ''}
+.include {netlist}
+.include {ROOT}/cells/shaper.spice
+.include {ROOT}/cells/channel.spice
+{body}.control
+set num_threads=1
+{control}.endc
+.end
+""")
+    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    out = proc.stdout + proc.stderr
+    with open(os.path.join(workdir, name + ".log"), "w") as fh:
+        fh.write(out)
+    if proc.returncode != 0 or re.search(r"^\s*Error|failed!", out, re.M):
+        raise BenchError(f"ngspice failed on {path} (see {name}.log)")
+    return out
+
+
+def tpeak_of(workdir, dat, tail_after=1e-6):
+    """Peaking time of the pulse in DAT (v(out), v(st2)): from the step's 50 % point to the peak."""
+    t, (vout, vst) = read_wrdata(os.path.join(workdir, dat), 2)
+    return pulse_figures(t, vout, step_time(t, vst), tail_after=tail_after)["tpeak"]
+
+
+SEARCH_STEP = "0 0 2u 0 2.005u -20m"
+
+
+def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search"):
+    """Peaking times (s) at 27 C for each code of CODES, one 20 fC charge each, in one deck whose
+    trim sources are altered between runs (the netlist is not re-read)."""
+    control = "save v(out) v(st2) v(vdd)\nop\nset vddv = $&v(vdd)\n"
+    for code in codes:
+        b0, b1, b2 = bits(code)
+        for k, b in enumerate((b0, b1, b2)):
+            control += f"let x = {b}*$vddv\nset x{k} = $&x\nalter vt{k} dc = $x{k}\n"
+        control += f"tran 10n 5u\nwrdata {tag}_code{code}.dat v(out) v(st2)\n"
+    run(workdir, tag, header, netlist, fixture(SEARCH_STEP, RESET_CODE, cd, ileak), control, temp27=True)
+    try:
+        return {code: tpeak_of(workdir, f"{tag}_code{code}.dat") for code in codes}
+    except MeasureError as exc:
+        raise BenchError(f"trim search: {exc}") from None
+
+
+def pick_code(workdir, header, netlist, cd="40p", ileak="1n"):
+    """The code whose peaking time at 27 C lies nearest 1.0 us, from two runs (codes 3 and 4) and
+    the straight line through them (the ladder is linear in the code), held inside 0..7."""
+    tp = sweep_27c(workdir, header, netlist, (3, 4), cd, ileak)
+    slope = tp[4] - tp[3]
+    if not slope > 0:
+        raise BenchError(f"trim search: peaking time does not rise with the code ({tp[3]:.4g} s, {tp[4]:.4g} s)")
+    code = int(round(3 + (TARGET_S - tp[3]) / slope))
+    return min(7, max(0, code)), tp

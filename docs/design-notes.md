@@ -84,3 +84,29 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 ## 9. The sink and load mirrors of the bias sat in this kit's knee
 - Seen (bias bench, tt): A0's 80/2 um PMOS load carried 44.5 uA instead of 50 uA at 0.12 V Vsd.
 - Fix: RDPC 27 kohm gives the load 0.16 V.
+
+## 10. A temperature change inside one ngspice run left ss transients drifting
+- Seen: the trim search at 27 C, done with `option temp=27` and `alterparam`/`reset` in the same run
+  as the corner's, gave outputs that fell by 50..90 mV within 2 us for some codes at ss_cold (trim
+  bench, ss_cold), while a deck parsed at `.temp 27` found a sound operating point for the same codes.
+- Fix: the 27 C search runs in a deck of its own (`.temp 27` after the header, benches/tb.py), and
+  codes are changed by altering the trim sources, not by re-reading the netlist. pulse and linearity
+  became command benches for this.
+- Still open: some ss runs drift all the same (5 of 60 mismatch runs at ss_cold, the trim sweep at
+  27 C for the ss process, the noise bench at ss_cold): see item 12.
+
+## 11. The CSA loop's DC gain is negative at ff_cold (stab bench)
+- Seen: with no leakage, the probe gives T = -3900 at 1 mHz at ff_cold: a change at fb lowers in
+  (vin/v(fb) = -0.15 at DC), though Mf alone would raise it. Transients at ff_cold (pulse, 0 nA)
+  behave.
+- Not found yet. A suspect: a path from fb to vgf (the gate leakage of the five Mp copies into a
+  node of about 1 Mohm) that makes Mf carry more as fb rises, when Mf conducts from in to fb.
+  Listed in signoff/pending (csa_pm).
+
+## 12. Some ss runs leave their operating point
+- Seen: at ss_cold (and for the ss process at 27 C) a few transients start at a DC solution and
+  the output then falls by tens of mV in microseconds; the stab bench's AC operating point at
+  ss_cold has every loop dead (T near 1e-11).
+- Not found yet; the DC loops through the replica (vin_rep feeds vgf, vref1 and, through MNRC, the
+  booster's output) and the booster's own loop are the first to open in the corner stage. Listed in
+  signoff/pending (ss_cold_drift and the rows it hides).
