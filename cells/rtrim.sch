@@ -76,7 +76,7 @@ C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=t0}
 C {lab_pin.sym} 620 -170 0 1 {name=l31 lab=b}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=vdd}
 T {MN1..4 / MP1..4: transmission gates 4/0.13 and 8/0.13 across the segments: on-resistance near
-0.5 kohm at the 0.45..0.85 V node levels, 7 % of one step (0.4 % of the unit), so its spread over
+0.5 kohm at the 0.45..0.85 V node levels, about 8 % of one step (0.5 % of the unit), so its spread over
 temperature stays far inside the trim's residual.} 400 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
