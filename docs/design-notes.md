@@ -102,6 +102,9 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 - Not found yet. A suspect: a path from fb to vgf (the gate leakage of the five Mp copies into a
   node of about 1 Mohm) that makes Mf carry more as fb rises, when Mf conducts from in to fb.
   Listed in signoff/pending (csa_pm).
+- A second sign of the same path: at tt (Cd 0) the probe's loop gain is about 95 dB below 10 Hz,
+  while A0 alone (vcsa/in) is 74.6 dB at 100 Hz; with Mf alone closing the loop at DC the two would
+  agree. The crossing (phase margin 54.9 deg at tt, Cd 0) lies far above, where Cf closes the loop.
 
 ## 12. Some ss runs leave their operating point
 - Seen: at ss_cold (and for the ss process at 27 C) a few transients start at a DC solution and
