@@ -3,7 +3,7 @@
 * swing's extreme, at 1 nA leakage,
 * Cd 40 pF, 2 pF load, trim at the reset code 4. It prints the plan's DC table: node levels at idle
 * (4.9 us), the levels at the pulse's extremes, and the room each stack keeps. No row judges it;
-* docs/dc-levels.md tabulates it over the five corners.
+* doc/dc-levels.md tabulates it over the five corners.
 *   room_vcsa_mv: v(pc) - max v(vcsa), the PMOS cascode's Vsd at the 40 fC peak
 *   room_casc_mv: v(vcsa) - v(f) at idle, the NMOS cascode's Vds (its bottom)
 *   room_sink_mv: v(f) - v(sd), the degenerated sink's Vds

@@ -9,7 +9,7 @@ sources through 1 kohm, and the 2 pF load.
 
 The trim code is chosen at 27 C for the corner's process in a deck of its own (.temp 27 after the
 header): changing the temperature inside one ngspice run (option temp) left the kit's OSDI models
-in a state whose transients drifted away at ss (docs/design-notes.md).
+in a state whose transients drifted away at ss (doc/design-notes.md).
 """
 import os
 import re

@@ -20,7 +20,7 @@ C {opin.sym} -1700 -740 0 0 {name=p13 lab=vbsf}
 C {opin.sym} -1700 -710 0 0 {name=p14 lab=visat}
 C {iopin.sym} -1700 -680 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -1700 -650 0 0 {name=p16 lab=vss}
-T {bias (typed out by cells/bias_sch.py from its device table): the readout channel's bias (A0, shaper amplifiers A1 A2, output follower), 76 uA at 1.2 V, 27 C.
+T {bias: the readout channel's bias (A0, shaper amplifiers A1 A2, output follower), 76 uA at 1.2 V, 27 C.
 Two currents set everything: P, the constant-gm (beta-multiplier) core, Iref = 5 uA at 27 C, which keeps
 gm ~ 1/RCORE for the amplifiers (it spans 3.6 to 7.1 uA over the five corners), and C, a Vgs/R current that
 rises where P falls (slow process, high resistance, cold). P and C are handed out in unit fingers (2.5u/2u,

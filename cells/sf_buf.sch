@@ -7,7 +7,7 @@ E {}
 T {sf_buf: NMOS source follower from the second shaper stage (v2) to the pad-side load (2 pF).
 out = in - Vgs; the bias sets in (vlo) at a replica's Vgs plus 0.12 V above vss, and the second
 stage holds v2 within about 55 mV of vlo, so out idles at 0.16..0.22 V over the five corners
-(docs/dc-levels.md) and the sink keeps its weak-inversion saturation (Vds > 4 UT).
+(doc/dc-levels.md) and the sink keeps its weak-inversion saturation (Vds > 4 UT).
 Gain is about 1/n (body effect, bulk at vss), near 0.8.} -400 -460 0 0 0.25 0.25 {}
 C {ipin.sym} -380 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -380 -270 0 0 {name=p2 lab=out}

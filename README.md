@@ -34,9 +34,9 @@ come. What is not met is listed in `signoff/pending` and in the results below.
 | channel | cells/channel.spice | the four blocks joined (hand-written SPICE) |
 
 The leaves are xschem schematics with the reason for each size beside the device; `make netlists`
-writes them to build/cells/. Design failures met so far and their fixes: docs/design-notes.md.
-The review of the plan and what closed each finding: docs/design-review.md. The operating point
-over the five corners: docs/dc-levels.md.
+writes them to build/cells/. Design failures met so far and their fixes: doc/design-notes.md.
+The review of the plan and what closed each finding: doc/design-review.md. The operating point
+over the five corners: doc/dc-levels.md.
 
 ## Results
 
@@ -91,4 +91,4 @@ project uses and calls `make test`.
   linear fit and INL, ENC from .noise, loop gain and phase margin), tested by tests/test_measure.py
 - signoff/: channel.toml (the configuration), channel.limits.toml (an equal copy of the lock),
   pending (what is not met or not built, with reasons)
-- docs/: design notes, the review table, the DC levels
+- doc/: design notes, the review table, the DC levels

@@ -79,7 +79,7 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   baseline by about 0.12 V with Isat's spread. The first shaper stage's PMOS tail also lacks
   headroom at ss_cold with the input 0.1 V higher (1.08 - 0.56 V against Vsg 0.5 V + 0.1 V).
 - With vref1 = vin_rep, the copies carry N x leakage. v1 still keeps its room at ss_cold
-  (vin 0.46 V less 0.22 V at 40 fC) against A1's 0.2 V NMOS stack; docs/dc-levels.md measures it.
+  (vin 0.46 V less 0.22 V at 40 fC) against A1's 0.2 V NMOS stack; doc/dc-levels.md measures it.
 
 ## 9. The sink and load mirrors of the bias sat in this kit's knee
 - Seen (bias bench, tt): A0's 80/2 um PMOS load carried 44.5 uA instead of 50 uA at 0.12 V Vsd.
