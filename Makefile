@@ -22,6 +22,11 @@ sim: netlists
 	@if [ -z "$(BENCH)" ]; then echo "make sim: give BENCH=pulse|linearity|trim|noise|stab|startup|power|rate|dc" >&2; exit 2; fi
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
+# the crossings of supply, temperature and passives outside CI; results in doc/crossings.md
+crossings: netlists
+	@mkdir -p build
+	@set -o pipefail; for b in pulse stab startup dc; do signoff sim crossings/channel.toml $$b; done | tee build/crossings.log
+
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 

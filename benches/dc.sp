@@ -1,16 +1,4 @@
-* dc: the operating point of the channel from a transient that starts at the DC solution (the bias's
-* start-up from a supply ramp is the startup bench's), then one 40 fC charge at 5 us to find each
-* swing's extreme, at 1 nA leakage,
-* Cd 40 pF, 2 pF load, trim at the reset code 4. It prints the plan's DC table: node levels at idle
-* (4.9 us), the levels at the pulse's extremes, and the room each stack keeps. No row judges it;
-* doc/dc-levels.md tabulates it over the five corners.
-*   room_vcsa_mv: v(pc) - max v(vcsa), the PMOS cascode's Vsd at the 40 fC peak
-*   room_casc_mv: v(vcsa) - v(f) at idle, the NMOS cascode's Vds (its bottom)
-*   room_sink_mv: v(f) - v(sd), the degenerated sink's Vds
-*   room_v1_mv:   min v(v1) - v(A1's output-side folding node), A1's NMOS cascode Vds at the 40 fC dip
-*   room_v2_mv:   v(A2's mirror output node) - max v(v2), A2's PMOS cascode Vsd at the 40 fC peak
-*   tail1_mv, tail2_mv: the shaper tails' Vsd; isat_vds_mv: vdd - vgf, the Isat source's Vsd
-*   igate_na: M1's gate current into in (1 nA leakage less Mf's current)
+* dc
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/channel.spice
 vdd vdd 0 {vdd}
@@ -29,10 +17,13 @@ rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-save v(vdd) v(in) v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out)
+save v(vdd) v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids] v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out)
 + v(xch.xcsa.vgf) v(xch.vin_rep) v(xch.vref1) v(xch.vref2) v(xch.vlo) v(xch.xsh.xa1.tail) v(xch.xsh.xa2.tail)
 + v(xch.xsh.xa1.fo) v(xch.xsh.xa2.pb) @n.xch.xcsa.xmf.nsg13_lv_nmos[ids] @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
 tran 10n 11u
+let opc_vin = v(in)[0]*1e3
+let opc_sink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]*1e6
+echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
 meas tran vin find v(in) at=4.9u
 meas tran vcsa find v(xch.vcsa) at=4.9u
 meas tran vf find v(xch.xcsa.f) at=4.9u

@@ -1,22 +1,3 @@
-"""noise bench: ENC of the channel from .noise at the output, referred through the measured gain.
-
-A command bench (signoff runs it once per corner and sample, from the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set). For each case it writes a deck
-into SIGNOFF_DIR that includes the corner's header, the leaf netlist and the levels above, then:
-  1. chooses the trim code at 27 C as the pulse bench does (benches/tb.py),
-  2. at the corner's temperature: a 20 fC transient at 1 nA leakage for the gain (peak per charge),
-  3. .noise at v(out) (one-sided density, V/sqrt(Hz)), 1 Hz to 100 MHz,
-  4. .ac with a 1 A current into the input for the transimpedance h_i, which carries the leakage's
-     shot noise 2.q.I (ngspice's current sources are noiseless) to the output.
-ENC = sqrt(integral of onoise^2 + 2.q.I.|h_i|^2) / gain / q (fantail.measure.enc_parts).
-Cases: Cd 40 pF (enc_e), Cd 20 pF (for enc_slope_e_pf), and Cd 40 pF with the degeneration resistors
-shorted (RD and RDR in csa_core, and the vbn replica's in bias) so that the replica keeps the sinks'
-currents (enc_nodegen_e; the replica's width is corrected once from the measured current, and the
-sink currents of both are printed). The five largest contributors to
-the output noise power at Cd 40 pF (from ngspice's per-device noise spectra) are printed as
-noise_top1..5 lines on standard error and as their shares (top1_pct..top5_pct).
-Exits non-zero when a simulation or a measurement fails.
-"""
 import os
 import re
 import sys
@@ -27,7 +8,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 from benches import tb  # noqa: E402
 from fantail.measure import (  # noqa: E402
-    MeasureError, enc_parts, enc_slope, integrate_psd, pulse_figures, read_wrdata, step_time)
+    Q_E, MeasureError, enc_parts, enc_slope, noise_groups, pulse_figures, read_wrdata, step_time)
 
 ILEAK = "1n"
 ILEAK_A = 1e-9
@@ -64,9 +45,8 @@ def short_degeneration(netlist, replica_scale=1.0):
     return "\n".join(out) + "\n"
 
 
-def run_case(tag, header, netlist_path, cd, workdir):
-    """ENC parts, gain (V/C), sink current (uA) and trim code of one case."""
-    code, _ = tb.pick_code(workdir, header, netlist_path, cd=cd, ileak=ILEAK)
+def run_case(tag, header, netlist_path, cd, workdir, code):
+    """ENC parts, gain (V/C) and sink current (uA) of one case."""
     body = tb.fixture(tb.SEARCH_STEP, code, cd=cd, ileak=ILEAK)
     out = tb.run(workdir, tag, header, netlist_path, body,
                  f"""save v(out) v(st2) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
@@ -75,7 +55,7 @@ wrdata {tag}_tran.dat v(out) v(st2)
 let isink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]
 echo "sink_ua = $&isink"
 """)
-    m = re.search(r"sink_ua = (\S+)", out)
+    m = re.search(r"^sink_ua = (\S+)", out, re.M)
     if not m:
         raise tb.BenchError(f"{tag}: no sink current printed")
     isink = float(m.group(1)) * 1e6
@@ -89,6 +69,7 @@ alter vstep ac=0
 alter iac ac=1
 ac dec 20 1 100meg
 wrdata {tag}_hi.dat v(out)
+op
 """)
     t, (vout, vst) = read_wrdata(os.path.join(workdir, f"{tag}_tran.dat"), 2)
     fig = pulse_figures(t, vout, step_time(t, vst), tail_after=1e-6)
@@ -96,7 +77,7 @@ wrdata {tag}_hi.dat v(out)
     f, (on,) = read_wrdata(os.path.join(workdir, f"{tag}_noise.dat"), 1)
     fh_, (hi,) = read_wrdata(os.path.join(workdir, f"{tag}_hi.dat"), 1, complex_=True)
     parts = enc_parts(f, on, gain, ileak=ILEAK_A, f_h=np.real(fh_), h_i=hi)
-    return parts, gain, isink, code
+    return parts, gain, isink
 
 
 def read_ascii_raw(path):
@@ -122,41 +103,40 @@ def read_ascii_raw(path):
     return {n: data[:, k] for k, n in enumerate(names)}
 
 
-def contributors(workdir, tag):
-    """The five largest devices in the output noise power, from the noise1 spectra.
+GROUPS = [
+    ("m1", r"^n\.xch\.xcsa\.xm1\."),
+    ("booster", r"^n\.xch\.xcsa\.xmb"),
+    ("sink", r"^n\.xch\.xcsa\.x(rd|mn1)\."),
+    ("mf", r"^n\.xch\.xcsa\.xmf\."),
+    ("mp", r"^n\.xch\.xcsa\.xmp\d+c\."),
+    ("cascodes_load", r"^n\.xch\.xcsa\.x(mn2|mp1|mp2)\."),
+    ("a1", r"^n\.xch\.xsh\.xa1\."),
+    ("a2", r"^n\.xch\.xsh\.xa2\."),
+    ("shaper_r", r"^n\.xch\.xsh\.xr"),
+    ("bias", r"^n\.xch\.xbias\."),
+]
+M1_PARTS = {"m1_flicker": ["flicker"], "m1_channel": ["idid", "ididedge"],
+            "m1_gate": ["igig", "igs", "igd"]}
 
-    ngspice lists onoise_<device> and, for each, its parts (<device>_flicker, _idid, ...); a device's
-    spectrum is a name that no other name extends by an underscore part. (The noise2 summary of
-    ngspice with the kit's OSDI models is not used: its per-device figures do not add up.)"""
+
+def grouped(workdir, tag, gain):
+    """Each group's share of the output noise in e rms, from the noise1 spectra of one case."""
     vec = read_ascii_raw(os.path.join(workdir, f"{tag}_noise1.raw"))
     f = vec.get("frequency")
     if f is None or "onoise_spectrum" not in vec:
         raise RuntimeError(f"{tag}_noise1.raw has no frequency or onoise_spectrum")
-    total = integrate_psd(f, vec["onoise_spectrum"] ** 2)
-    names = sorted(n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum")
-    devices = [n for n in names if not any(o != n and n.startswith(o + "_") for o in names)]
-    power = {n: integrate_psd(f, vec[n] ** 2) for n in devices}
-    top = sorted(devices, key=lambda n: -power[n])[:5]
-    return [(n[len("onoise_"):], power[n], 100.0 * power[n] / total) for n in top]
+    spectra = {n: v for n, v in vec.items() if n.startswith("onoise_") and n != "onoise_spectrum"}
+    power = noise_groups(f, spectra, GROUPS, split={"m1": M1_PARTS})
+    return {g: np.sqrt(p) / gain / Q_E for g, p in power.items()}
 
 
 def main():
     try:
         workdir, header, netlist = tb.env()
-        nodegen = os.path.join(workdir, "netlist_nodegen.spice")
-        with open(nodegen, "w") as fh:
-            fh.write(short_degeneration(open(netlist).read()))
-        p40, g40, i40, code = run_case("cd40", header, netlist, "40p", workdir)
-        p20, _, _, _ = run_case("cd20", header, netlist, "20p", workdir)
-        pnd, _, ind, _ = run_case("nodegen", header, nodegen, "40p", workdir)
-        if abs(ind / i40 - 1.0) > 0.02:
-            # one correction of the replica's width brings the sinks back to the current they
-            # carry with their degeneration (a square-law or exponential device would need a
-            # second step; the printed currents show what was reached)
-            with open(nodegen, "w") as fh:
-                fh.write(short_degeneration(open(netlist).read(), ind / i40))
-            pnd, _, ind, _ = run_case("nodegen", header, nodegen, "40p", workdir)
-        top = contributors(workdir, "cd40")
+        code, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=ILEAK)
+        p40, g40, i40 = run_case("cd40", header, netlist, "40p", workdir, code)
+        groups = grouped(workdir, "cd40", g40)
+        p20, _, _ = run_case("cd20", header, netlist, "20p", workdir, code)
     except (MeasureError, RuntimeError, OSError) as exc:  # tb.BenchError is a RuntimeError
         print(f"noise: {exc}", file=sys.stderr)
         return 1
@@ -165,14 +145,30 @@ def main():
     print(f"enc_shot_e = {p40['enc_shot_e']:.1f}")
     print(f"enc20_e = {p20['enc_e']:.1f}")
     print(f"enc_slope_e_pf = {enc_slope([20.0, 40.0], [p20['enc_e'], p40['enc_e']]):.2f}")
-    print(f"enc_nodegen_e = {pnd['enc_e']:.1f}")
     print(f"gain_mv_fc = {g40 * 1e-12:.4f}")
     print(f"sink_ua = {i40:.1f}")
-    print(f"sink_nodegen_ua = {ind:.1f}")
     print(f"trim_code = {code}")
-    for k, (name, v, pct) in enumerate(top, 1):
-        print(f"noise_top{k}: {name} {pct:.1f} % of the output noise power", file=sys.stderr)
-        print(f"top{k}_pct = {pct:.1f}")
+    for g, e in groups.items():
+        print(f"noise_{g}_e = {e:.1f}")
+    sys.stdout.flush()
+
+    # DEGENERATION SHORTED
+    # its failure leaves enc_nodegen_e unprinted, which fails that row alone
+    try:
+        nodegen = os.path.join(workdir, "netlist_nodegen.spice")
+        with open(nodegen, "w") as fh:
+            fh.write(short_degeneration(open(netlist).read()))
+        pnd, _, ind = run_case("nodegen", header, nodegen, "40p", workdir, code)
+        if abs(ind / i40 - 1.0) > 0.02:
+            # one correction of the replica's width; the printed currents show what was reached
+            with open(nodegen, "w") as fh:
+                fh.write(short_degeneration(open(netlist).read(), ind / i40))
+            pnd, _, ind = run_case("nodegen", header, nodegen, "40p", workdir, code)
+    except (MeasureError, RuntimeError, OSError) as exc:
+        print(f"noise: the copy with the degeneration shorted failed: {exc}", file=sys.stderr)
+        return 0
+    print(f"enc_nodegen_e = {pnd['enc_e']:.1f}")
+    print(f"sink_nodegen_ua = {ind:.1f}")
     return 0
 
 

@@ -1,7 +1,4 @@
-* power: supply power of the whole channel, idle, from a transient (that starts at the DC solution;
-* benches/startup.sp checks that the bias starts from a supply ramp, and this bench prints the
-* reference current beside the power, so a bias that is off shows). Trim at the reset code 4 through 1 kohm, Cd 40 pF,
-* 1 nA leakage, 2 pF load. Prints power_mw and idd_ua, the mean over 10..20 us.
+* power
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/channel.spice
 vdd vdd 0 {vdd}
@@ -17,8 +14,11 @@ rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-save i(vdd) v(vdd) @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
+save i(vdd) v(vdd) @n.xch.xbias.xmref.nsg13_lv_nmos[ids] v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
 tran 0.1u 20u
+let opc_vin = v(in)[0]*1e3
+let opc_sink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]*1e6
+echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
 meas tran idd avg i(vdd) from=10u to=20u
 meas tran vsup avg v(vdd) from=10u to=20u
 let p = -idd*vsup*1e3

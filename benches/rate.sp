@@ -1,8 +1,4 @@
-* rate: a burst at a high instantaneous rate, which piles charge on Cf faster than Mf's saturation
-* current Isat removes it (review case R2-1). A lone 20 fC charge at 2 us, then 40 fC at 20 us and four
-* 20 fC charges 5 us apart (25, 30, 35, 40 us), at 1 nA leakage, Cd 40 pF, 2 pF load, trim at the
-* reset code 4. benches/rate_post.py prints pileup_pct, the largest deviation of a burst pulse's
-* amplitude (above its local baseline) from the lone pulse's, and vcsa_peak_mv, vcsa's highest level.
+* rate
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/channel.spice
 vdd vdd 0 {vdd}
@@ -23,8 +19,11 @@ rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-save v(out) v(st2) v(xch.vcsa)
+save v(out) v(st2) v(xch.vcsa) v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
 tran 10n 44u
+let opc_vin = v(in)[0]*1e3
+let opc_sink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]*1e6
+echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
 wrdata rate.dat v(out) v(st2) v(xch.vcsa)
 .endc
 .end

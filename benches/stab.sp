@@ -1,12 +1,4 @@
-* stab: loop gain of the CSA loop (A0 with Cf and Mf, detector cd), and of the two shaper loops (A1 with
-* R1||C1 and the passive T, A2 with R2||C2), each opened by a probe at the point where the cells
-* split an amplifier's output from its feedback network (csa_core vcsa|fb, shaper v1o|v1, v2o|v2).
-* The blocks are wired as in cells/channel.spice, with the three probes in those joins. Each loop takes
-* two AC runs (voltage, then current injection); benches/stab_post.py combines them into T(f) and prints
-* csa_pm_deg, sh1_pm_deg, sh2_pm_deg, the crossing frequencies and csa_a0_db (A0 at 100 Hz).
-* Trim at the reset code 4 through 1 kohm; operating point from the full bias with its start-up. The
-* probes' AC sources are altered between runs (no re-read of the netlist), so every run keeps one
-* operating point.
+* stab
 .include $ROOT/cells/shaper.spice
 .param cd=40p
 vdd vdd 0 {vdd}
@@ -36,6 +28,9 @@ set num_threads=1
 op
 let iref = @n.xbias.xmref.nsg13_lv_nmos[ids]
 echo "stab_iref_ua = $&iref"
+let opc_vin = v(in)*1e3
+let opc_sink = @n.xcsa.xmn1.nsg13_lv_nmos[ids]*1e6
+echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
 alter vp0 ac = 1
 ac dec 20 1m 1g
 let vx1 = v(vcsa)
@@ -69,5 +64,17 @@ alter ip2 ac = 1
 ac dec 20 1m 1g
 let iv2 = i(vp2)
 wrdata stab_sh2.dat {$pv}.vx1 {$pv}.vy1 iv2
+alter ip2 ac = 0
+* A0 AT THE 40 FC PEAK
+* vp0's DC value lifts vcsa by the swing while Mf keeps fb at vin
+alter vp0 dc = 0.22
+op
+let opc_vin = v(in)*1e3
+let opc_sink = @n.xcsa.xmn1.nsg13_lv_nmos[ids]*1e6
+echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
+alter vp0 ac = 1
+ac lin 1 100 100
+let a0 = 20*log10(abs(v(vcsa)/v(in)))
+echo "csa_a0_swing_db = $&a0"
 .endc
 .end

@@ -1,9 +1,3 @@
-"""Phase margins of the channel's three loops from the stab bench's probe runs in $SIGNOFF_DIR.
-
-stab_csa.dat, stab_sh1.dat, stab_sh2.dat hold, per frequency, v(x) and v(y) of the voltage-injection
-run and the probe current of the current-injection run (stab_csa.dat also v(in), A0's input).
-Prints csa_pm_deg, sh1_pm_deg, sh2_pm_deg, their crossing frequencies in MHz, and csa_a0_db.
-"""
 import math
 import os
 import sys
@@ -11,12 +5,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from fantail import opcheck  # noqa: E402
 from fantail.measure import MeasureError, loop_gain_tian, phase_margin, read_wrdata  # noqa: E402
 
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        with open(os.path.join(run, "run.log")) as fh:
+            opcheck.check_run(fh.read(), "stab run.log")
         for name, nvec in (("csa", 4), ("sh1", 3), ("sh2", 3)):
             f, vec = read_wrdata(os.path.join(run, f"stab_{name}.dat"), nvec, complex_=True)
             f = np.real(f)
@@ -28,7 +25,7 @@ def main():
                 k = int(np.argmin(np.abs(f - 100.0)))
                 a0 = abs(vec[0][k] / vec[3][k])
                 print(f"csa_a0_db = {20 * math.log10(a0):.2f}")
-    except MeasureError as exc:
+    except (MeasureError, opcheck.OperatingPointError, OSError) as exc:
         print(f"stab_post: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -1,20 +1,8 @@
-"""The channel's test fixture and the trim search, shared by the command benches.
-
-Every bench deck here includes the corner's header ($SIGNOFF_HEADER: the kit's model sections,
-.temp, .param vdd, the mismatch seed), the leaf netlist ($SIGNOFF_NETLIST) and the levels above
-(cells/shaper.spice, cells/channel.spice). The fixture is the channel as a user wires it: the strip
-(Cd, and its leakage of the signal's sign), a test charge from a voltage step with a 5 ns edge
-through 50 ohm into a 1 pF test capacitor (1 mV = 1 fC, negative charge), the trim bits from
-sources through 1 kohm, and the 2 pF load.
-
-The trim code is chosen at 27 C for the corner's process in a deck of its own (.temp 27 after the
-header): changing the temperature inside one ngspice run (option temp) left the kit's OSDI models
-in a state whose transients drifted away at ss (doc/design-notes.md).
-"""
 import os
 import re
 import subprocess
 
+from fantail import opcheck
 from fantail.measure import MeasureError, pulse_figures, read_wrdata, step_time
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -63,8 +51,24 @@ cl out 0 2p
 """
 
 
+def with_probes(control):
+    """CONTROL with the operating-point probe after every op and tran (fantail.opcheck)."""
+    # a save list restricts every analysis, so the probe's vectors join one only where it exists
+    saves = any(line.split()[:1] == ["save"] for line in control.splitlines())
+    lines = [f"save {opcheck.SAVE}"] if saves else []
+    for line in control.splitlines():
+        lines.append(line)
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "op":
+            lines.append(opcheck.probe(index=False).rstrip())
+        elif word == "tran":
+            lines.append(opcheck.probe().rstrip())
+    return "\n".join(lines) + "\n"
+
+
 def run(workdir, name, header, netlist, body, control, temp27=False):
-    """Writes NAME.sp into workdir, runs ngspice there and returns its output; fails on any error."""
+    """Writes NAME.sp into workdir, runs ngspice there and returns its output; fails on any error,
+    on a fallback to a transient operating point, and on a DC level off the DC table."""
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as fh:
         fh.write(f"""* {name}
@@ -75,7 +79,7 @@ def run(workdir, name, header, netlist, body, control, temp27=False):
 .include {ROOT}/cells/channel.spice
 {body}.control
 set num_threads=1
-{control}.endc
+{with_probes(control)}.endc
 .end
 """)
     proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
@@ -84,6 +88,10 @@ set num_threads=1
         fh.write(out)
     if proc.returncode != 0 or re.search(r"^\s*Error|failed!", out, re.M):
         raise BenchError(f"ngspice failed on {path} (see {name}.log)")
+    try:
+        opcheck.check_run(out, f"{name}.log")
+    except opcheck.OperatingPointError as exc:
+        raise BenchError(str(exc)) from None
     return out
 
 

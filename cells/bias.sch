@@ -222,13 +222,14 @@ C {lab_pin.sym} 1800 -270 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1800 -100 0 0 {name=RFN1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l93 lab=dn}
 C {lab_pin.sym} 1800 -70 0 1 {name=l94 lab=fn}
-T {RFN1, RFN2 2 x 5 Mohm rhigh and CFN 20 pF: 0.8 kHz low-pass. The 83x mirror copies the noise
+T {RFN1, RFN2 2 x 5 Mohm rhigh and CFN 40 pF: 0.4 kHz low-pass. The 83x mirror copies the noise
 of the replica and its sources into A0, and the filter resistor adds its own: with 2 Mohm of rppd
-and 10 pF, vbn alone cost about 1100 e at tt. vbn settles within 1 % about 1 ms after power-up.} 1870 -145 0 0 0.18 0.18 {}
+and 10 pF, vbn alone cost about 1100 e at tt, and with 20 pF RFN2 still 150 e. The channel settles
+within 1 % about 2.6 ms after power-up (startup bench, tt).} 1870 -145 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 1800 100 0 0 {name=RFN2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 70 0 1 {name=l95 lab=fn}
 C {lab_pin.sym} 1800 130 0 1 {name=l96 lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=CFN model=cap_cmim w=115.47e-6 l=115.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=CFN model=cap_cmim w=163.3e-6 l=163.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 1 {name=l97 lab=vbn}
 C {lab_pin.sym} 1800 330 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPNC l=2u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -256,14 +257,14 @@ the sink 0.19 V and A0 output its NMOS cascode saturation above the folding node
 C {sg13g2_pr/rhigh.sym} 1800 1100 0 0 {name=RFNC1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1070 0 1 {name=l109 lab=vbncr}
 C {lab_pin.sym} 1800 1130 0 1 {name=l110 lab=fnc}
-T {RFNC1, RFNC2 2 x 5 Mohm rhigh and CFNC 10 pF: 1.6 kHz low-pass. The booster holds the
+T {RFNC1, RFNC2 2 x 5 Mohm rhigh and CFNC 20 pF: 0.8 kHz low-pass. The booster holds the
 folding node at vbnc, and the node voltage noise reaches vcsa through the sink and M1 output
 conductance: unfiltered, RDNC and its current sources were the largest noise source of the
 channel (tt: 2830 e with, 1750 e with an ideal vbnc).} 1870 1055 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 1800 1300 0 0 {name=RFNC2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1270 0 1 {name=l111 lab=fnc}
 C {lab_pin.sym} 1800 1330 0 1 {name=l112 lab=vbnc}
-C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CFNC model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 1500 0 0 {name=CFNC model=cap_cmim w=115.47e-6 l=115.47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1470 0 1 {name=l113 lab=vbnc}
 C {lab_pin.sym} 1800 1530 0 1 {name=l114 lab=vss}
 T {VBP VBPC VBPS VBPCS VISAT} 3260 -1140 0 0 0.3 0.3 {}
@@ -290,18 +291,18 @@ C {lab_pin.sym} 3280 -500 0 0 {name=l124 lab=dp}
 C {lab_pin.sym} 3320 -470 0 1 {name=l125 lab=dp}
 C {lab_pin.sym} 3320 -500 0 1 {name=l126 lab=vdd}
 T {MDP 10u/2u, one finger: 1/8 of A0's load (80u/2u) and 1/2 of its replica (20u/2u).} 3370 -545 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 3300 -300 0 0 {name=RFP w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3300 -300 0 0 {name=RFP1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 -330 0 1 {name=l127 lab=dp}
-C {lab_pin.sym} 3300 -270 0 1 {name=l128 lab=vbp}
-T {RFP 5 Mohm rhigh and CFP 10 pF to vdd: 3 kHz low-pass for the 8x copy; the cap to vdd
-keeps the loads' Vsg steady under supply noise.} 3370 -345 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 -100 0 0 {name=CFP model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -270 0 1 {name=l128 lab=fp}
+T {RFP1, RFP2 2 x 5 Mohm rhigh and CFP 20 pF to vdd: 0.9 kHz low-pass for the 8x copy; the cap to
+vdd keeps the loads' Vsg steady under supply noise.} 3370 -345 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -100 0 0 {name=CFP model=cap_cmim w=115.47e-6 l=115.47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -130 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 3300 -70 0 1 {name=l130 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 100 0 0 {name=MNPC l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
-C {lab_pin.sym} 3320 70 0 1 {name=l131 lab=vbpc}
+C {lab_pin.sym} 3320 70 0 1 {name=l131 lab=vbpcr}
 C {lab_pin.sym} 3280 100 0 0 {name=l132 lab=vgn}
 C {lab_pin.sym} 3320 130 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 3320 100 0 1 {name=l134 lab=vss}
@@ -310,8 +311,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3300 300 0 0 {name=MDPC l=1u w=4u ng=1 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 3320 270 0 1 {name=l135 lab=spc}
-C {lab_pin.sym} 3280 300 0 0 {name=l136 lab=vbpc}
-C {lab_pin.sym} 3320 330 0 1 {name=l137 lab=vbpc}
+C {lab_pin.sym} 3280 300 0 0 {name=l136 lab=vbpcr}
+C {lab_pin.sym} 3320 330 0 1 {name=l137 lab=vbpcr}
 C {lab_pin.sym} 3320 300 0 1 {name=l138 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 500 0 0 {name=MNPCC l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -344,7 +345,7 @@ T {MNPS 4 P units (5.2 uA), cascode MNPSK.} 3370 1055 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1300 0 0 {name=MNPSK l=1u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.65p ad=1.9p ps=17.12u pd=11.52u}
-C {lab_pin.sym} 3320 1270 0 1 {name=l153 lab=vbps}
+C {lab_pin.sym} 3320 1270 0 1 {name=l153 lab=vbpsr}
 C {lab_pin.sym} 3280 1300 0 0 {name=l154 lab=vcn}
 C {lab_pin.sym} 3320 1330 0 1 {name=l155 lab=knps}
 C {lab_pin.sym} 3320 1300 0 1 {name=l156 lab=vss}
@@ -352,8 +353,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1500 0 0 {name=MDPS l=2u w=5u ng=1 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 3320 1470 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 3280 1500 0 0 {name=l158 lab=vbps}
-C {lab_pin.sym} 3320 1530 0 1 {name=l159 lab=vbps}
+C {lab_pin.sym} 3280 1500 0 0 {name=l158 lab=vbpsr}
+C {lab_pin.sym} 3320 1530 0 1 {name=l159 lab=vbpsr}
 C {lab_pin.sym} 3320 1500 0 1 {name=l160 lab=vdd}
 T {MDPS 5u/2u: 1/4 of a shaper tail (20u/2u, 20 uA).} 3370 1455 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1700 0 0 {name=MNPCS l=2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -490,15 +491,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=2.65p ad=1.9p ps=17.12u pd=11.52u}
 C {lab_pin.sym} 4820 -930 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} 4780 -900 0 0 {name=l232 lab=vgp}
-C {lab_pin.sym} 4820 -870 0 1 {name=l233 lab=vbns}
+C {lab_pin.sym} 4820 -870 0 1 {name=l233 lab=vbnsr}
 C {lab_pin.sym} 4820 -900 0 1 {name=l234 lab=vdd}
 T {MPNS 4 P units (5.2 uA) into MDNS 5.3u/4u: width set for 20 uA in each 20u/4u sink
 at its 0.14 V drain (the 10u fingers of the sinks carry more per um than one narrow finger).} 4870 -945 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -700 0 0 {name=MDNS l=4u w=5.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.802p ad=1.802p ps=11.28u pd=11.28u}
-C {lab_pin.sym} 4820 -730 0 1 {name=l235 lab=vbns}
-C {lab_pin.sym} 4780 -700 0 0 {name=l236 lab=vbns}
+C {lab_pin.sym} 4820 -730 0 1 {name=l235 lab=vbnsr}
+C {lab_pin.sym} 4780 -700 0 0 {name=l236 lab=vbnsr}
 C {lab_pin.sym} 4820 -670 0 1 {name=l237 lab=vss}
 C {lab_pin.sym} 4820 -700 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -500 0 0 {name=MPNCS l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -506,14 +507,14 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
 C {lab_pin.sym} 4820 -530 0 1 {name=l239 lab=vdd}
 C {lab_pin.sym} 4780 -500 0 0 {name=l240 lab=vgp}
-C {lab_pin.sym} 4820 -470 0 1 {name=l241 lab=vbncs}
+C {lab_pin.sym} 4820 -470 0 1 {name=l241 lab=vbncsr}
 C {lab_pin.sym} 4820 -500 0 1 {name=l242 lab=vdd}
 T {MPNCS 2 P units into MDNCS 2.5u/1u: the density of the shaper NMOS cascodes (10 uA in 10u).} 4870 -545 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -300 0 0 {name=MDNCS l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 4820 -330 0 1 {name=l243 lab=vbncs}
-C {lab_pin.sym} 4780 -300 0 0 {name=l244 lab=vbncs}
+C {lab_pin.sym} 4820 -330 0 1 {name=l243 lab=vbncsr}
+C {lab_pin.sym} 4780 -300 0 0 {name=l244 lab=vbncsr}
 C {lab_pin.sym} 4820 -270 0 1 {name=l245 lab=sncs}
 C {lab_pin.sym} 4820 -300 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -100 0 0 {name=MCNCS l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -533,16 +534,27 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
 C {lab_pin.sym} 4820 270 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} 4780 300 0 0 {name=l254 lab=vgp}
-C {lab_pin.sym} 4820 330 0 1 {name=l255 lab=vbsf}
+C {lab_pin.sym} 4820 330 0 1 {name=l255 lab=vbsfr}
 C {lab_pin.sym} 4820 300 0 1 {name=l256 lab=vdd}
 T {MPSF 2 P units into MDSF 5.95u/4u: width set for 20 uA in the follower's 40u/4u sink.} 4870 255 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 500 0 0 {name=MDSF l=4u w=5.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.023p ad=2.023p ps=12.58u pd=12.58u}
-C {lab_pin.sym} 4820 470 0 1 {name=l257 lab=vbsf}
-C {lab_pin.sym} 4780 500 0 0 {name=l258 lab=vbsf}
+C {lab_pin.sym} 4820 470 0 1 {name=l257 lab=vbsfr}
+C {lab_pin.sym} 4780 500 0 0 {name=l258 lab=vbsfr}
 C {lab_pin.sym} 4820 530 0 1 {name=l259 lab=vss}
 C {lab_pin.sym} 4820 500 0 1 {name=l260 lab=vss}
+C {sg13g2_pr/rhigh.sym} 5100 300 0 0 {name=RFS1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5100 270 0 1 {name=l1021 lab=vbsfr}
+C {lab_pin.sym} 5100 330 0 1 {name=l1022 lab=fs}
+T {RFS1, RFS2 2 x 5 Mohm rhigh and CFS 10 pF: 1.6 kHz low-pass. The follower's sink
+noise reaches the output one to one and unshaped, over the output's whole bandwidth.} 5170 255 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 5100 400 0 0 {name=RFS2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5100 370 0 1 {name=l1023 lab=fs}
+C {lab_pin.sym} 5100 430 0 1 {name=l1024 lab=vbsf}
+C {sg13g2_pr/cap_cmim.sym} 5100 550 0 0 {name=CFS model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5100 520 0 1 {name=l1025 lab=vbsf}
+C {lab_pin.sym} 5100 580 0 1 {name=l1026 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 700 0 0 {name=MPLO l=2u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.95p ps=11.36u pd=5.76u}
@@ -572,20 +584,31 @@ C {lab_pin.sym} 4800 1330 0 1 {name=l274 lab=vss}
 T {RDLO 25.8 kohm: 0.12 V; the follower, at 1 V Vds, needs 25 mV less Vgs than its
 replica, so its output idles at 0.156 V (0.143..0.175 V).} 4870 1255 0 0 0.18 0.18 {}
 T {VREF1 VREF2} 6260 -1140 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 6300 -900 0 0 {name=RF1 w=0.5e-6 l=388.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -930 0 1 {name=l275 lab=vin_rep}
-C {lab_pin.sym} 6300 -870 0 1 {name=l276 lab=vref1}
-T {RF1 200 kohm and CF1 5 pF: 0.16 MHz low-pass of vin_rep; gate load only, no DC current.} 6370 -945 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 6300 -700 0 0 {name=CF1 model=cap_cmim w=57.74e-6 l=57.74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6300 -730 0 1 {name=l277 lab=vref1}
-C {lab_pin.sym} 6300 -670 0 1 {name=l278 lab=vss}
+C {sg13g2_pr/rhigh.sym} 6300 -900 0 0 {name=RF1A w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -930 0 1 {name=l1001 lab=vin_rep}
+C {lab_pin.sym} 6300 -870 0 1 {name=l1002 lab=f1a}
+T {RF1A..RF1D 4 x 5 Mohm rhigh and CF1 10 pF: 0.8 kHz low-pass of vin_rep into A1's reference
+input. A1 gives vref1 a noise gain of about 2 and A2 seven more, so the replica's noise and
+the filter's own must stay below the shaper's band; gate load only, no DC drop.} 6370 -945 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 6300 -800 0 0 {name=RF1B w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -830 0 1 {name=l1003 lab=f1a}
+C {lab_pin.sym} 6300 -770 0 1 {name=l1004 lab=f1b}
+C {sg13g2_pr/rhigh.sym} 6300 -700 0 0 {name=RF1C w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -730 0 1 {name=l1005 lab=f1b}
+C {lab_pin.sym} 6300 -670 0 1 {name=l1006 lab=f1c}
+C {sg13g2_pr/rhigh.sym} 6300 -600 0 0 {name=RF1D w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -630 0 1 {name=l1007 lab=f1c}
+C {lab_pin.sym} 6300 -570 0 1 {name=l1008 lab=vref1}
+C {sg13g2_pr/cap_cmim.sym} 6600 -700 0 0 {name=CF1 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6600 -730 0 1 {name=l1009 lab=vref1}
+C {lab_pin.sym} 6600 -670 0 1 {name=l1010 lab=vss}
 C {sg13g2_pr/rppd.sym} 6300 -500 0 0 {name=RD1 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 -530 0 1 {name=l279 lab=vin_rep}
-C {lab_pin.sym} 6300 -470 0 1 {name=l280 lab=vref2}
-T {RD1..RD8: 8 equal 600 kohm segments, vref2 at the first tap: vref2 = vin_rep + (vlo - vin_rep)/8.
+C {lab_pin.sym} 6300 -470 0 1 {name=l280 lab=vdv}
+T {RD1..RD8: 8 equal 600 kohm segments, tapped at the first: vdv = vin_rep + (vlo - vin_rep)/8.
 4.8 Mohm keeps the current from vin_rep under 100 nA (93 nA at fast, hot).} 6370 -545 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 6300 -300 0 0 {name=RD2 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -330 0 1 {name=l281 lab=vref2}
+C {lab_pin.sym} 6300 -330 0 1 {name=l281 lab=vdv}
 C {lab_pin.sym} 6300 -270 0 1 {name=l282 lab=d2}
 C {sg13g2_pr/rppd.sym} 6300 -100 0 0 {name=RD3 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 -130 0 1 {name=l283 lab=d2}
@@ -605,11 +628,72 @@ C {lab_pin.sym} 6300 730 0 1 {name=l292 lab=d7}
 C {sg13g2_pr/rppd.sym} 6300 900 0 0 {name=RD8 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 870 0 1 {name=l293 lab=d7}
 C {lab_pin.sym} 6300 930 0 1 {name=l294 lab=vlo}
-C {sg13g2_pr/cap_cmim.sym} 6300 1100 0 0 {name=CF2 model=cap_cmim w=57.74e-6 l=57.74e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6300 1070 0 1 {name=l295 lab=vref2}
-C {lab_pin.sym} 6300 1130 0 1 {name=l296 lab=vss}
-T {CF2 5 pF: filters vref2 (2.6 us with the 525 kohm the divider shows at the tap); A2 gives
-vref2 a noise gain of 8, and with 1 pF the divider made 5 % of the channel noise power.} 6370 1055 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 6600 -500 0 0 {name=RF2A w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 -530 0 1 {name=l1011 lab=vdv}
+C {lab_pin.sym} 6600 -470 0 1 {name=l1012 lab=f2a}
+T {RF2A..RF2D 4 x 5 Mohm rhigh and CF2 10 pF: 0.8 kHz low-pass after the divider tap. A2
+gives vref2 a noise gain of 1 + g2, and vlo carries the core's noise; gate load only.} 6670 -545 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 6600 -400 0 0 {name=RF2B w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 -430 0 1 {name=l1013 lab=f2a}
+C {lab_pin.sym} 6600 -370 0 1 {name=l1014 lab=f2b}
+C {sg13g2_pr/rhigh.sym} 6600 -300 0 0 {name=RF2C w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 -330 0 1 {name=l1015 lab=f2b}
+C {lab_pin.sym} 6600 -270 0 1 {name=l1016 lab=f2c}
+C {sg13g2_pr/rhigh.sym} 6600 -200 0 0 {name=RF2D w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 -230 0 1 {name=l1017 lab=f2c}
+C {lab_pin.sym} 6600 -170 0 1 {name=l1018 lab=vref2}
+C {sg13g2_pr/cap_cmim.sym} 6600 0 0 0 {name=CF2 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6600 -30 0 1 {name=l1019 lab=vref2}
+C {lab_pin.sym} 6600 30 0 1 {name=l1020 lab=vss}
+T {LINE FILTERS} 8260 -1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 8300 -900 0 0 {name=RFBPC1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 -930 0 1 {name=l2001 lab=vbpcr}
+C {lab_pin.sym} 8300 -870 0 1 {name=l2002 lab=fvbpc}
+T {RFBPC1, RFBPC2 2 x 5 Mohm rhigh and CFBPC 10 pF: 1.7 kHz low-pass of vbpc (to vdd),
+A0's PMOS cascode gate: with A0's load near its knee, vbpc's noise reached vcsa (350 e at tt); gate load only.} 8370 -945 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 8300 -800 0 0 {name=RFBPC2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 -830 0 1 {name=l2003 lab=fvbpc}
+C {lab_pin.sym} 8300 -770 0 1 {name=l2004 lab=vbpc}
+C {sg13g2_pr/cap_cmim.sym} 8600 -800 0 0 {name=CFBPC model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8600 -830 0 1 {name=l2005 lab=vbpc}
+C {lab_pin.sym} 8600 -770 0 1 {name=l2006 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 8300 -400 0 0 {name=RFBPS1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 -430 0 1 {name=l2007 lab=vbpsr}
+C {lab_pin.sym} 8300 -370 0 1 {name=l2008 lab=fvbps}
+T {RFBPS1, RFBPS2 2 x 5 Mohm rhigh and CFBPS 10 pF: 1.7 kHz low-pass of vbps (to vdd),
+the shaper tails: 150 e at tt unfiltered; gate load only.} 8370 -445 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 8300 -300 0 0 {name=RFBPS2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 -330 0 1 {name=l2009 lab=fvbps}
+C {lab_pin.sym} 8300 -270 0 1 {name=l2010 lab=vbps}
+C {sg13g2_pr/cap_cmim.sym} 8600 -300 0 0 {name=CFBPS model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8600 -330 0 1 {name=l2011 lab=vbps}
+C {lab_pin.sym} 8600 -270 0 1 {name=l2012 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 8300 100 0 0 {name=RFBNS1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 70 0 1 {name=l2013 lab=vbnsr}
+C {lab_pin.sym} 8300 130 0 1 {name=l2014 lab=fvbns}
+T {RFBNS1, RFBNS2 2 x 5 Mohm rhigh and CFBNS 10 pF: 1.7 kHz low-pass of vbns,
+the shaper sinks: 140 e at tt unfiltered; gate load only.} 8370 55 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 8300 200 0 0 {name=RFBNS2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 170 0 1 {name=l2015 lab=fvbns}
+C {lab_pin.sym} 8300 230 0 1 {name=l2016 lab=vbns}
+C {sg13g2_pr/cap_cmim.sym} 8600 200 0 0 {name=CFBNS model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8600 170 0 1 {name=l2017 lab=vbns}
+C {lab_pin.sym} 8600 230 0 1 {name=l2018 lab=vss}
+C {sg13g2_pr/rhigh.sym} 8300 600 0 0 {name=RFBNCS1 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 570 0 1 {name=l2019 lab=vbncsr}
+C {lab_pin.sym} 8300 630 0 1 {name=l2020 lab=fvbncs}
+T {RFBNCS1, RFBNCS2 2 x 5 Mohm rhigh and CFBNCS 10 pF: 1.7 kHz low-pass of vbncs,
+the shaper NMOS cascodes: 110 e at tt unfiltered; gate load only.} 8370 555 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 8300 700 0 0 {name=RFBNCS2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 670 0 1 {name=l2021 lab=fvbncs}
+C {lab_pin.sym} 8300 730 0 1 {name=l2022 lab=vbncs}
+C {sg13g2_pr/cap_cmim.sym} 8600 700 0 0 {name=CFBNCS model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 8600 670 0 1 {name=l2023 lab=vbncs}
+C {lab_pin.sym} 8600 730 0 1 {name=l2024 lab=vss}
+C {sg13g2_pr/rhigh.sym} 8300 1200 0 0 {name=RFP2 w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8300 1170 0 1 {name=l2025 lab=fp}
+C {lab_pin.sym} 8300 1230 0 1 {name=l2026 lab=vbp}
+T {RFP2: the second unit of vbp's filter.} 8370 1155 0 0 0.18 0.18 {}
 T {WIRE LOADS} 7760 -1140 0 0 0.3 0.3 {}
 C {capa.sym} 7800 -900 0 0 {name=CWVBN m=1 value=30f}
 C {lab_pin.sym} 7800 -930 0 1 {name=l297 lab=vbn}

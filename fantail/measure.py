@@ -223,6 +223,38 @@ def step_time(t, v, frac=0.5):
     return float(t[i - 1] + (t[i] - t[i - 1]) * (-u[i - 1]) / (u[i] - u[i - 1]))
 
 
+def settle_time(t, v, t0=0.0, rel=0.01, hold=0.1):
+    """Time from t0 until v enters and stays within rel of its final value.
+
+    The final value is the mean of the record's last `hold` fraction, which must itself stay
+    within rel/10 of that mean: a record that has not settled by its end is an error.
+    """
+    t, v = _waveform(t, v)
+    t0 = _scalar("t0", t0)
+    rel = _positive("rel", rel)
+    tail = t >= t[-1] - _positive("hold", hold) * (t[-1] - t0)
+    if np.count_nonzero(tail) < 3:
+        raise MeasureError("settle_time: fewer than 3 samples in the record's last part")
+    final = float(np.mean(v[tail]))
+    band = rel * abs(final)
+    if not band > 0.0:
+        raise MeasureError("settle_time: the final value is 0, a relative band is undefined")
+    if np.max(np.abs(v[tail] - final)) > band / 10.0:
+        raise MeasureError(f"settle_time: still moving at the end of the record "
+                           f"({np.ptp(v[tail]):.3g} over its last part, final {final:.6g})")
+    outside = np.flatnonzero((np.abs(v - final) > band) & (t >= t0))
+    if outside.size == 0:
+        return 0.0
+    i = int(outside[-1])
+    if i + 1 >= t.size:
+        raise MeasureError("settle_time: the last sample is outside the band")
+    # the crossing back into the band, interpolated
+    d0 = abs(v[i] - final) - band
+    d1 = abs(v[i + 1] - final) - band
+    tc = t[i] + (t[i + 1] - t[i]) * d0 / (d0 - d1) if d0 != d1 else t[i + 1]
+    return float(tc - t0)
+
+
 def _samples_in(t, lo, hi):
     return np.flatnonzero((t >= lo) & (t <= hi))
 
@@ -471,6 +503,55 @@ def enc_parts(f, onoise, gain_v_per_c, ileak=0.0, f_h=None, h_i=None):
 def enc_electrons(f, onoise, gain_v_per_c, ileak=0.0, f_h=None, h_i=None):
     """Equivalent noise charge in electrons rms (see enc_parts)."""
     return enc_parts(f, onoise, gain_v_per_c, ileak, f_h, h_i)["enc_e"]
+
+
+def noise_groups(f, spectra, groups, split=None):
+    """Output-noise power (V^2) of each group of devices, from per-device spectra.
+
+    spectra: {name: density in V/sqrt(Hz)} as ngspice's noise1 plot names them, a device's
+    total as onoise_<device> and its parts as onoise_<device>_<part>; only totals are summed,
+    so no device counts twice. groups: [(group, regex on <device>)], the first match wins, and
+    a device that matches none goes to "rest". split: {group: {subgroup: [part, ...]}} sums the
+    named parts of that group's devices instead of their totals (parts not named go to
+    "<group>_other"). Returns {group: power} with every group present.
+    """
+    f = _array("f", f)
+    if not spectra:
+        raise MeasureError("no device noise spectra")
+    split = split or {}
+    names = sorted(spectra)
+    devices = [n for n in names if not any(o != n and n.startswith(o + "_") for o in names)]
+    compiled = [(g, re.compile(rx)) for g, rx in groups]
+    power = {g: 0.0 for g, _ in groups}
+    power["rest"] = 0.0
+    for sub in split.values():
+        for name in sub:
+            power[name] = 0.0
+    for g in split:
+        power[g + "_other"] = 0.0
+    for dev in devices:
+        if not dev.startswith("onoise_"):
+            raise MeasureError(f"spectrum {dev!r} is not named onoise_<device>")
+        path = dev[len("onoise_"):]
+        group = next((g for g, rx in compiled if rx.search(path)), "rest")
+        if group in split:
+            parts = {n[len(dev) + 1:]: n for n in names if n.startswith(dev + "_")}
+            if not parts:
+                raise MeasureError(f"{path}: no part spectra to split into {sorted(split[group])}")
+            used = set()
+            for sub, wanted in split[group].items():
+                for part in wanted:
+                    if part in parts:
+                        power[sub] += integrate_psd(f, _array(parts[part], spectra[parts[part]]) ** 2)
+                        used.add(part)
+            for part, n in parts.items():
+                if part not in used:
+                    power[group + "_other"] += integrate_psd(f, _array(n, spectra[n]) ** 2)
+        else:
+            power[group] += integrate_psd(f, _array(dev, spectra[dev]) ** 2)
+    for g in split:
+        power.pop(g, None)
+    return power
 
 
 def enc_slope(cd, enc):

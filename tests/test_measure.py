@@ -15,9 +15,11 @@ from fantail.measure import (
     enc_slope,
     integrate_psd,
     linear_fit,
+    noise_groups,
     peaking_time_error_pct,
     pulse_figures,
     read_wrdata,
+    settle_time,
     step_time,
     train_amplitudes,
 )
@@ -557,3 +559,97 @@ def test_phase_margin_rejects_bad_loops():
         phase_margin(f[::-1], _two_pole(f, 100.0, 1e3, 1e5))
     with pytest.raises(MeasureError):
         loop_gain_tian(np.ones(3), np.zeros(3), np.ones(3))
+
+
+# ---------------------------------------------------------------- settling
+
+
+def test_settle_time_exponential_known_answer():
+    t = np.linspace(0.0, 5e-3, 50001)
+    tau = 200e-6
+    v = 0.2 * (1.0 - np.exp(-t / tau))
+    # within 1 % of the final value after tau.ln(100)
+    assert settle_time(t, v, rel=0.01) == pytest.approx(tau * math.log(100.0), rel=2e-3)
+
+
+def test_settle_time_from_below_and_above_and_t0():
+    t = np.linspace(0.0, 5e-3, 50001)
+    tau = 100e-6
+    rising = 1.0 - np.exp(-t / tau)
+    falling = 1.0 + np.exp(-t / tau)
+    expect = tau * math.log(100.0)
+    assert settle_time(t, rising) == pytest.approx(expect, rel=2e-3)
+    assert settle_time(t, falling) == pytest.approx(expect, rel=2e-3)
+    assert settle_time(t, rising, t0=1e-4) == pytest.approx(expect - 1e-4, rel=2e-3)
+
+
+def test_settle_time_slower_record_reads_longer():
+    t = np.linspace(0.0, 5e-3, 50001)
+    fast = settle_time(t, 1.0 - np.exp(-t / 50e-6))
+    slow = settle_time(t, 1.0 - np.exp(-t / 100e-6))
+    assert slow == pytest.approx(2.0 * fast, rel=5e-3)
+
+
+def test_settle_time_unsettled_record_fails():
+    t = np.linspace(0.0, 1e-3, 1001)
+    with pytest.raises(MeasureError, match="still moving"):
+        settle_time(t, 1.0 - np.exp(-t / 1e-3))
+
+
+def test_settle_time_garbled_input_fails():
+    t = np.linspace(0.0, 1e-3, 11)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.full(11, np.nan))
+    with pytest.raises(MeasureError):
+        settle_time(t[:5], np.ones(11))
+
+
+# ---------------------------------------------------------------- noise groups
+
+
+def _flat(f, density):
+    return np.full(f.size, density)
+
+
+def test_noise_groups_sums_totals_once_and_splits_parts():
+    f = np.linspace(0.0, 1e6, 11)  # 1 MHz wide: power = density^2 * 1e6
+    spectra = {
+        "onoise_n.xch.xcsa.xm1.nsg13_lv_pmos": _flat(f, 5e-6),
+        "onoise_n.xch.xcsa.xm1.nsg13_lv_pmos_flicker": _flat(f, 3e-6),
+        "onoise_n.xch.xcsa.xm1.nsg13_lv_pmos_idid": _flat(f, 4e-6),
+        "onoise_n.xch.xcsa.xmb1.nsg13_lv_pmos": _flat(f, 1e-6),
+        "onoise_n.xch.xcsa.xmb1.nsg13_lv_pmos_idid": _flat(f, 1e-6),
+        "onoise_n.xch.xcsa.xmb2.nsg13_lv_pmos": _flat(f, 2e-6),
+        "onoise_n.xch.xsf.xmsf.nsg13_lv_nmos": _flat(f, 3e-6),
+    }
+    groups = [("m1", r"xcsa\.xm1\."), ("booster", r"xcsa\.xmb")]
+    split = {"m1": {"m1_flicker": ["flicker"], "m1_channel": ["idid"], "m1_gate": ["igig"]}}
+    p = noise_groups(f, spectra, groups, split)
+    assert p["m1_flicker"] == pytest.approx(9e-12 * 1e6)
+    assert p["m1_channel"] == pytest.approx(16e-12 * 1e6)
+    assert p["m1_gate"] == 0.0
+    assert "m1" not in p
+    assert p["booster"] == pytest.approx(5e-12 * 1e6)  # 1 + 4, each device's total once
+    assert p["rest"] == pytest.approx(9e-12 * 1e6)
+
+
+def test_noise_groups_first_match_wins_in_either_order():
+    f = np.linspace(0.0, 1e6, 11)
+    spectra = {"onoise_n.xch.xcsa.xmb1.x": _flat(f, 1e-6), "onoise_n.xch.xbias.xm2.x": _flat(f, 2e-6)}
+    a = noise_groups(f, spectra, [("booster", r"xmb"), ("csa", r"xcsa")])
+    b = noise_groups(f, spectra, [("csa", r"xcsa"), ("booster", r"xmb")])
+    assert a["booster"] == pytest.approx(1e-6) and a["csa"] == 0.0
+    assert b["csa"] == pytest.approx(1e-6) and b["booster"] == 0.0
+    assert a["rest"] == b["rest"] == pytest.approx(4e-6)
+
+
+def test_noise_groups_missing_or_garbled_input_fails():
+    f = np.linspace(0.0, 1e6, 11)
+    with pytest.raises(MeasureError):
+        noise_groups(f, {}, [("m1", "xm1")])
+    with pytest.raises(MeasureError):
+        noise_groups(f, {"onoise_a": np.full(11, np.nan)}, [("m1", "xm1")])
+    with pytest.raises(MeasureError):
+        noise_groups(f, {"onoise_a": np.ones(5)}, [("m1", "xm1")])
+    with pytest.raises(MeasureError, match="no part spectra"):
+        noise_groups(f, {"onoise_xm1": np.ones(11)}, [("m1", "xm1")], {"m1": {"m1_flicker": ["flicker"]}})

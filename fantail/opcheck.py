@@ -1,0 +1,79 @@
+import os
+import re
+
+# DC TABLE
+# Bands of M1's source-gate voltage (vdd - vin) and of the A0 sink current for each process,
+# over the supplies and temperatures the specification allows, from the dc bench at five
+# corners with room for mismatch. A run outside its band is not at the channel's working point.
+DC_BANDS = {
+    "tt": {"vsg_mv": (480.0, 680.0), "sink_ua": (850.0, 1400.0)},
+    "ss": {"vsg_mv": (500.0, 720.0), "sink_ua": (750.0, 1400.0)},
+    "ff": {"vsg_mv": (430.0, 640.0), "sink_ua": (850.0, 1500.0)},
+}
+
+FALLBACK = re.compile(r"Transient op started|transient operating point", re.I)
+PROBE = re.compile(r"^opcheck\s+vin_mv\s*=\s*(\S+)\s+sink_ua\s*=\s*(\S+)\s*$", re.M)
+
+# PROBE LINES
+# save and echo lines for an ngspice control block: the DC solution's input level and sink current
+SAVE = "v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]"
+
+
+def probe(index=True, vin="v(in)", sink="@n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]"):
+    """After a tran the vectors hold the DC solution at [0]; after an op they are scalars."""
+    at = "[0]" if index else ""
+    return (f"let opc_vin = {vin}{at}*1e3\nlet opc_sink = {sink}{at}*1e6\n"
+            'echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"\n')
+
+
+class OperatingPointError(RuntimeError):
+    """A run that is not at the channel's working point."""
+
+
+def process_of(corner=None):
+    process = corner or os.environ.get("SIGNOFF_PROCESS") or ""
+    process = process.split("_")[0]
+    if process not in DC_BANDS:
+        raise OperatingPointError(f"no DC band for process {process!r} (SIGNOFF_PROCESS not set?)")
+    return process
+
+
+def check_log(text, name="run"):
+    """Raises when ngspice fell back to a transient operating point, or printed no probe line."""
+    if FALLBACK.search(text):
+        raise OperatingPointError(f"{name}: .op failed and ngspice fell back to a transient "
+                                  "operating point; its figures are not the working point's")
+    found = PROBE.findall(text)
+    if not found:
+        raise OperatingPointError(f"{name}: no 'opcheck' line (vin and sink current) in the log")
+    try:
+        return [(float(v), float(i)) for v, i in found]
+    except ValueError:
+        raise OperatingPointError(f"{name}: an 'opcheck' line does not hold numbers: {found}") from None
+
+
+def vdd_of(vdd=None):
+    value = vdd if vdd is not None else os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise OperatingPointError(f"no supply voltage for the DC check (SIGNOFF_VDD = {value!r})") from None
+
+
+def check_point(process, vdd, vin_mv, sink_ua, name="run"):
+    band = DC_BANDS[process]
+    for what, value in (("vsg_mv", vdd * 1e3 - vin_mv), ("sink_ua", sink_ua)):
+        lo, hi = band[what]
+        if not lo <= value <= hi:
+            raise OperatingPointError(f"{name}: {what} = {value:.1f} is off the DC table for the "
+                                      f"{process} process ({lo:.0f}..{hi:.0f}): not the working point")
+
+
+def check_run(text, name="run", process=None, vdd=None):
+    """The log's fallback check and every probe line against its process's band."""
+    proc = process_of(process)
+    supply = vdd_of(vdd)
+    points = check_log(text, name)
+    for vin, sink in points:
+        check_point(proc, supply, vin, sink, name)
+    return points

@@ -1,0 +1,55 @@
+import pytest
+
+from fantail import opcheck
+
+GOOD = "x\nopcheck vin_mv = 6.302e+02 sink_ua = 1.050e+03\n"
+
+
+def test_point_inside_its_band_passes():
+    assert opcheck.check_run(GOOD, process="tt", vdd=1.2) == [(630.2, 1050.0)]
+
+
+def test_fallback_to_transient_op_fails():
+    with pytest.raises(opcheck.OperatingPointError, match="transient"):
+        opcheck.check_run("Note: Transient op started\n" + GOOD, process="tt", vdd=1.2)
+
+
+def test_level_off_the_table_fails_on_either_side():
+    for line in ("opcheck vin_mv = 450 sink_ua = 1050", "opcheck vin_mv = 800 sink_ua = 1050",
+                 "opcheck vin_mv = 630 sink_ua = 500", "opcheck vin_mv = 630 sink_ua = 2000"):
+        with pytest.raises(opcheck.OperatingPointError, match="off the DC table"):
+            opcheck.check_run(line + "\n", process="tt", vdd=1.2)
+
+
+def test_every_probe_line_is_checked_in_either_order():
+    bad = "opcheck vin_mv = 300 sink_ua = 1050\n"
+    for text in (GOOD + bad, bad + GOOD):
+        with pytest.raises(opcheck.OperatingPointError):
+            opcheck.check_run(text, process="tt", vdd=1.2)
+
+
+def test_missing_or_garbled_probe_fails():
+    with pytest.raises(opcheck.OperatingPointError, match="no 'opcheck' line"):
+        opcheck.check_run("nothing here\n", process="tt", vdd=1.2)
+    with pytest.raises(opcheck.OperatingPointError):
+        opcheck.check_run("opcheck vin_mv = 6.3.0 sink_ua = 1050\n", process="tt", vdd=1.2)
+    with pytest.raises(opcheck.OperatingPointError, match="no DC band"):
+        opcheck.check_run(GOOD, process="nokit", vdd=1.2)
+
+
+def test_process_from_corner_name():
+    assert opcheck.process_of("ss_cold") == "ss"
+    assert opcheck.process_of("ff_hot") == "ff"
+
+
+def test_supply_moves_the_input_level_not_the_band():
+    low = "opcheck vin_mv = 510 sink_ua = 1050\n"  # 1.08 V less 570 mV
+    assert opcheck.check_run(low, process="tt", vdd=1.08)
+    with pytest.raises(opcheck.OperatingPointError):
+        opcheck.check_run(low, process="tt", vdd=1.32)
+
+
+def test_missing_supply_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(opcheck.OperatingPointError, match="no supply"):
+        opcheck.check_run(GOOD, process="tt")
