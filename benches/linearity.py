@@ -1,12 +1,3 @@
-"""linearity bench: six charges 10 us apart at 1 nA leakage, Cd 40 pF, 2 pF load.
-
-A command bench (once per corner and mismatch sample). The trim code is chosen first at 27 C for the
-corner's process (benches/tb.py), then held for the train at the corner: 20 fC at 2 us, then 2, 5,
-10, 30 and 40 fC at 12, 22, 32, 42 and 52 us. Each amplitude is taken above its own local baseline
-and the six are fitted with a straight line (fantail.measure.linear_fit). Prints gain_mv_fc,
-inl_pct (% of the fitted full scale at 40 fC), lin40_pct (the 40 fC amplitude against its own fit),
-baseline_mv (the idle output before the first charge), each amplitude and trim_code.
-"""
 import os
 import sys
 

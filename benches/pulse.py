@@ -1,11 +1,3 @@
-"""pulse bench: one 20 fC charge into the channel, Cd 40 pF, 2 pF load, at the row's leakage.
-
-A command bench (once per corner and sample). The trim code is chosen first at 27 C for the
-corner's process (benches/tb.py: codes 3 and 4 and the line through them), then held for the run at
-the corner. Prints peak_mv (the output peak above baseline), tpeak_us (from the test step's 50 %
-point to the peak), tail_pct (deviation from baseline 5 us after the peak, either sign, in % of the
-peak), baseline_mv and trim_code. Exits non-zero when a simulation or a measurement fails.
-"""
 import os
 import sys
 

@@ -1,12 +1,3 @@
-"""trim bench: the peaking time after trim, the code, and the untrimmed peaking time.
-
-A command bench (once per corner and sample). At 27 C for the corner's process it runs a 20 fC
-charge (Cd 40 pF, 1 nA leakage, 2 pF load) at every code 0..7 and picks the code whose peaking time
-lies nearest 1.0 us (benches/tb.py); then, at the corner's own temperature and supply, it measures
-with that code held (tpeak_us) and with the reset code 4 (tpeak_untrimmed_us). Peaking time: from
-the test step's 50 % point to the output's peak. Exits non-zero when a simulation or a measurement
-fails.
-"""
 import os
 import sys
 

@@ -1,14 +1,3 @@
-"""Measurements for the fantail-front readout channel.
-
-Reads ngspice ``wrdata`` output and reduces waveforms and noise spectra to
-the figures the benches report: step timing, pulse peak, peaking time and
-tail, pulse-train amplitudes, gain and linearity, integrated noise and ENC.
-
-Every function returns finite figures or raises MeasureError saying what
-was wrong (and, for files, which file). A figure that cannot be measured is
-never returned as NaN, as zero or as a skipped check.
-"""
-
 import math
 import re
 from pathlib import Path

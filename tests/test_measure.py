@@ -1,5 +1,3 @@
-"""Known-answer tests for fantail.measure."""
-
 import math
 import re
 from pathlib import Path
