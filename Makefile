@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim unit signoff test clean
+.PHONY: all setup netlists sim unit signoff test clean layout rules
 
 all: setup netlists signoff
 
@@ -36,6 +36,23 @@ signoff: netlists
 	@set -e; for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c; done
 
 test: setup netlists unit signoff
+
+# csa_core drawn: the GDS, its resistor blocks, and the netlist without wire loads for LVS
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/csa_core.gds build/cells/csa_core.lvs.spice
+
+build/layout/csa_core.gds: layout/csa_core.tcl tools/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) tools/extblock.py $@
+
+build/cells/csa_core.lvs.spice: build/cells/csa_core.spice
+	grep -v '^CW' $< > $@
+
+rules: build/layout/csa_core.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/csa_core.gds
 
 clean:
 	rm -rf build

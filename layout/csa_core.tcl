@@ -1,0 +1,453 @@
+# csa_core layout in Magic (IHP SG13G2)
+
+# Device sizes from cells/csa_core.sch: total W and L in um, finger count
+set size {
+    M1    {500   1     50}
+    M1R   {10    1     1}
+    MP1   {80    2     8}
+    MPR   {10    2     1}
+    MP2   {80    1     8}
+    MPRC  {10    1     1}
+    MBT   {8     2     1}
+    MPS   {1     10    1}
+    MBA   {40    4     4}
+    MBB   {40    4     4}
+    MN1   {400   1     40}
+    MNR   {10    1     1}
+    MN2   {80    2     8}
+    MNRC  {10    2     1}
+    MBN1  {4     4     1}
+    MBN2  {4     4     1}
+    MF    {1     6     1}
+    MFR   {1     6     1}
+    MPC   {1     6     1}
+    RD    {10    5.23}
+    RDR   {0.5   10.85}
+    CF    {11.5  11.5}
+    CP    {11.5  11.5}
+    CGF   {20    20}
+}
+
+# Drain, gate and source nets from the schematic
+set nets {
+    M1 {f in vdd}          M1R {vin_rep vin_rep vdd}
+    MP1 {pc vbp vdd}       MPR {rpc vbp vdd}
+    MP2 {vcsa vbpc pc}     MPRC {vin_rep vbpc rpc}
+    MBT {bt vbp vdd}       MPS {vgf visat vdd}
+    MBA {vg2 f bt}         MBB {bm vbnc bt}
+    MN1 {f vbn sd}         MNR {rf vbn rsd}
+    MN2 {vcsa vg2 f}       MNRC {vin_rep vg2 rf}
+    MBN1 {bm bm vss}       MBN2 {vg2 bm vss}
+    MF {fb vgf in}         MFR {vgf vgf vin_rep}
+    MPC {fb vgf sum1}
+}
+
+# Port order of the schematic
+set ports {in vcsa fb sum1 vin_rep vbp vbpc vbn vbnc visat vdd vss}
+
+# Vertical trunks on Metal3, left to right, with their widths
+set trunks {
+    vss 2.0  vdd 2.0  bt 0.4  f 1.0  sd 1.0  rsd 0.4  rf 0.4  vcsa 0.6  pc 0.4  rpc 0.4
+    vg2 0.4  bm 0.4  in 0.6  fb 0.6  sum1 0.6  vgf 0.4  vin_rep 0.4  vbp 0.4  vbpc 0.4
+    vbn 0.4  vbnc 0.4  visat 0.4
+}
+
+# Bus widths on Metal2 for the nets with current
+set buswidth {vdd 1.0 vss 1.0 f 1.0 sd 1.0 vcsa 0.6}
+
+# Drawing rules used below (um)
+set ct 0.16        ;# contact
+set ct_gate 0.11   ;# contact to gate
+set ct_encl 0.07   ;# diffusion around contact
+set endcap 0.18    ;# poly beyond diffusion
+set island_gap 0.6
+set via 0.26
+set via_pad 0.38
+set bus_space 0.4
+
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc via_at {vtype lo hi x y {pad 0.38}} {
+    global via
+    set h [expr {$via / 2.0}]
+    set p [expr {$pad / 2.0}]
+    rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $vtype [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc dev {name} { global size; return [dict get $size $name] }
+proc finger_w {name} { lassign [dev $name] w l ng; return [expr {double($w) / $ng}] }
+
+# Strip and gate nets of a device's fingers, source first
+proc fingers {name {flip 0}} {
+    global nets size
+    lassign [dict get $nets $name] d g s
+    lassign [dict get $size $name] w l ng
+    set strips {}
+    for {set k 0} {$k <= $ng} {incr k} { lappend strips [expr {$k % 2 ? $d : $s}] }
+    set gates [lrepeat $ng $g]
+    if {$flip} { set strips [lreverse $strips] }
+    return [list $strips $gates]
+}
+
+# Trunk positions
+set x 0.0
+set prev 0.0
+set trunkx {}
+foreach {net w} $trunks {
+    set x [expr {$x + $prev / 2.0 + 0.5 + $w / 2.0}]
+    dict set trunkx $net $x
+    dict set trunkw $net $w
+    set prev $w
+}
+set x0 [expr {$x + $prev / 2.0 + 1.5}]
+set hits {}
+
+proc hit {net y layer} {
+    global hits
+    dict lappend hits $net [list $y $layer]
+}
+
+# A horizontal line from the net's trunk to xe, on Metal2 (or Metal4)
+proc bus {net y w xe {layer metal2}} {
+    global trunkx
+    set xt [dict get $trunkx $net]
+    rect $layer [expr {$xt - 0.3}] [expr {$y - $w / 2.0}] $xe [expr {$y + $w / 2.0}]
+    hit $net $y $layer
+}
+
+proc bw {net} {
+    global buswidth
+    if {[dict exists $buswidth $net]} { return [dict get $buswidth $net] }
+    return 0.4
+}
+
+# One diffusion island: strips (nets) and gates between them; a gate named
+# "tie" is a dummy tied to its outer strip. Records strip and gate places.
+proc island {type l w strips gates} {
+    global cursor yb ct ct_gate ct_encl endcap island_gap row_strips row_gates
+    set diff [expr {$type eq "pmos" ? "pdiff" : "ndiff"}]
+    set dc [expr {$type eq "pmos" ? "pdc" : "ndc"}]
+    set n [llength $gates]
+    set xs [expr {$cursor + $ct_encl + $ct / 2.0}]
+    set xl $cursor
+    set top [expr {$yb + $w}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set xk [expr {$xs + $k * ($l + 2 * $ct_gate + $ct)}]
+        lappend row_strips [list [lindex $strips $k] $xk $top]
+        rect $dc [expr {$xk - $ct / 2.0}] [expr {$yb + $ct_encl}] [expr {$xk + $ct / 2.0}] [expr {$top - $ct_encl}]
+        if {$k < $n} {
+            set gl [expr {$xk + $ct / 2.0 + $ct_gate}]
+            set gr [expr {$gl + $l}]
+            set g [lindex $gates $k]
+            rect $type $gl $yb $gr $top
+            rect poly $gl [expr {$yb - $endcap}] $gr $yb
+            rect poly $gl $top $gr [expr {$top + 0.48}]
+            rect pc [expr {$gl + 0.07}] [expr {$top + 0.25}] [expr {$gr - 0.07}] [expr {$top + 0.41}]
+            rect m1 [expr {$gl + 0.02}] [expr {$top + 0.2}] [expr {$gr - 0.02}] [expr {$top + 0.46}]
+            if {$g eq "tie"} {
+                # dummy: gate pad to the outer strip on Metal1
+                if {$k == 0} {
+                    rect m1 [expr {$xk - 0.13}] [expr {$top - 0.1}] [expr {$xk + 0.13}] [expr {$top + 0.46}]
+                    rect m1 [expr {$xk - 0.13}] [expr {$top + 0.2}] [expr {$gl + 0.1}] [expr {$top + 0.46}]
+                } else {
+                    set xo [expr {$gr + $ct_gate + $ct / 2.0}]
+                    rect m1 [expr {$xo - 0.13}] [expr {$top - 0.1}] [expr {$xo + 0.13}] [expr {$top + 0.46}]
+                    rect m1 [expr {$gr - 0.1}] [expr {$top + 0.2}] [expr {$xo + 0.13}] [expr {$top + 0.46}]
+                }
+            } else {
+                lappend row_gates [list $g [expr {($gl + $gr) / 2.0}] $l $top]
+            }
+        }
+    }
+    set xr [expr {$xs + $n * ($l + 2 * $ct_gate + $ct) + $ct / 2.0 + $ct_encl}]
+    rect $diff $xl $yb $xr $top
+    set cursor [expr {$xr + $island_gap}]
+}
+
+# A row of islands {type l w strips gates} above y: strip buses first, then
+# the islands, then the gate buses; returns the row's top
+proc row {y specs} {
+    global cursor yb x0 row_strips row_gates bus_space rows_xe
+    set zone 0.4
+    foreach net [uniq [concat {*}[lmap s $specs {lindex $s 3}]]] {
+        set zone [expr {$zone + [bw $net] + $bus_space}]
+    }
+    set cursor $x0
+    set yb [expr {$y + $zone}]
+    set row_strips {}
+    set row_gates {}
+    foreach s $specs { island {*}$s }
+    lassign [end_row] ylo yhi xe
+    lappend rows_xe $xe
+    return $yhi
+}
+
+proc uniq {l} {
+    set out {}
+    foreach e $l { if {[lsearch -exact $out $e] < 0} { lappend out $e } }
+    return $out
+}
+
+# Buses below the row for the strips, above it for the gates; returns the
+# row's lowest and highest y.
+proc end_row {} {
+    global yb row_strips row_gates cursor bus_space via_pad
+    set xe [expr {$cursor + 0.5}]
+    set ybot [expr {$yb - 0.4}]
+    set ytrack {}
+    foreach net [uniq [lmap s $row_strips {lindex $s 0}]] {
+        set w [bw $net]
+        set yc [expr {$ybot - $w / 2.0}]
+        dict set ytrack $net $yc
+        bus $net $yc $w $xe
+        set ybot [expr {$yc - $w / 2.0 - $bus_space}]
+    }
+    foreach s $row_strips {
+        lassign $s net xk top
+        set yc [dict get $ytrack $net]
+        rect m1 [expr {$xk - 0.13}] [expr {$yc - 0.19}] [expr {$xk + 0.13}] [expr {$top - 0.02}]
+        via_at via1 m1 m2 $xk $yc
+    }
+    set tmax $yb
+    foreach g $row_gates { set tmax [expr {max($tmax, [lindex $g 3])}] }
+    set ytop [expr {$tmax + 0.46 + $bus_space}]
+    set gtrack {}
+    foreach net [uniq [lmap g $row_gates {lindex $g 0}]] {
+        set w [bw $net]
+        set yc [expr {$ytop + $w / 2.0}]
+        dict set gtrack $net $yc
+        bus $net $yc $w $xe
+        set ytop [expr {$yc + $w / 2.0 + $bus_space}]
+    }
+    foreach g $row_gates {
+        lassign $g net xg l top
+        set yc [dict get $gtrack $net]
+        set hw [expr {max(($l - 0.04) / 2.0, 0.19)}]
+        rect m1 [expr {$xg - $hw}] [expr {$top + 0.2}] [expr {$xg + $hw}] [expr {$yc + 0.19}]
+        via_at via1 m1 m2 $xg $yc
+    }
+    return [list $ybot $ytop $xe]
+}
+
+# Tap strip: ptap (vss) in the substrate or ntap in a well, with a Metal2 line
+proc tap {kind net y xe} {
+    global x0
+    set d [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+    set c [expr {$kind eq "ptap" ? "psc" : "nsc"}]
+    rect $d [expr {$x0 - 0.5}] $y $xe [expr {$y + 0.6}]
+    rect $c [expr {$x0 - 0.4}] [expr {$y + 0.22}] [expr {$xe - 0.1}] [expr {$y + 0.38}]
+    rect m1 [expr {$x0 - 0.45}] [expr {$y + 0.07}] [expr {$xe - 0.05}] [expr {$y + 0.53}]
+    rect via1 [expr {$x0 - 0.35}] [expr {$y + 0.17}] [expr {$xe - 0.15}] [expr {$y + 0.43}]
+    bus $net [expr {$y + 0.3}] 0.46 [expr {$xe - 0.05}]
+}
+
+# Dummy-ended island of one device, or of a half of it
+proc dummies {strips gates} {
+    return [list [concat [lindex $strips 0] $strips [lindex $strips end]] [concat tie $gates tie]]
+}
+
+# ---------------------------------------------------------------------------
+drc off
+load csa_core -silent
+box values 0 0 0 0
+set width 0.0
+
+# resistors RD and RDR, bottom of the block
+set rd [magic::gencell_makecell sg13g2::rppd w [lindex [dev RD] 0] l [lindex [dev RD] 1] bar 0 guard 0]
+set rdr [magic::gencell_makecell sg13g2::rppd w [lindex [dev RDR] 0] l [lindex [dev RDR] 1] bar 0 guard 0]
+load csa_core
+set yres 2.0
+set x $x0
+foreach {cell top bot} [list $rd sd vss $rdr rsd vss] {
+    box values $x $yres $x $yres
+    getcell $cell
+    lassign [box values] bx1 by1 bx2 by2
+    set cy [expr {($by1 + $by2) / 2.0}]
+    set hh [expr {($by2 - $by1) / 2.0}]
+    # Metal2 terminal pads: 0.37 um tall, 0.185 um inside the cell's edge
+    bus $top [expr {$by2 - 0.195}] 0.36 [expr {$bx2 - 0.1}]
+    bus $bot [expr {$by1 + 0.195}] 0.36 [expr {$bx2 - 0.1}]
+    set x [expr {$bx2 + 3.0}]
+    set width [expr {max($width, $x)}]
+}
+set y [expr {$yres + 13.0}]
+
+
+# Rows from the bottom up; taps and wells are drawn once the widest row is known
+set taps {}
+proc tap_at {kind net y} { global taps; lappend taps [list $kind $net $y] }
+set rows_xe {}
+
+# Mf row: Mf, the four Mfr and the five Mp copies, one island a device
+tap_at ptap vss $y
+set specs {}
+lassign [dev MF] w l
+foreach d {dummy MPC MFR MPC MFR MPC MF MFR MPC MFR MPC dummy} {
+    if {$d eq "dummy"} {
+        lappend specs [list nmos $l $w {vss vss} {tie}]
+    } else {
+        lappend specs [list nmos $l $w {*}[fingers $d]]
+    }
+}
+set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
+
+# MN2 row: the cascode, its replica finger, the booster's mirror
+tap_at ptap vss $y
+set specs {}
+foreach d {MN2 MNRC} {
+    lappend specs [list nmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
+}
+lassign [dev MBN2] w l
+lappend specs [list nmos $l $w {vg2 vss bm} {bm bm}]
+set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
+
+# MN1 row: the sink and its replica finger, dummy-ended
+tap_at ptap vss $y
+set specs {}
+foreach d {MN1 MNR} {
+    lappend specs [list nmos [lindex [dev $d] 1] [finger_w $d] {*}[dummies {*}[fingers $d]]]
+}
+set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
+tap_at ptap vss $y
+set ynw [expr {$y + 2.0}]
+
+# PMOS well on vdd: loads, replicas, booster tail and Isat source
+set y [expr {$ynw + 0.6}]
+tap_at ntap vdd $y
+set specs {}
+foreach d {MP1 MPR MP2 MPRC MBT MPS} {
+    lappend specs [list pmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
+}
+set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
+tap_at ntap vdd $y
+
+# M1 in two mirrored halves with M1R between them, each island dummy-ended
+lassign [dev M1] w l ng
+set half [expr {$ng / 2}]
+lassign [fingers M1] strips gates
+set left [lrange $strips 0 $half]
+set right [lrange $strips [expr {$ng - $half}] end]
+if {[lindex $right 0] ne [lindex $left end]} { set right [lreverse $left] }
+set specs [list \
+    [list pmos $l [finger_w M1] {*}[dummies $left [lrepeat $half in]]] \
+    [list pmos [lindex [dev M1R] 1] [finger_w M1R] {*}[dummies {*}[fingers M1R]]] \
+    [list pmos $l [finger_w M1] {*}[dummies $right [lrepeat [expr {$ng - $half}] in]]]]
+set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
+tap_at ntap vdd $y
+set ynw2 [expr {$y + 1.2}]
+
+# Booster pair in a well of its own on bt
+set ybw [expr {$ynw2 + 2.5}]
+set y [expr {$ybw + 0.6}]
+tap_at ntap bt $y
+lassign [fingers MBA] sa ga
+lassign [fingers MBB] sb gb
+set specs [list [list pmos [lindex [dev MBA] 1] [finger_w MBA] \
+    {*}[dummies [concat $sa [lrange $sb 1 end]] [concat $ga $gb]]]]
+set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
+tap_at ntap bt $y
+set ybw2 [expr {$y + 1.2}]
+set ycap [expr {$ybw2 + 3.0}]
+
+# Taps and wells across the widest row
+set span [tcl::mathfunc::max {*}$rows_xe]
+foreach t $taps { lassign $t kind net yt; tap $kind $net $yt $span }
+rect nwell [expr {$x0 - 1.0}] $ynw [expr {$span + 1.0}] $ynw2
+rect nwell [expr {$x0 - 1.0}] $ybw [expr {$span + 1.0}] $ybw2
+
+# MIM array: CF among the five Cp units, dummy units at the ends, then CGF.
+# Every unit: top plate up on TopMetal1, bottom plate down on Metal5.
+lassign [dev CF] cw cl
+set unit [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cl]
+lassign [dev CGF] gw gl
+set cgf [magic::gencell_makecell sg13g2::cap_cmim w $gw l $gl]
+load csa_core
+set caps [list "$unit vss vss" "$unit sum1 fb" "$unit sum1 fb" "$unit in fb" "$unit sum1 fb" \
+    "$unit sum1 fb" "$unit sum1 fb" "$unit vss vss" "$cgf vgf vss"]
+set x [expr {$x0 + 1.0}]
+set ytops {}
+set placed {}
+set ybotmin [expr {$ycap + 8.0}]
+foreach c $caps {
+    lassign $c cell tnet bnet
+    box values $x [expr {$ycap + 8.0}] $x [expr {$ycap + 8.0}]
+    getcell $cell
+    lassign [box values] bx1 by1 bx2 by2
+    lappend placed [list [expr {($bx1 + $bx2) / 2.0}] $by1 $by2 $tnet $bnet]
+    set x [expr {$bx2 + 0.8}]
+}
+set capx $x
+set topmax 0
+foreach p $placed { set topmax [expr {max($topmax, [lindex $p 2])}] }
+set ylines {}
+set yl [expr {$topmax + 1.0}]
+foreach net {in sum1 vgf vss} {
+    dict set ylines $net $yl
+    bus $net $yl 0.5 $capx metal4
+    set yl [expr {$yl + 1.0}]
+}
+set capytop [expr {$yl + 2.0}]
+set blines {}
+set yl [expr {$ycap + 8.0 - 1.0}]
+foreach net {fb vss} {
+    dict set blines $net $yl
+    bus $net $yl 0.5 $capx metal4
+    set yl [expr {$yl - 1.0}]
+}
+foreach p $placed {
+    lassign $p cx by1 by2 tnet bnet
+    # top plate: TopMetal1 tab, TopVia1 to a Metal5 pad, Via4 to the line
+    set yt [dict get $ylines $tnet]
+    rect m6 [expr {$cx - 0.82}] [expr {$by2 - 1.5}] [expr {$cx + 0.82}] [expr {$yt + 2.0}]
+    rect m5 [expr {$cx - 0.82}] [expr {$yt - 0.4}] [expr {$cx + 0.82}] [expr {$yt + 2.0}]
+    rect via5 [expr {$cx - 0.31}] [expr {$yt + 0.9}] [expr {$cx + 0.31}] [expr {$yt + 1.52}]
+    via_at via4 m4 m5 $cx $yt
+    # bottom plate: Metal5 tab down to its line
+    set ybl [dict get $blines $bnet]
+    rect m5 [expr {$cx - 0.5}] [expr {$ybl - 0.4}] [expr {$cx + 0.5}] [expr {$by1 + 0.5}]
+    via_at via4 m4 m5 $cx $ybl
+}
+
+# Trunks with their vias
+foreach net [dict keys $hits] {
+    set xt [dict get $trunkx $net]
+    set w [dict get $trunkw $net]
+    set ys [lmap h [dict get $hits $net] {lindex $h 0}]
+    set ylo [tcl::mathfunc::min {*}$ys]
+    set yhi [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$xt - $w / 2.0}] [expr {$ylo - 0.3}] [expr {$xt + $w / 2.0}] [expr {$yhi + 0.3}]
+    foreach h [dict get $hits $net] {
+        lassign $h yh layer
+        if {$layer eq "metal2"} {
+            via_at via2 m2 m3 $xt $yh
+        } else {
+            via_at via3 m3 m4 $xt $yh
+        }
+    }
+}
+
+# Port labels on the trunks
+set k 1
+foreach net $ports {
+    set xt [dict get $trunkx $net]
+    set yh [lindex [dict get $hits $net] 0 0]
+    box values [snap [expr {$xt - 0.1}]] [snap [expr {$yh - 0.1}]] [snap [expr {$xt + 0.1}]] [snap [expr {$yh + 0.1}]]
+    label $net c metal3
+    port make $k
+    incr k
+}
+
+select top cell
+puts "csa_core: [box values]"
+file mkdir build/layout
+cd build/layout
+save csa_core
+gds write csa_core.gds
+quit -noprompt
