@@ -46,10 +46,11 @@ set nets {
 set ports {in vcsa fb sum1 vin_rep vbp vbpc vbn vbnc visat vdd vss}
 
 # Vertical trunks on Metal3, left to right, with their widths
+# Quiet bias trunks lie between in, fb and sum1, which Cf and the Cp units join
 set trunks {
     vss 2.0  vdd 2.0  bt 0.4  f 1.0  sd 1.0  rsd 0.4  rf 0.4  vcsa 0.6  pc 0.4  rpc 0.4
-    vg2 0.4  bm 0.4  in 0.6  fb 0.6  sum1 0.6  vgf 0.4  vin_rep 0.4  vbp 0.4  vbpc 0.4
-    vbn 0.4  vbnc 0.4  visat 0.4
+    vg2 0.4  bm 0.4  fb 0.6  vbn 0.4  vbpc 0.4  sum1 0.6  vbnc 0.4  visat 0.4  in 0.6  vbp 0.4
+    vgf 0.4  vin_rep 0.4
 }
 
 # Bus widths on Metal2 for the nets with current
@@ -173,8 +174,9 @@ proc island {type l w strips gates} {
 
 # A row of islands {type l w strips gates} above y: strip buses first, then
 # the islands, then the gate buses; returns the row's top
-proc row {y specs} {
-    global cursor yb x0 row_strips row_gates bus_space rows_xe
+proc row {y specs {order {}}} {
+    global cursor yb x0 row_strips row_gates bus_space rows_xe track_order
+    set track_order $order
     set zone 0.4
     foreach net [uniq [concat {*}[lmap s $specs {lindex $s 3}]]] {
         set zone [expr {$zone + [bw $net] + $bus_space}]
@@ -189,10 +191,24 @@ proc row {y specs} {
     return $yhi
 }
 
+# The nets named in order first, in that order, then the others
+proc ordered {nets order} {
+    set out [lmap n $order {expr {$n in $nets ? $n : [continue]}}]
+    foreach n $nets { if {$n ni $out} { lappend out $n } }
+    return $out
+}
+
 proc uniq {l} {
     set out {}
     foreach e $l { if {[lsearch -exact $out $e] < 0} { lappend out $e } }
     return $out
+}
+
+# Rightmost place of a net among the row's strips or gates
+proc reach {places net} {
+    set x 0
+    foreach p $places { if {[lindex $p 0] eq $net} { set x [expr {max($x, [lindex $p 1])}] } }
+    return $x
 }
 
 # Buses below the row for the strips, above it for the gates; returns the
@@ -202,11 +218,12 @@ proc end_row {} {
     set xe [expr {$cursor + 0.5}]
     set ybot [expr {$yb - 0.4}]
     set ytrack {}
-    foreach net [uniq [lmap s $row_strips {lindex $s 0}]] {
+    global track_order
+    foreach net [ordered [uniq [lmap s $row_strips {lindex $s 0}]] $track_order] {
         set w [bw $net]
         set yc [expr {$ybot - $w / 2.0}]
         dict set ytrack $net $yc
-        bus $net $yc $w $xe
+        bus $net $yc $w [expr {[reach $row_strips $net] + 0.5}]
         set ybot [expr {$yc - $w / 2.0 - $bus_space}]
     }
     foreach s $row_strips {
@@ -223,7 +240,7 @@ proc end_row {} {
         set w [bw $net]
         set yc [expr {$ytop + $w / 2.0}]
         dict set gtrack $net $yc
-        bus $net $yc $w $xe
+        bus $net $yc $w [expr {[reach $row_gates $net] + 0.5}]
         set ytop [expr {$yc + $w / 2.0 + $bus_space}]
     }
     foreach g $row_gates {
@@ -296,7 +313,8 @@ foreach d {dummy MPC MFR MPC MFR MPC MF MFR MPC MFR MPC dummy} {
         lappend specs [list nmos $l $w {*}[fingers $d]]
     }
 }
-set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
+# strip buses: fb between quiet ones, apart from sum1 and in
+set y [expr {[row [expr {$y + 0.8}] $specs {vss sum1 vin_rep fb vgf in}] + 0.6}]
 
 # MN2 row: the cascode, its replica finger, the booster's mirror
 tap_at ptap vss $y
@@ -388,9 +406,14 @@ set topmax 0
 foreach p $placed { set topmax [expr {max($topmax, [lindex $p 2])}] }
 set ylines {}
 set yl [expr {$topmax + 1.0}]
-foreach net {in sum1 vgf vss} {
+proc cap_reach {placed net which} {
+    set x 0
+    foreach p $placed { if {[lindex $p $which] eq $net} { set x [expr {max($x, [lindex $p 0])}] } }
+    return [expr {$x + 1.0}]
+}
+foreach net {in vss sum1 vgf} {
     dict set ylines $net $yl
-    bus $net $yl 0.5 $capx metal4
+    bus $net $yl 0.5 [cap_reach $placed $net 3] metal4
     set yl [expr {$yl + 1.0}]
 }
 set capytop [expr {$yl + 2.0}]
@@ -398,7 +421,7 @@ set blines {}
 set yl [expr {$ycap + 8.0 - 1.0}]
 foreach net {fb vss} {
     dict set blines $net $yl
-    bus $net $yl 0.5 $capx metal4
+    bus $net $yl 0.5 [cap_reach $placed $net 4] metal4
     set yl [expr {$yl - 1.0}]
 }
 foreach p $placed {
