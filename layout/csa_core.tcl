@@ -343,7 +343,9 @@ set specs {}
 foreach d {MP1 MPR MP2 MPRC MBT MPS} {
     lappend specs [list pmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
 }
+set ypb $y
 set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
+set xpb [lindex $rows_xe end]
 tap_at ntap vdd $y
 
 # M1 in two mirrored halves with M1R between them, each island dummy-ended
@@ -380,63 +382,82 @@ foreach t $taps { lassign $t kind net yt; tap $kind $net $yt $span }
 rect nwell [expr {$x0 - 1.0}] $ynw [expr {$span + 1.0}] $ynw2
 rect nwell [expr {$x0 - 1.0}] $ybw [expr {$span + 1.0}] $ybw2
 
-# MIM array: CF among the five Cp units, dummy units at the ends, then CGF.
-# Every unit: top plate up on TopMetal1, bottom plate down on Metal5.
-lassign [dev CF] cw cl
-set unit [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cl]
-lassign [dev CGF] gw gl
-set cgf [magic::gencell_makecell sg13g2::cap_cmim w $gw l $gl]
-load csa_core
-set caps [list "$unit vss vss" "$unit sum1 fb" "$unit sum1 fb" "$unit in fb" "$unit sum1 fb" \
-    "$unit sum1 fb" "$unit sum1 fb" "$unit vss vss" "$cgf vgf vss"]
-set x [expr {$x0 + 1.0}]
-set ytops {}
-set placed {}
-set ybotmin [expr {$ycap + 8.0}]
-foreach c $caps {
-    lassign $c cell tnet bnet
-    box values $x [expr {$ycap + 8.0}] $x [expr {$ycap + 8.0}]
-    getcell $cell
-    lassign [box values] bx1 by1 bx2 by2
-    lappend placed [list [expr {($bx1 + $bx2) / 2.0}] $by1 $by2 $tnet $bnet]
-    set x [expr {$bx2 + 0.8}]
+# MIM units: the top plate up on a TopMetal1 tab, TopVia1 to a Metal5 pad, Via4 to
+# its line; the bottom plate down on a Metal5 tab, Via4 to its line
+proc cap_tabs {placed ylines blines} {
+    foreach p $placed {
+        lassign $p cx by1 by2 tnet bnet
+        set yt [dict get $ylines $tnet]
+        rect m6 [expr {$cx - 0.82}] [expr {$by2 - 1.5}] [expr {$cx + 0.82}] [expr {$yt + 2.0}]
+        rect m5 [expr {$cx - 0.82}] [expr {$yt - 0.4}] [expr {$cx + 0.82}] [expr {$yt + 2.0}]
+        rect via5 [expr {$cx - 0.31}] [expr {$yt + 0.9}] [expr {$cx + 0.31}] [expr {$yt + 1.52}]
+        via_at via4 m4 m5 $cx $yt
+        set ybl [dict get $blines $bnet]
+        rect m5 [expr {$cx - 0.5}] [expr {$ybl - 0.4}] [expr {$cx + 0.5}] [expr {$by1 + 0.5}]
+        via_at via4 m4 m5 $cx $ybl
+    }
 }
-set capx $x
-set topmax 0
-foreach p $placed { set topmax [expr {max($topmax, [lindex $p 2])}] }
-set ylines {}
-set yl [expr {$topmax + 1.0}]
+
 proc cap_reach {placed net which} {
     set x 0
     foreach p $placed { if {[lindex $p $which] eq $net} { set x [expr {max($x, [lindex $p 0])}] } }
     return [expr {$x + 1.0}]
 }
-foreach net {in vss sum1 vgf} {
-    dict set ylines $net $yl
-    bus $net $yl 0.5 [cap_reach $placed $net 3] metal4
-    set yl [expr {$yl + 1.0}]
+
+# Lines above (top plates) and below (bottom plates) the placed units
+proc cap_lines {placed tnets bnets} {
+    set topmax [tcl::mathfunc::max {*}[lmap p $placed {lindex $p 2}]]
+    set botmin [tcl::mathfunc::min {*}[lmap p $placed {lindex $p 1}]]
+    set ylines {}
+    set yl [expr {$topmax + 1.0}]
+    foreach net $tnets {
+        dict set ylines $net $yl
+        bus $net $yl 0.5 [cap_reach $placed $net 3] metal4
+        set yl [expr {$yl + 1.0}]
+    }
+    set blines {}
+    set yl [expr {$botmin - 1.0}]
+    foreach net $bnets {
+        dict set blines $net $yl
+        bus $net $yl 0.5 [cap_reach $placed $net 4] metal4
+        set yl [expr {$yl - 1.0}]
+    }
+    cap_tabs $placed $ylines $blines
 }
-set capytop [expr {$yl + 2.0}]
-set blines {}
-set yl [expr {$ycap + 8.0 - 1.0}]
-foreach net {fb vss} {
-    dict set blines $net $yl
-    bus $net $yl 0.5 [cap_reach $placed $net 4] metal4
-    set yl [expr {$yl - 1.0}]
+
+proc place_cap {cell x y tnet bnet} {
+    box values $x $y $x $y
+    getcell $cell
+    lassign [box values] bx1 by1 bx2 by2
+    return [list [expr {($bx1 + $bx2) / 2.0}] $by1 $by2 $tnet $bnet]
 }
-foreach p $placed {
-    lassign $p cx by1 by2 tnet bnet
-    # top plate: TopMetal1 tab, TopVia1 to a Metal5 pad, Via4 to the line
-    set yt [dict get $ylines $tnet]
-    rect m6 [expr {$cx - 0.82}] [expr {$by2 - 1.5}] [expr {$cx + 0.82}] [expr {$yt + 2.0}]
-    rect m5 [expr {$cx - 0.82}] [expr {$yt - 0.4}] [expr {$cx + 0.82}] [expr {$yt + 2.0}]
-    rect via5 [expr {$cx - 0.31}] [expr {$yt + 0.9}] [expr {$cx + 0.31}] [expr {$yt + 1.52}]
-    via_at via4 m4 m5 $cx $yt
-    # bottom plate: Metal5 tab down to its line
-    set ybl [dict get $blines $bnet]
-    rect m5 [expr {$cx - 0.5}] [expr {$ybl - 0.4}] [expr {$cx + 0.5}] [expr {$by1 + 0.5}]
-    via_at via4 m4 m5 $cx $ybl
+
+# Cf and the five Cp units in two rows of five, a dummy unit at each row's ends;
+# CF in the middle of the upper row
+lassign [dev CF] cw cl
+set unit [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cl]
+lassign [dev CGF] gw gl
+set cgf [magic::gencell_makecell sg13g2::cap_cmim w $gw l $gl]
+load csa_core
+set yrow [expr {$ycap + 8.0}]
+foreach units {
+    {vss vss sum1 fb sum1 fb sum1 fb vss vss}
+    {vss vss sum1 fb in fb sum1 fb vss vss}
+} {
+    set x [expr {$x0 + 1.0}]
+    set placed {}
+    foreach {tnet bnet} $units {
+        lappend placed [place_cap $unit $x $yrow $tnet $bnet]
+        set x [expr {[lindex $placed end 0] + $cw / 2.0 + 0.6 + 0.8}]
+    }
+    set tnets [ordered [uniq [lmap p $placed {lindex $p 3}]] {in vss sum1}]
+    cap_lines $placed $tnets {fb vss}
+    # the next row's bottom lines clear this row's top pads
+    set yrow [expr {[lindex $placed 0 2] + [llength $tnets] + 5.5}]
 }
+
+# CGF over the free end of the PMOS well, beside the loads' row
+cap_lines [list [place_cap $cgf [expr {$xpb + 3.0}] [expr {$ypb + 3.0}] vgf vss]] {vgf} {vss}
 
 # Trunks with their vias
 foreach net [dict keys $hits] {
