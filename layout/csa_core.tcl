@@ -73,10 +73,10 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via_at {vtype lo hi x y {pad 0.38}} {
-    global via
+proc via_at {vtype lo hi x y} {
+    global via via_pad
     set h [expr {$via / 2.0}]
-    set p [expr {$pad / 2.0}]
+    set p [expr {$via_pad / 2.0}]
     rect $lo [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
     rect $hi [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
     rect $vtype [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -86,15 +86,13 @@ proc dev {name} { global size; return [dict get $size $name] }
 proc finger_w {name} { lassign [dev $name] w l ng; return [expr {double($w) / $ng}] }
 
 # Strip and gate nets of a device's fingers, source first
-proc fingers {name {flip 0}} {
+proc fingers {name} {
     global nets size
     lassign [dict get $nets $name] d g s
     lassign [dict get $size $name] w l ng
     set strips {}
     for {set k 0} {$k <= $ng} {incr k} { lappend strips [expr {$k % 2 ? $d : $s}] }
-    set gates [lrepeat $ng $g]
-    if {$flip} { set strips [lreverse $strips] }
-    return [list $strips $gates]
+    return [list $strips [lrepeat $ng $g]]
 }
 
 # Trunk positions
@@ -214,11 +212,10 @@ proc reach {places net} {
 # Buses below the row for the strips, above it for the gates; returns the
 # row's lowest and highest y.
 proc end_row {} {
-    global yb row_strips row_gates cursor bus_space via_pad
+    global yb row_strips row_gates cursor bus_space track_order
     set xe [expr {$cursor + 0.5}]
     set ybot [expr {$yb - 0.4}]
     set ytrack {}
-    global track_order
     foreach net [ordered [uniq [lmap s $row_strips {lindex $s 0}]] $track_order] {
         set w [bw $net]
         set yc [expr {$ybot - $w / 2.0}]
@@ -274,7 +271,6 @@ proc dummies {strips gates} {
 drc off
 load csa_core -silent
 box values 0 0 0 0
-set width 0.0
 
 # resistors RD and RDR, bottom of the block
 set rd [magic::gencell_makecell sg13g2::rppd w [lindex [dev RD] 0] l [lindex [dev RD] 1] bar 0 guard 0]
@@ -286,16 +282,12 @@ foreach {cell top bot} [list $rd sd vss $rdr rsd vss] {
     box values $x $yres $x $yres
     getcell $cell
     lassign [box values] bx1 by1 bx2 by2
-    set cy [expr {($by1 + $by2) / 2.0}]
-    set hh [expr {($by2 - $by1) / 2.0}]
-    # Metal2 terminal pads: 0.37 um tall, 0.185 um inside the cell's edge
+    # the generator's Metal2 terminals lie 0.005 to 0.375 um inside the cell's edge
     bus $top [expr {$by2 - 0.195}] 0.36 [expr {$bx2 - 0.1}]
     bus $bot [expr {$by1 + 0.195}] 0.36 [expr {$bx2 - 0.1}]
     set x [expr {$bx2 + 3.0}]
-    set width [expr {max($width, $x)}]
 }
 set y [expr {$yres + 13.0}]
-
 
 # Rows from the bottom up; taps and wells are drawn once the widest row is known
 set taps {}
@@ -322,8 +314,10 @@ set specs {}
 foreach d {MN2 MNRC} {
     lappend specs [list nmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
 }
+lassign [dict get $nets MBN2] d2 g2 s2
+lassign [dict get $nets MBN1] d1 g1 s1
 lassign [dev MBN2] w l
-lappend specs [list nmos $l $w {vg2 vss bm} {bm bm}]
+lappend specs [list nmos $l $w [list $d2 $s2 $d1] [list $g2 $g1]]
 set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
 
 # MN1 row: the sink and its replica finger, dummy-ended
@@ -353,8 +347,7 @@ lassign [dev M1] w l ng
 set half [expr {$ng / 2}]
 lassign [fingers M1] strips gates
 set left [lrange $strips 0 $half]
-set right [lrange $strips [expr {$ng - $half}] end]
-if {[lindex $right 0] ne [lindex $left end]} { set right [lreverse $left] }
+set right [lrange $strips $half end]
 set specs [list \
     [list pmos $l [finger_w M1] {*}[dummies $left [lrepeat $half in]]] \
     [list pmos [lindex [dev M1R] 1] [finger_w M1R] {*}[dummies {*}[fingers M1R]]] \
@@ -369,8 +362,13 @@ set y [expr {$ybw + 0.6}]
 tap_at ntap bt $y
 lassign [fingers MBA] sa ga
 lassign [fingers MBB] sb gb
-set specs [list [list pmos [lindex [dev MBA] 1] [finger_w MBA] \
-    {*}[dummies [concat $sa [lrange $sb 1 end]] [concat $ga $gb]]]]
+if {[lindex $sa end] eq [lindex $sb 0]} {
+    set specs [list [list pmos [lindex [dev MBA] 1] [finger_w MBA] \
+        {*}[dummies [concat $sa [lrange $sb 1 end]] [concat $ga $gb]]]]
+} else {
+    set specs [list [list pmos [lindex [dev MBA] 1] [finger_w MBA] {*}[dummies $sa $ga]] \
+        [list pmos [lindex [dev MBB] 1] [finger_w MBB] {*}[dummies $sb $gb]]]
+}
 set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
 tap_at ntap bt $y
 set ybw2 [expr {$y + 1.2}]
