@@ -5,7 +5,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim unit signoff test crossings clean
+.PHONY: all setup netlists sim unit signoff test crossings clean layout rules
 
 all: setup netlists signoff
 
@@ -30,11 +30,28 @@ crossings: netlists
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "--- signoff/pending (figures not met yet, and parts not built) ---"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "--- signoff run $$c"; signoff run $$c; done
 
-test: setup netlists unit signoff
+test: setup netlists unit rules signoff
+
+# csa_core drawn: the GDS, its resistor blocks, and the netlist without wire loads for LVS
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/csa_core.gds build/cells/csa_core.lvs.spice
+
+build/layout/csa_core.gds: layout/csa_core.tcl tools/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) tools/extblock.py $@
+
+build/cells/csa_core.lvs.spice: build/cells/csa_core.spice
+	grep -v '^CW' $< > $@
+
+rules: build/layout/csa_core.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/csa_core.gds
 
 clean:
 	rm -rf build
