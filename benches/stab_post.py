@@ -19,6 +19,9 @@ def main():
             f = np.real(f)
             t = loop_gain_tian(vec[0], vec[1], vec[2])
             pm, fc = phase_margin(f, t)
+            # each loop is designed to cross in the MHz range: a crossing far below means its gain is lost
+            if fc < 1e4:
+                raise MeasureError(f"{name} loop crosses unity at {fc:.3g} Hz: its loop gain is lost")
             print(f"{name}_pm_deg = {pm:.2f}")
             print(f"{name}_fc_mhz = {fc / 1e6:.3f}")
             if name == "csa":
