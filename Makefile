@@ -23,7 +23,7 @@ sim: netlists
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
 # the crossings of supply, temperature and passives outside CI; results in doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build
 	@set -o pipefail; for b in pulse stab startup dc; do signoff sim crossings/channel.toml $$b; done | tee build/crossings.log
 

@@ -17,13 +17,13 @@ rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-save v(vdd) v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids] v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out)
+save v(vdd) v(in) v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out)
 + v(xch.xcsa.vgf) v(xch.vin_rep) v(xch.vref1) v(xch.vref2) v(xch.vlo) v(xch.xsh.xa1.tail) v(xch.xsh.xa2.tail)
-+ v(xch.xsh.xa1.fo) v(xch.xsh.xa2.pb) @n.xch.xcsa.xmf.nsg13_lv_nmos[ids] @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
++ v(xch.xsh.xa1.fo) v(xch.xsh.xa2.pb) @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
 tran 10n 11u
 let opc_vin = v(in)[0]*1e3
-let opc_sink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]*1e6
-echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
+let opc_degen = v(xch.xcsa.sd)[0]*1e3
+echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 meas tran vin find v(in) at=4.9u
 meas tran vcsa find v(xch.vcsa) at=4.9u
 meas tran vf find v(xch.xcsa.f) at=4.9u
@@ -42,7 +42,6 @@ meas tran vt1 find v(xch.xsh.xa1.tail) at=4.9u
 meas tran vt2 find v(xch.xsh.xa2.tail) at=4.9u
 meas tran vsup find v(vdd) at=4.9u
 meas tran iref find @n.xch.xbias.xmref.nsg13_lv_nmos[ids] at=4.9u
-meas tran imf find @n.xch.xcsa.xmf.nsg13_lv_nmos[ids] at=4.9u
 meas tran vcsamax max v(xch.vcsa) from=5u to=11u
 meas tran pcmin min v(xch.xcsa.pc) from=5u to=11u
 meas tran v1min min v(xch.v1) from=5u to=11u
@@ -91,8 +90,6 @@ let x = (vsup - vt2)*k
 echo "tail2_mv = $&x"
 let x = (vsup - vgf)*k
 echo "isat_vds_mv = $&x"
-let x = (1n - imf)*1e9
-echo "igate_na = $&x"
 let x = iref*1e6
 echo "dc_iref_ua = $&x"
 let x = (outmax - vout)*k

@@ -13,54 +13,116 @@ from fantail.measure import (  # noqa: E402
 ILEAK = "1n"
 ILEAK_A = 1e-9
 QTEST = 20e-15
-# the degeneration resistors and the bias replica's, shorted in the copy without degeneration
-DEGEN = [("xcsa", "XRD"), ("xcsa", "XRDR"), ("xbias", "XRDN")]
+
+
+def subckt_devices(netlist, cell):
+    """[(name, nodes, model)] of the devices (X lines) of one .subckt in a netlist text."""
+    devices, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "xX":
+            plain = [w for w in words[1:] if "=" not in w]
+            devices.append((words[0].lower(), [n.lower() for n in plain[:-1]], plain[-1].lower()))
+    if not devices:
+        raise RuntimeError(f"no devices of {cell} in the netlist")
+    return devices
+
+
+def csa_group(nodes, model):
+    """The noise group of one csa_core device, by its terminals (names survive extraction)."""
+    if model == "rppd":
+        return "sink" if set(nodes[:2]) == {"sd", "vss"} else "rest"
+    if "mos" not in model or len(nodes) < 4:
+        return "rest"
+    d, g, s = nodes[:3]
+    ds = {d, s}
+    if "pmos" in model and g == "in" and ds == {"f", "vdd"}:
+        return "m1"
+    if ds & {"bt", "bm"} or g == "bm":
+        return "booster"
+    if g == "vbn" and ds == {"f", "sd"}:
+        return "sink"
+    if g == "vgf" and ds == {"fb", "in"}:
+        return "mf"
+    if g == "vgf" and ds == {"fb", "sum1"}:
+        return "mp"
+    if ds in ({"vcsa", "f"}, {"vcsa", "pc"}) or (g == "vbp" and ds == {"pc", "vdd"}):
+        return "cascodes_load"
+    return "rest"
+
+
+def groups_for(netlist):
+    """Group regexes on ngspice's device paths: csa_core's by connectivity, the rest by cell."""
+    members = {}
+    for name, nodes, model in subckt_devices(netlist, "csa_core"):
+        members.setdefault(csa_group(nodes, model), []).append(re.escape(name))
+    groups = [(g, r"^n\.xch\.xcsa\.(" + "|".join(members[g]) + r")\.")
+              for g in ("m1", "booster", "sink", "mf", "mp", "cascodes_load") if g in members]
+    missing = {"m1", "booster", "sink", "mf", "mp"} - set(members)
+    if missing:
+        raise RuntimeError(f"csa_core: no devices found for {sorted(missing)}")
+    return groups + [
+        ("a1", r"^n\.xch\.xsh\.xa1\."),
+        ("a2", r"^n\.xch\.xsh\.xa2\."),
+        ("shaper_r", r"^n\.xch\.xsh\.xr"),
+        ("bias", r"^n\.xch\.xbias\."),
+    ]
+
+
+def sink_current(netlist):
+    """An ngspice expression for the A0 sink's current: the sum over its devices (fingers)."""
+    names = [n for n, nodes, model in subckt_devices(netlist, "csa_core")
+             if "nmos" in model and csa_group(nodes, model) == "sink"]
+    return " + ".join(f"@n.xch.xcsa.{n}.nsg13_lv_nmos[ids]" for n in names)
 
 
 def short_degeneration(netlist, replica_scale=1.0):
-    """The netlist with each degeneration rppd replaced by a 0 V source (a noiseless short), and
-    the bias's vbn replica (MDN) widened by replica_scale, to bring the sinks back to their current."""
-    out, done = [], set()
-    cell = None
+    """The netlist with each degeneration rppd (csa_core's sd and rsd to vss, the bias's sdn to
+    vss) replaced by a 0 V source, a noiseless short, and the bias's vbn replica (MDN) widened by
+    replica_scale, to bring the sinks back to their current."""
+    wanted = {"csa_core": [{"sd", "vss"}, {"rsd", "vss"}], "bias": [{"sdn", "vss"}]}
+    out, done, cell = [], [], None
     for line in netlist.splitlines():
-        m = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if m:
-            cell = m.group(1).lower()
-        parts = line.split()
-        for sub, dev in DEGEN:
-            owner = {"xcsa": "csa_core", "xbias": "bias"}[sub]
-            if cell == owner and parts and parts[0].upper() == dev:
-                line = f"V{dev[1:]}_SHORT {parts[1]} {parts[2]} 0"
-                done.add(dev)
-        if cell == "bias" and parts and parts[0].upper() == "XMDN":
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        if cell in wanted and words and words[0][0] in "xX" and "rppd" in [w.lower() for w in words]:
+            if {words[1].lower(), words[2].lower()} in wanted[cell]:
+                line = f"V{words[0][1:]}_SHORT {words[1]} {words[2]} 0"
+                done.append((cell, words[1].lower(), words[2].lower()))
+        if cell == "bias" and words and words[0].upper() == "XMDN":
             m = re.search(r"\bw=([0-9.eE+-]+)u", line)
             if not m:
                 raise RuntimeError("bias: XMDN has no w=...u")
             line = line.replace(m.group(0), f"w={float(m.group(1)) * replica_scale:.4g}u")
-            done.add("XMDN")
+            done.append(("bias", "xmdn", ""))
         out.append(line)
-    missing = ({d for _, d in DEGEN} | {"XMDN"}) - done
-    if missing:
-        raise RuntimeError(f"degeneration resistors not found in the netlist: {sorted(missing)}")
+    if len(done) < 4:
+        raise RuntimeError(f"degeneration resistors not all found in the netlist (found {done})")
     return "\n".join(out) + "\n"
 
 
 def run_case(tag, header, netlist_path, cd, workdir, code):
     """ENC parts, gain (V/C) and sink current (uA) of one case."""
     body = tb.fixture(tb.SEARCH_STEP, code, cd=cd, ileak=ILEAK)
-    out = tb.run(workdir, tag, header, netlist_path, body,
-                 f"""save v(out) v(st2) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
+    sink = sink_current(open(netlist_path).read())
+    tb.run(workdir, tag, header, netlist_path, body,
+           f"""save v(out) v(st2)
 tran 5n 6u
 wrdata {tag}_tran.dat v(out) v(st2)
-let isink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]
-echo "sink_ua = $&isink"
 """)
-    m = re.search(r"^sink_ua = (\S+)", out, re.M)
-    if not m:
-        raise tb.BenchError(f"{tag}: no sink current printed")
-    isink = float(m.group(1)) * 1e6
     # the noise and AC runs in a deck of their own, so that ngspice names their plots noise1, noise2
-    tb.run(workdir, tag + "_noise", header, netlist_path, body, f"""noise v(out) vstep dec 20 1 100meg 1
+    out = tb.run(workdir, tag + "_noise", header, netlist_path, body, f"""noise v(out) vstep dec 20 1 100meg 1
 setplot noise1
 wrdata {tag}_noise.dat onoise_spectrum
 set filetype=ascii
@@ -70,7 +132,13 @@ alter iac ac=1
 ac dec 20 1 100meg
 wrdata {tag}_hi.dat v(out)
 op
+let isink = {sink}
+echo "sink_ua = $&isink"
 """)
+    m = re.search(r"^sink_ua = (\S+)", out, re.M)
+    if not m:
+        raise tb.BenchError(f"{tag}: no sink current printed")
+    isink = float(m.group(1)) * 1e6
     t, (vout, vst) = read_wrdata(os.path.join(workdir, f"{tag}_tran.dat"), 2)
     fig = pulse_figures(t, vout, step_time(t, vst), tail_after=1e-6)
     gain = fig["peak"] / QTEST
@@ -103,30 +171,18 @@ def read_ascii_raw(path):
     return {n: data[:, k] for k, n in enumerate(names)}
 
 
-GROUPS = [
-    ("m1", r"^n\.xch\.xcsa\.xm1\."),
-    ("booster", r"^n\.xch\.xcsa\.xmb"),
-    ("sink", r"^n\.xch\.xcsa\.x(rd|mn1)\."),
-    ("mf", r"^n\.xch\.xcsa\.xmf\."),
-    ("mp", r"^n\.xch\.xcsa\.xmp\d+c\."),
-    ("cascodes_load", r"^n\.xch\.xcsa\.x(mn2|mp1|mp2)\."),
-    ("a1", r"^n\.xch\.xsh\.xa1\."),
-    ("a2", r"^n\.xch\.xsh\.xa2\."),
-    ("shaper_r", r"^n\.xch\.xsh\.xr"),
-    ("bias", r"^n\.xch\.xbias\."),
-]
 M1_PARTS = {"m1_flicker": ["flicker"], "m1_channel": ["idid", "ididedge"],
             "m1_gate": ["igig", "igs", "igd"]}
 
 
-def grouped(workdir, tag, gain):
+def grouped(workdir, tag, gain, netlist):
     """Each group's share of the output noise in e rms, from the noise1 spectra of one case."""
     vec = read_ascii_raw(os.path.join(workdir, f"{tag}_noise1.raw"))
     f = vec.get("frequency")
     if f is None or "onoise_spectrum" not in vec:
         raise RuntimeError(f"{tag}_noise1.raw has no frequency or onoise_spectrum")
     spectra = {n: v for n, v in vec.items() if n.startswith("onoise_") and n != "onoise_spectrum"}
-    power = noise_groups(f, spectra, GROUPS, split={"m1": M1_PARTS})
+    power = noise_groups(f, spectra, groups_for(netlist), split={"m1": M1_PARTS})
     return {g: np.sqrt(p) / gain / Q_E for g, p in power.items()}
 
 
@@ -135,7 +191,7 @@ def main():
         workdir, header, netlist = tb.env()
         code, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=ILEAK)
         p40, g40, i40 = run_case("cd40", header, netlist, "40p", workdir, code)
-        groups = grouped(workdir, "cd40", g40)
+        groups = grouped(workdir, "cd40", g40, open(netlist).read())
         p20, _, _ = run_case("cd20", header, netlist, "20p", workdir, code)
     except (MeasureError, RuntimeError, OSError) as exc:  # tb.BenchError is a RuntimeError
         print(f"noise: {exc}", file=sys.stderr)

@@ -13,9 +13,9 @@ def main():
     except (opcheck.OperatingPointError, OSError) as exc:
         print(f"op_post: {exc}", file=sys.stderr)
         return 1
-    vin, sink = points[0]
+    vin, degen = points[0]
     print(f"op_vin_mv = {vin:.1f}")
-    print(f"op_sink_ua = {sink:.1f}")
+    print(f"op_degen_mv = {degen:.1f}")
     return 0
 
 

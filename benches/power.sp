@@ -14,11 +14,11 @@ rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-save i(vdd) v(vdd) @n.xch.xbias.xmref.nsg13_lv_nmos[ids] v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
+save i(vdd) v(vdd) @n.xch.xbias.xmref.nsg13_lv_nmos[ids] v(in) v(xch.xcsa.sd)
 tran 0.1u 20u
 let opc_vin = v(in)[0]*1e3
-let opc_sink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]*1e6
-echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
+let opc_degen = v(xch.xcsa.sd)[0]*1e3
+echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 meas tran idd avg i(vdd) from=10u to=20u
 meas tran vsup avg v(vdd) from=10u to=20u
 let p = -idd*vsup*1e3

@@ -19,11 +19,11 @@ rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-save v(out) v(st2) v(xch.vcsa) v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
+save v(out) v(st2) v(xch.vcsa) v(in) v(xch.xcsa.sd)
 tran 10n 44u
 let opc_vin = v(in)[0]*1e3
-let opc_sink = @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids][0]*1e6
-echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
+let opc_degen = v(xch.xcsa.sd)[0]*1e3
+echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 wrdata rate.dat v(out) v(st2) v(xch.vcsa)
 .endc
 .end

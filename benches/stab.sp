@@ -29,8 +29,8 @@ op
 let iref = @n.xbias.xmref.nsg13_lv_nmos[ids]
 echo "stab_iref_ua = $&iref"
 let opc_vin = v(in)*1e3
-let opc_sink = @n.xcsa.xmn1.nsg13_lv_nmos[ids]*1e6
-echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
+let opc_degen = v(xcsa.sd)*1e3
+echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 alter vp0 ac = 1
 ac dec 20 1m 1g
 let vx1 = v(vcsa)
@@ -70,8 +70,8 @@ alter ip2 ac = 0
 alter vp0 dc = 0.22
 op
 let opc_vin = v(in)*1e3
-let opc_sink = @n.xcsa.xmn1.nsg13_lv_nmos[ids]*1e6
-echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"
+let opc_degen = v(xcsa.sd)*1e3
+echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 alter vp0 ac = 1
 ac lin 1 100 100
 let a0 = 20*log10(abs(v(vcsa)/v(in)))

@@ -18,11 +18,11 @@ cl out 0 2p
 .csparam tsample={tramp+200u}
 .control
 set num_threads=1
-save @n.xch.xbias.xmref.nsg13_lv_nmos[ids] @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids] v(out)
+save @n.xch.xbias.xmref.nsg13_lv_nmos[ids] v(xch.xcsa.sd) v(out)
 run
 meas tran iref find @n.xch.xbias.xmref.nsg13_lv_nmos[ids] at=$&tsample
 let x = iref*1e6
 echo "iref_ua = $&x"
-wrdata startup.dat v(out) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]
+wrdata startup.dat v(out) v(xch.xcsa.sd)
 .endc
 .end

@@ -587,19 +587,13 @@ T {VREF1 VREF2} 6260 -1140 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 6300 -900 0 0 {name=RF1A w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 -930 0 1 {name=l1001 lab=vin_rep}
 C {lab_pin.sym} 6300 -870 0 1 {name=l1002 lab=f1a}
-T {RF1A..RF1D 4 x 5 Mohm rhigh and CF1 10 pF: 0.8 kHz low-pass of vin_rep into A1's reference
-input. A1 gives vref1 a noise gain of about 2 and A2 seven more, so the replica's noise and
+T {RF1A, RF1B 2 x 5 Mohm rhigh and CF1 20 pF: 0.8 kHz low-pass of vin_rep into A1's reference
+input (with 4 x 5 Mohm and 10 pF the resistors' own noise below the pole gave 120 e). A1 gives vref1 a noise gain of about 2 and A2 seven more, so the replica's noise and
 the filter's own must stay below the shaper's band; gate load only, no DC drop.} 6370 -945 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 6300 -800 0 0 {name=RF1B w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 -830 0 1 {name=l1003 lab=f1a}
-C {lab_pin.sym} 6300 -770 0 1 {name=l1004 lab=f1b}
-C {sg13g2_pr/rhigh.sym} 6300 -700 0 0 {name=RF1C w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -730 0 1 {name=l1005 lab=f1b}
-C {lab_pin.sym} 6300 -670 0 1 {name=l1006 lab=f1c}
-C {sg13g2_pr/rhigh.sym} 6300 -600 0 0 {name=RF1D w=0.5e-6 l=1691.12e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 -630 0 1 {name=l1007 lab=f1c}
-C {lab_pin.sym} 6300 -570 0 1 {name=l1008 lab=vref1}
-C {sg13g2_pr/cap_cmim.sym} 6600 -700 0 0 {name=CF1 model=cap_cmim w=81.65e-6 l=81.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 -770 0 1 {name=l1004 lab=vref1}
+C {sg13g2_pr/cap_cmim.sym} 6600 -700 0 0 {name=CF1 model=cap_cmim w=115.47e-6 l=115.47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 -730 0 1 {name=l1009 lab=vref1}
 C {lab_pin.sym} 6600 -670 0 1 {name=l1010 lab=vss}
 C {sg13g2_pr/rppd.sym} 6300 -500 0 0 {name=RD1 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -2,28 +2,29 @@ import os
 import re
 
 # DC TABLE
-# Bands of M1's source-gate voltage (vdd - vin) and of the A0 sink current for each process,
+# Bands of M1's source-gate voltage (vdd - vin) and of the A0 sink's degeneration drop (its
+# current times RD, a node that the extracted netlist keeps) for each process,
 # over the supplies and temperatures the specification allows, from the dc bench at five
 # corners with room for mismatch. A run outside its band is not at the channel's working point.
 DC_BANDS = {
-    "tt": {"vsg_mv": (480.0, 680.0), "sink_ua": (850.0, 1400.0)},
-    "ss": {"vsg_mv": (500.0, 720.0), "sink_ua": (750.0, 1400.0)},
-    "ff": {"vsg_mv": (430.0, 640.0), "sink_ua": (850.0, 1500.0)},
+    "tt": {"vsg_mv": (480.0, 680.0), "degen_mv": (110.0, 200.0)},
+    "ss": {"vsg_mv": (500.0, 720.0), "degen_mv": (110.0, 210.0)},
+    "ff": {"vsg_mv": (430.0, 640.0), "degen_mv": (100.0, 200.0)},
 }
 
 FALLBACK = re.compile(r"Transient op started|transient operating point", re.I)
-PROBE = re.compile(r"^opcheck\s+vin_mv\s*=\s*(\S+)\s+sink_ua\s*=\s*(\S+)\s*$", re.M)
+PROBE = re.compile(r"^opcheck\s+vin_mv\s*=\s*(\S+)\s+degen_mv\s*=\s*(\S+)\s*$", re.M)
 
 # PROBE LINES
-# save and echo lines for an ngspice control block: the DC solution's input level and sink current
-SAVE = "v(in) @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]"
+# save and echo lines for an ngspice control block: the DC solution's input level and degeneration drop
+SAVE = "v(in) v(xch.xcsa.sd)"
 
 
-def probe(index=True, vin="v(in)", sink="@n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]"):
+def probe(index=True, vin="v(in)", degen="v(xch.xcsa.sd)"):
     """After a tran the vectors hold the DC solution at [0]; after an op they are scalars."""
     at = "[0]" if index else ""
-    return (f"let opc_vin = {vin}{at}*1e3\nlet opc_sink = {sink}{at}*1e6\n"
-            'echo "opcheck vin_mv = $&opc_vin sink_ua = $&opc_sink"\n')
+    return (f"let opc_vin = {vin}{at}*1e3\nlet opc_degen = {degen}{at}*1e3\n"
+            'echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"\n')
 
 
 class OperatingPointError(RuntimeError):
@@ -45,7 +46,7 @@ def check_log(text, name="run"):
                                   "operating point; its figures are not the working point's")
     found = PROBE.findall(text)
     if not found:
-        raise OperatingPointError(f"{name}: no 'opcheck' line (vin and sink current) in the log")
+        raise OperatingPointError(f"{name}: no 'opcheck' line (vin and degeneration drop) in the log")
     try:
         return [(float(v), float(i)) for v, i in found]
     except ValueError:
@@ -60,9 +61,9 @@ def vdd_of(vdd=None):
         raise OperatingPointError(f"no supply voltage for the DC check (SIGNOFF_VDD = {value!r})") from None
 
 
-def check_point(process, vdd, vin_mv, sink_ua, name="run"):
+def check_point(process, vdd, vin_mv, degen_mv, name="run"):
     band = DC_BANDS[process]
-    for what, value in (("vsg_mv", vdd * 1e3 - vin_mv), ("sink_ua", sink_ua)):
+    for what, value in (("vsg_mv", vdd * 1e3 - vin_mv), ("degen_mv", degen_mv)):
         lo, hi = band[what]
         if not lo <= value <= hi:
             raise OperatingPointError(f"{name}: {what} = {value:.1f} is off the DC table for the "
@@ -74,6 +75,6 @@ def check_run(text, name="run", process=None, vdd=None):
     proc = process_of(process)
     supply = vdd_of(vdd)
     points = check_log(text, name)
-    for vin, sink in points:
-        check_point(proc, supply, vin, sink, name)
+    for vin, degen in points:
+        check_point(proc, supply, vin, degen, name)
     return points

@@ -2,11 +2,11 @@ import pytest
 
 from fantail import opcheck
 
-GOOD = "x\nopcheck vin_mv = 6.302e+02 sink_ua = 1.050e+03\n"
+GOOD = "x\nopcheck vin_mv = 6.302e+02 degen_mv = 1.500e+02\n"
 
 
 def test_point_inside_its_band_passes():
-    assert opcheck.check_run(GOOD, process="tt", vdd=1.2) == [(630.2, 1050.0)]
+    assert opcheck.check_run(GOOD, process="tt", vdd=1.2) == [(630.2, 150.0)]
 
 
 def test_fallback_to_transient_op_fails():
@@ -15,14 +15,14 @@ def test_fallback_to_transient_op_fails():
 
 
 def test_level_off_the_table_fails_on_either_side():
-    for line in ("opcheck vin_mv = 450 sink_ua = 1050", "opcheck vin_mv = 800 sink_ua = 1050",
-                 "opcheck vin_mv = 630 sink_ua = 500", "opcheck vin_mv = 630 sink_ua = 2000"):
+    for line in ("opcheck vin_mv = 450 degen_mv = 150", "opcheck vin_mv = 800 degen_mv = 150",
+                 "opcheck vin_mv = 630 degen_mv = 60", "opcheck vin_mv = 630 degen_mv = 300"):
         with pytest.raises(opcheck.OperatingPointError, match="off the DC table"):
             opcheck.check_run(line + "\n", process="tt", vdd=1.2)
 
 
 def test_every_probe_line_is_checked_in_either_order():
-    bad = "opcheck vin_mv = 300 sink_ua = 1050\n"
+    bad = "opcheck vin_mv = 300 degen_mv = 150\n"
     for text in (GOOD + bad, bad + GOOD):
         with pytest.raises(opcheck.OperatingPointError):
             opcheck.check_run(text, process="tt", vdd=1.2)
@@ -32,7 +32,7 @@ def test_missing_or_garbled_probe_fails():
     with pytest.raises(opcheck.OperatingPointError, match="no 'opcheck' line"):
         opcheck.check_run("nothing here\n", process="tt", vdd=1.2)
     with pytest.raises(opcheck.OperatingPointError):
-        opcheck.check_run("opcheck vin_mv = 6.3.0 sink_ua = 1050\n", process="tt", vdd=1.2)
+        opcheck.check_run("opcheck vin_mv = 6.3.0 degen_mv = 150\n", process="tt", vdd=1.2)
     with pytest.raises(opcheck.OperatingPointError, match="no DC band"):
         opcheck.check_run(GOOD, process="nokit", vdd=1.2)
 
@@ -43,7 +43,7 @@ def test_process_from_corner_name():
 
 
 def test_supply_moves_the_input_level_not_the_band():
-    low = "opcheck vin_mv = 510 sink_ua = 1050\n"  # 1.08 V less 570 mV
+    low = "opcheck vin_mv = 510 degen_mv = 150\n"  # 1.08 V less 570 mV
     assert opcheck.check_run(low, process="tt", vdd=1.08)
     with pytest.raises(opcheck.OperatingPointError):
         opcheck.check_run(low, process="tt", vdd=1.32)
