@@ -112,17 +112,16 @@ def short_degeneration(netlist, replica_scale=1.0):
     return "\n".join(out) + "\n"
 
 
-def run_case(tag, header, netlist_path, cd, workdir, code):
+def run_case(tag, header, netlist_path, cd, workdir, code, degen=True):
     """ENC parts, gain (V/C) and sink current (uA) of one case."""
     body = tb.fixture(tb.SEARCH_STEP, code, cd=cd, ileak=ILEAK)
     sink = sink_current(open(netlist_path).read())
-    tb.run(workdir, tag, header, netlist_path, body,
-           f"""save v(out) v(st2)
+    tb.run(workdir, tag, header, netlist_path, body, degen=degen, control=f"""save v(out) v(st2)
 tran 5n 6u
 wrdata {tag}_tran.dat v(out) v(st2)
 """)
     # the noise and AC runs in a deck of their own, so that ngspice names their plots noise1, noise2
-    out = tb.run(workdir, tag + "_noise", header, netlist_path, body, f"""noise v(out) vstep dec 20 1 100meg 1
+    out = tb.run(workdir, tag + "_noise", header, netlist_path, body, degen=degen, control=f"""noise v(out) vstep dec 20 1 100meg 1
 setplot noise1
 wrdata {tag}_noise.dat onoise_spectrum
 set filetype=ascii
@@ -214,12 +213,12 @@ def main():
         nodegen = os.path.join(workdir, "netlist_nodegen.spice")
         with open(nodegen, "w") as fh:
             fh.write(short_degeneration(open(netlist).read()))
-        pnd, _, ind = run_case("nodegen", header, nodegen, "40p", workdir, code)
+        pnd, _, ind = run_case("nodegen", header, nodegen, "40p", workdir, code, degen=False)
         if abs(ind / i40 - 1.0) > 0.02:
             # one correction of the replica's width; the printed currents show what was reached
             with open(nodegen, "w") as fh:
                 fh.write(short_degeneration(open(netlist).read(), ind / i40))
-            pnd, _, ind = run_case("nodegen", header, nodegen, "40p", workdir, code)
+            pnd, _, ind = run_case("nodegen", header, nodegen, "40p", workdir, code, degen=False)
     except (MeasureError, RuntimeError, OSError) as exc:
         print(f"noise: the copy with the degeneration shorted failed: {exc}", file=sys.stderr)
         return 0

@@ -66,7 +66,7 @@ def with_probes(control):
     return "\n".join(lines) + "\n"
 
 
-def run(workdir, name, header, netlist, body, control, temp27=False):
+def run(workdir, name, header, netlist, body, control, temp27=False, degen=True):
     """Writes NAME.sp into workdir, runs ngspice there and returns its output; fails on any error,
     on a fallback to a transient operating point, and on a DC level off the DC table."""
     path = os.path.join(workdir, name + ".sp")
@@ -89,7 +89,7 @@ set num_threads=1
     if proc.returncode != 0 or re.search(r"^\s*Error|failed!", out, re.M):
         raise BenchError(f"ngspice failed on {path} (see {name}.log)")
     try:
-        opcheck.check_run(out, f"{name}.log")
+        opcheck.check_run(out, f"{name}.log", degen=degen)
     except opcheck.OperatingPointError as exc:
         raise BenchError(str(exc)) from None
     return out
@@ -104,7 +104,7 @@ def tpeak_of(workdir, dat, tail_after=1e-6):
 SEARCH_STEP = "0 0 2u 0 2.005u -20m"
 
 
-def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search"):
+def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search", degen=True):
     """Peaking times (s) at 27 C for each code of CODES, one 20 fC charge each, in one deck whose
     trim sources are altered between runs (the netlist is not re-read)."""
     control = "save v(out) v(st2) v(vdd)\nop\nset vddv = $&v(vdd)\n"
@@ -113,7 +113,8 @@ def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search
         for k, b in enumerate((b0, b1, b2)):
             control += f"let x = {b}*$vddv\nset x{k} = $&x\nalter vt{k} dc = $x{k}\n"
         control += f"tran 10n 5u\nwrdata {tag}_code{code}.dat v(out) v(st2)\n"
-    run(workdir, tag, header, netlist, fixture(SEARCH_STEP, RESET_CODE, cd, ileak), control, temp27=True)
+    run(workdir, tag, header, netlist, fixture(SEARCH_STEP, RESET_CODE, cd, ileak), control, temp27=True,
+        degen=degen)
     try:
         return {code: tpeak_of(workdir, f"{tag}_code{code}.dat") for code in codes}
     except MeasureError as exc:

@@ -61,20 +61,22 @@ def vdd_of(vdd=None):
         raise OperatingPointError(f"no supply voltage for the DC check (SIGNOFF_VDD = {value!r})") from None
 
 
-def check_point(process, vdd, vin_mv, degen_mv, name="run"):
+def check_point(process, vdd, vin_mv, degen_mv, name="run", degen=True):
     band = DC_BANDS[process]
-    for what, value in (("vsg_mv", vdd * 1e3 - vin_mv), ("degen_mv", degen_mv)):
+    checks = [("vsg_mv", vdd * 1e3 - vin_mv)] + ([("degen_mv", degen_mv)] if degen else [])
+    for what, value in checks:
         lo, hi = band[what]
         if not lo <= value <= hi:
             raise OperatingPointError(f"{name}: {what} = {value:.1f} is off the DC table for the "
                                       f"{process} process ({lo:.0f}..{hi:.0f}): not the working point")
 
 
-def check_run(text, name="run", process=None, vdd=None):
-    """The log's fallback check and every probe line against its process's band."""
+def check_run(text, name="run", process=None, vdd=None, degen=True):
+    """The log's fallback check and every probe line against its process's band (degen=False
+    for a copy whose degeneration is shorted)."""
     proc = process_of(process)
     supply = vdd_of(vdd)
     points = check_log(text, name)
-    for vin, degen in points:
-        check_point(proc, supply, vin, degen, name)
+    for vin, degen_mv in points:
+        check_point(proc, supply, vin, degen_mv, name, degen)
     return points

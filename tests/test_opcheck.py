@@ -53,3 +53,12 @@ def test_missing_supply_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(opcheck.OperatingPointError, match="no supply"):
         opcheck.check_run(GOOD, process="tt")
+
+
+def test_degeneration_band_can_be_left_out_for_the_shorted_copy():
+    shorted = "opcheck vin_mv = 630 degen_mv = 0.0\n"
+    with pytest.raises(opcheck.OperatingPointError, match="degen_mv"):
+        opcheck.check_run(shorted, process="tt", vdd=1.2)
+    assert opcheck.check_run(shorted, process="tt", vdd=1.2, degen=False)
+    with pytest.raises(opcheck.OperatingPointError, match="vsg_mv"):
+        opcheck.check_run("opcheck vin_mv = 300 degen_mv = 0.0\n", process="tt", vdd=1.2, degen=False)

@@ -113,3 +113,48 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 - Not found yet; the DC loops through the replica (vin_rep feeds vgf, vref1 and, through MNRC, the
   booster's output) and the booster's own loop are the first to open in the corner stage. Listed in
   signoff/pending (ss_cold_drift and the rows it hides).
+
+## 13. Every bias line carried noise into the channel
+- Seen: with the lines filtered as in item 5, the bias still gave 499 e of the 1328 e at tt
+  (noise bench, grouped table). A scratch study at tt put a noiseless ideal low-pass on one bias
+  line at a time: vbpc 347 e, vbn 226 e, vbps 148 e, vbns 140 e, vbp 122 e, vbncs 106 e, vbnc 98 e.
+  vref1 (200 kohm with 5 pF) and vref2 (the divider with 5 pF) had poles at 160 and 60 kHz, inside
+  the shaper's band.
+- Cause: A0's load MP1 sits near its knee, so the cascode MP2 passes the noise of vbpc on to vcsa.
+  The shaper's tail, sink and cascode lines are not fully common-mode in a folded cascode whose two
+  sides see different impedances. The reference inputs reach v2 with gains of about 2 x 7 (vref1)
+  and 1 + g2 (vref2).
+- Fix: every line filtered by 5 Mohm rhigh units and a MIM (to vdd for PMOS gates) with its pole at
+  0.4 to 1.7 kHz; vbn's capacitor 40 pF, vbnc's and vbp's 20 pF. The bias went from 499 e to 202 e,
+  and the channel from 1328 e to 1221 e (noise bench, tt, schematic).
+
+## 14. A resistor's noise below its filter's pole reaches the output
+- Seen: after item 13, the four 5 Mohm units of vref1's filter gave 60 e each (tt). Their spectra
+  peak between 10 Hz and 1 kHz, below the filter's pole.
+- Cause: the shaper passes DC from its reference inputs. vref1 reaches v2 with a gain of about 11
+  (A1's noise gain of 1.65 with Mp's DC conductance on sum1, then g2), so a resistor's thermal noise
+  below the pole is not shaped away.
+- Fix: the same pole from 2 x 5 Mohm and 20 pF, which halves that noise power. The bias came to
+  183 e (noise bench, tt, extracted csa_core).
+
+## 15. The filters' power-up time
+- Seen: the plan gave vbn's filter as 184 ms. It is 9.2 Mohm x 20 pF = 184 us. The startup bench
+  measures 1.2 ms (1 us ramp) and 1.6 ms (1 ms ramp) to 1 % on the output baseline and the sink's
+  degeneration drop before item 13's capacitors, 2.6 ms and 3.0 ms after them (tt, schematic).
+- Fix: none needed. The startup bench records 5 ms after the ramp and prints the settling time.
+
+## 16. The extracted netlist renames every device
+- Seen: with csa_core's layout key, the pulse bench failed at tt: ngspice had no vector
+  @n.xch.xcsa.xmn1.nsg13_lv_nmos[ids]. Magic's netlist names devices X0, X1, and so on, and each
+  finger is a device of its own.
+- Fix: the benches check the operating point on nodes, which keep their names (vin and the
+  degeneration node sd), the noise bench groups csa_core's devices by their terminals, and it sums
+  the sink's fingers for its current.
+
+## 17. A DC path through the replica's cascode (the stab bench's DC ratio)
+- Seen: at ss_cold (stab bench deck, a 1 mV DC step in the probe source between vcsa and fb), vcsa
+  rose by 1 mV while fb moved 0.5 uV, vin_rep 7.4 uV, vgf 8.1 uV and the booster's output vg2
+  -38 uV. The loop gain's phase turns through +180 deg near 300 Hz with |T| about 1e4.
+- Cause: the replica's cascode MNRC takes its gate from vg2, the booster's output. A change of
+  vcsa moves the folding node, the booster answers on vg2, and MNRC passes it on to vin_rep, vgf
+  and Mf: a second DC loop around A0 that the probe between vcsa and fb does not open.
