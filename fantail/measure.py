@@ -607,6 +607,11 @@ def phase_margin(f, t_loop):
         raise MeasureError("loop gain never falls to 1 in the frequency range")
     k = int(below[0])
     phase = np.unwrap(np.angle(t_loop))
+    # a phase that turns up through +180 deg while |T| > 1 encircles the origin: a second loop
+    # closes outside the probe, and 180 + phase is no margin of a single loop
+    if np.max(phase[:k + 1]) > math.pi:
+        raise MeasureError(f"loop gain turns through +180 deg (to {math.degrees(np.max(phase[:k + 1])):.0f}) "
+                           "before it crosses unity: another loop closes outside the probe")
     lm0, lm1 = math.log(mag[k - 1]), math.log(mag[k])
     w = lm0 / (lm0 - lm1) if lm0 != lm1 else 0.0
     lf = math.log(f[k - 1]) + w * (math.log(f[k]) - math.log(f[k - 1]))

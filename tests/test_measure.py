@@ -651,3 +651,14 @@ def test_noise_groups_missing_or_garbled_input_fails():
         noise_groups(f, {"onoise_a": np.ones(5)}, [("m1", "xm1")])
     with pytest.raises(MeasureError, match="no part spectra"):
         noise_groups(f, {"onoise_xm1": np.ones(11)}, [("m1", "xm1")], {"m1": {"m1_flicker": ["flicker"]}})
+
+
+def test_phase_margin_rejects_a_loop_that_winds_round_the_origin():
+    f = np.logspace(-3, 9, 2000)
+    s = 2j * np.pi * f
+    single = 1e4 / (1 + s / (2 * np.pi * 1e3))
+    # an all-pass pair at 100 Hz turns the phase up by 360 deg while |T| >> 1
+    wound = single * ((1 - s / (2 * np.pi * 100)) / (1 + s / (2 * np.pi * 100))) ** -2
+    assert abs(phase_margin(f, single)[0] - 90.0) < 0.5
+    with pytest.raises(MeasureError, match="another loop"):
+        phase_margin(f, wound)
