@@ -36,19 +36,16 @@ signoff: netlists layout
 
 test: setup netlists unit rules signoff
 
-# csa_core drawn: the GDS, its resistor blocks, and the netlist without wire loads for LVS
+# csa_core drawn: the GDS and its resistor blocks
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/csa_core.gds build/cells/csa_core.lvs.spice
+layout: build/layout/csa_core.gds
 
 build/layout/csa_core.gds: layout/csa_core.tcl tools/extblock.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl > build/layout/magic.log 2>&1
 	$(PYTHON_EXE) tools/extblock.py $@
-
-build/cells/csa_core.lvs.spice: build/cells/csa_core.spice
-	grep -v '^CW' $< > $@
 
 rules: build/layout/csa_core.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/layout/csa_core.gds
