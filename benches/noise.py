@@ -170,8 +170,10 @@ def read_ascii_raw(path):
     return {n: data[:, k] for k, n in enumerate(names)}
 
 
-M1_PARTS = {"m1_flicker": ["flicker"], "m1_channel": ["idid", "ididedge"],
-            "m1_gate": ["igig", "igs", "igd"]}
+# PSP's igig is the channel's induced gate noise (it follows idid at every frequency); the gate
+# current's shot noise is igs and igd
+M1_PARTS = {"m1_flicker": ["flicker"], "m1_channel": ["idid", "ididedge", "igig"],
+            "m1_gate": ["igs", "igd"]}
 
 
 def grouped(workdir, tag, gain, netlist):

@@ -158,3 +158,11 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 - Cause: the replica's cascode MNRC takes its gate from vg2, the booster's output. A change of
   vcsa moves the folding node, the booster answers on vg2, and MNRC passes it on to vin_rep, vgf
   and Mf: a second DC loop around A0 that the probe between vcsa and fb does not open.
+
+## 18. A start-up slip that the benches cannot see
+- Seen: with the start-up injector MSI's gate on vgn instead of st (a planted slip tried as a
+  fault), the startup bench still found the core running 200 us after both ramps at tt (6.7 uA,
+  startup bench, schematic): the core leaves its zero state on the ramp's own coupling in
+  simulation, and MSI then stays on and raises the reference by a third.
+- Fix: none in the circuit. The channel's planted circuit fault is aimed at a slip that a row
+  shows for certain, and the start-up circuit's worth rests on the startup row at every corner.
