@@ -4,11 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {rtrim: one trimmed rppd unit of the shaper, 106 kohm nominal between a and b.
-R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 0.81 and step 0.4/7 of nominal, so the
-seven steps span 0.81 to 1.21 of nominal in equal parts (middle code 3 or 4 near 1.0). A bit at 1 opens
-its transmission gate and puts its segment in series. The segments and switches sit at end b, which the
-shaper always connects towards a summing node (fixed voltage), so the switches carry little swing.} -600 -1100 0 0 0.25 0.25 {}
+T {rtrim: one trimmed rppd unit of the shaper, between a and b.
+R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 95.7 kohm (with three closed switches)
+and step 8.0 kohm, so the seven equal steps span 95.7 to 151.7 kohm. At 27 C the slow process
+peaks at 1.0 us near 97 kohm, the typical one near 121 kohm and the fast one near 151 kohm
+(amplifiers' delay included; trim bench sweeps, schematic). A bit at 1 opens its transmission gate
+and puts its segment in series. The segments and switches sit at end b, which the shaper always
+connects towards a summing node (fixed voltage), so the switches carry little swing.} -600 -1100 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -900 0 0 {name=p1 lab=a}
 C {iopin.sym} -560 -870 0 0 {name=p2 lab=b}
 C {ipin.sym} -560 -840 0 0 {name=p3 lab=t0}
@@ -16,68 +18,70 @@ C {ipin.sym} -560 -810 0 0 {name=p4 lab=t1}
 C {ipin.sym} -560 -780 0 0 {name=p5 lab=t2}
 C {iopin.sym} -560 -750 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -560 -720 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=166.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=182.57e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l1 lab=a}
 C {lab_pin.sym} 0 -770 0 1 {name=l2 lab=n1}
-T {RB 0.5 x 166.8 um, 85.9 kohm (0.81 of nominal); 0.5 um wide:
-its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RS4 w=0.5e-6 l=46.88e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RB 0.5 x 182.57 um, 92.8 kohm; with three closed switches (about 1 kohm each) the
+base is 95.7 kohm. 0.5 um wide: its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RS4 w=0.5e-6 l=62.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 1 {name=l3 lab=n1}
 C {lab_pin.sym} 0 -570 0 1 {name=l4 lab=n2}
-T {RS4 24.2 kohm (4 steps)} 40 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RS2 w=0.5e-6 l=23.30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS4 32.0 kohm (4 steps)} 40 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RS2 w=0.5e-6 l=31.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l5 lab=n2}
 C {lab_pin.sym} 0 -370 0 1 {name=l6 lab=n3}
-T {RS2 12.1 kohm (2 steps)} 40 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS1 w=0.5e-6 l=11.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS2 16.0 kohm (2 steps)} 40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS1 w=0.5e-6 l=15.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l7 lab=n3}
 C {lab_pin.sym} 0 -170 0 1 {name=l8 lab=b}
-T {RS1 6.06 kohm (1 step)} 40 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MN4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {RS1 8.0 kohm (1 step)} 40 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MN4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=t2b}
 C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=n2}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 620 -630 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=t2}
 C {lab_pin.sym} 620 -570 0 1 {name=l15 lab=n2}
 C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 420 -430 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} 380 -400 0 0 {name=l18 lab=t1b}
 C {lab_pin.sym} 420 -370 0 1 {name=l19 lab=n3}
 C {lab_pin.sym} 420 -400 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 620 -430 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 580 -400 0 0 {name=l22 lab=t1}
 C {lab_pin.sym} 620 -370 0 1 {name=l23 lab=n3}
 C {lab_pin.sym} 620 -400 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 420 -230 0 1 {name=l25 lab=n3}
 C {lab_pin.sym} 380 -200 0 0 {name=l26 lab=t0b}
 C {lab_pin.sym} 420 -170 0 1 {name=l27 lab=b}
 C {lab_pin.sym} 420 -200 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 620 -230 0 1 {name=l29 lab=n3}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=t0}
 C {lab_pin.sym} 620 -170 0 1 {name=l31 lab=b}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=vdd}
-T {MN1..4 / MP1..4: transmission gates 4/0.13 and 8/0.13 across the segments: on-resistance near
-0.5 kohm at the 0.45..0.85 V node levels, about 8 % of one step (0.5 % of the unit), so its spread over
-temperature stays far inside the trim's residual.} 400 -130 0 0 0.2 0.2 {}
+T {MN1..4 / MP1..4: transmission gates 8/0.13 NMOS and 2/0.13 PMOS across the segments. The NMOS
+carries the gate at every corner (the nodes sit at 0.45..0.83 V): about 1 kohm on, 0.77..0.98 kohm
+over the corners, an eighth of a step that moves little with temperature. Keep the switches small:
+their junctions load every inner node of the series strings R1 and R2, and 20 um gates on both sides
+raised the channel's gain by a quarter (tt, schematic, code 3).} 400 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

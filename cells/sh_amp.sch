@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {sh_amp: the shaper's amplifier (A1 and A2), a folded cascode with a true PMOS pair.
-PMOS tail MT (20 uA), pair MIN/MIP (bulk on the tail node), NMOS sinks MNA/MNB (20 uA each),
-NMOS cascodes MNCA/MNCB (10 uA each), wide-swing cascoded PMOS mirror MPA/MPB + MPCA/MPCB.
+PMOS tail MT (80 uA), pair MIP/MIN (40 uA each, bulk on the tail node), NMOS sinks MNA/MNB (45 uA each),
+NMOS cascodes MNCA/MNCB (5 uA each), wide-swing cascoded PMOS mirror MPA/MPB + MPCA/MPCB.
 inn (gate of MIN, folding into the output side) is the inverting input, inp the reference input.
 Output swings from about 0.2 V above vss to 0.2 V below vdd. One pole at out: stable into the
 shaper's RC feedback with no compensation capacitor.} -600 -1000 0 0 0.25 0.25 {}
@@ -19,92 +19,94 @@ C {ipin.sym} -560 -650 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -560 -620 0 0 {name=p7 lab=vbnc}
 C {iopin.sym} -560 -590 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -560 -560 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MT l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MT l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=18.2p ad=15.2p ps=103.6u pd=83.04u}
 C {lab_pin.sym} 20 -830 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -770 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=vdd}
-T {MT 20/2 tail, 20 uA: L = 2 um for output resistance (common-mode rejection).} 60 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=MIP l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {MT 80/2, 8 fingers, 80 uA at the bias copy's density (1 uA/um): the pair's current sets the amplifier's noise.} 60 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=MIP l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=33.4p ad=30.4p ps=186.7u pd=166.1u}
 C {lab_pin.sym} -180 -630 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -220 -600 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -180 -570 0 1 {name=l7 lab=fm}
 C {lab_pin.sym} -180 -600 0 1 {name=l8 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MIN l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MIN l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=33.4p ad=30.4p ps=186.7u pd=166.1u}
 C {lab_pin.sym} 220 -630 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 180 -600 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -570 0 1 {name=l11 lab=fo}
 C {lab_pin.sym} 220 -600 0 1 {name=l12 lab=tail}
-T {MIP/MIN 40/2 pair, 10 uA each (weak inversion): 80 um2 each keeps the offset near
-0.8 mV sigma (baseline budget); bulk on the tail removes the body effect, which the
-input level near vdd - 0.6 V at ss_cold (tail headroom) needs.} 260 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MNA l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {MIP/MIN 160/1, 16 fingers, 40 uA each (deep weak inversion, gm/Id near its maximum).
+L = 1 um keeps the gate area (and A1's summing-node capacitance) at half of an L = 2 um pair of the
+same width; 160 um2 still keeps the offset below the first cut's 0.8 mV sigma. Bulk on the tail removes
+the body effect, which the input level near vdd - 0.6 V at ss_cold (tail headroom) needs.} 260 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MNA l=4u w=45u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=9.9p ad=9.9p ps=56.2u pd=56.2u}
 C {lab_pin.sym} -180 -230 0 1 {name=l13 lab=fm}
 C {lab_pin.sym} -220 -200 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} -180 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -200 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MNB l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MNB l=4u w=45u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=9.9p ad=9.9p ps=56.2u pd=56.2u}
 C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=fo}
 C {lab_pin.sym} 180 -200 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 220 -170 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=l20 lab=vss}
-T {MNA/MNB 20/4 sinks, 20 uA: long L gives low gm (their offset and noise referred to
-the pair scale with gm ratio) and output resistance.} 260 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -380 0 0 {name=MNCA l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {MNA/MNB 45/4, 5 fingers, 45 uA at the bias copy's density: 5 uA more than the pair leaves a
+small cascode branch, so the sinks carry little more than the pair. Long L gives low gm (their noise
+referred to the pair scales with the gm ratio).} 260 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -380 0 0 {name=MNCA l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} -180 -410 0 1 {name=l21 lab=dm}
 C {lab_pin.sym} -220 -380 0 0 {name=l22 lab=vbnc}
 C {lab_pin.sym} -180 -350 0 1 {name=l23 lab=fm}
 C {lab_pin.sym} -180 -380 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -380 0 0 {name=MNCB l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -380 0 0 {name=MNCB l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 220 -410 0 1 {name=l25 lab=out}
 C {lab_pin.sym} 180 -380 0 0 {name=l26 lab=vbnc}
 C {lab_pin.sym} 220 -350 0 1 {name=l27 lab=fo}
 C {lab_pin.sym} 220 -380 0 1 {name=l28 lab=vss}
-T {MNCA/MNCB 10/1 cascodes, 10 uA (weak inversion, small Vdsat for the output's downswing).} 260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPA l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {MNCA/MNCB 5/1 cascodes, 5 uA (the bias copy's density, so the folding nodes keep their level).} 260 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MPA l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 620 -830 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 580 -800 0 0 {name=l30 lab=dm}
 C {lab_pin.sym} 620 -770 0 1 {name=l31 lab=pa}
 C {lab_pin.sym} 620 -800 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPB l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=MPB l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 1020 -830 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 980 -800 0 0 {name=l34 lab=dm}
 C {lab_pin.sym} 1020 -770 0 1 {name=l35 lab=pb}
 C {lab_pin.sym} 1020 -800 0 1 {name=l36 lab=vdd}
-T {MPA/MPB 20/2 mirror, 10 uA: gates on dm (wide-swing cascode mirror).} 1060 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -620 0 0 {name=MPCA l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {MPA/MPB 10/2 mirror, 5 uA: a small branch current keeps the mirror's noise current small.} 1060 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -620 0 0 {name=MPCA l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 620 -650 0 1 {name=l37 lab=pa}
 C {lab_pin.sym} 580 -620 0 0 {name=l38 lab=vbpc}
 C {lab_pin.sym} 620 -590 0 1 {name=l39 lab=dm}
 C {lab_pin.sym} 620 -620 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -620 0 0 {name=MPCB l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -620 0 0 {name=MPCB l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 1020 -650 0 1 {name=l41 lab=pb}
 C {lab_pin.sym} 980 -620 0 0 {name=l42 lab=vbpc}
 C {lab_pin.sym} 1020 -590 0 1 {name=l43 lab=out}
 C {lab_pin.sym} 1020 -620 0 1 {name=l44 lab=vdd}
-T {MPCA/MPCB 20/1 cascodes: raise the output resistance; their gate vbpc holds
+T {MPCA/MPCB 10/1 cascodes at the first cut's density: their gate vbpc holds
 pa and pb about 0.12 V below vdd.} 1060 -670 0 0 0.2 0.2 {}
 C {capa.sym} 600 -200 0 0 {name=CWT m=1 value=10f}
 C {lab_pin.sym} 600 -230 0 1 {name=l45 lab=tail}
