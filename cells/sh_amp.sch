@@ -8,8 +8,7 @@ T {sh_amp: the shaper's amplifier (A1 and A2), a folded cascode with a true PMOS
 PMOS tail MT (80 uA), pair MIP/MIN (40 uA each, bulk on the tail node), NMOS sinks MNA/MNB (45 uA each),
 NMOS cascodes MNCA/MNCB (5 uA each), wide-swing cascoded PMOS mirror MPA/MPB + MPCA/MPCB.
 inn (gate of MIN, folding into the output side) is the inverting input, inp the reference input.
-Output swings from about 0.2 V above vss to 0.2 V below vdd. One pole at out: stable into the
-shaper's RC feedback with no compensation capacitor.} -600 -1000 0 0 0.25 0.25 {}
+Output swings from about 0.2 V above vss to 0.2 V below vdd. One pole at out, set by CC: stable into the shaper's RC feedback.} -600 -1000 0 0 0.25 0.25 {}
 C {ipin.sym} -560 -800 0 0 {name=p1 lab=inn}
 C {ipin.sym} -560 -770 0 0 {name=p2 lab=inp}
 C {opin.sym} -560 -740 0 0 {name=p3 lab=out}
@@ -118,3 +117,8 @@ C {capa.sym} 800 -200 0 0 {name=CWN m=1 value=10f}
 C {lab_pin.sym} 800 -230 0 1 {name=l49 lab=inn}
 C {lab_pin.sym} 800 -170 0 1 {name=l50 lab=vss}
 T {CW*: estimated wire loads until the cell is drawn.} 600 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CC model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -230 0 1 {name=l51 lab=out}
+C {lab_pin.sym} 900 -170 0 1 {name=l52 lab=vss}
+T {CC 18.2 um MIM, 0.5 pF at out: brings A2's crossing from 21 to 13 MHz, below the mirror's
+pole at dm (phase margin 59 to 74 deg at tt), and cuts the band of A2's noise at v2.} 940 -250 0 0 0.2 0.2 {}
