@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {rtrim: one trimmed rppd unit of the shaper, between a and b.
-R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 93.8 kohm (with three closed switches)
-and step 7.84 kohm, so the seven equal steps span 93.8 to 148.7 kohm. At 27 C the slow process
-peaks at 1.0 us near 94 kohm, the typical one near 118 kohm and the fast one near 149 kohm
-(amplifiers' delay included; trim bench sweeps, schematic). A bit at 1 opens its transmission gate
+R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 91.8 kohm (with three closed switches)
+and step 7.84 kohm, so the seven equal steps span 91.8 to 146.7 kohm. At 27 C the slow process
+peaks at 1.0 us near 94 kohm, the typical one near 118 kohm and the fast one near 148 kohm
+(amplifiers' delay included; trim bench sweeps, schematic). The peak comes about 5 % later at
+85 C than at 27 C at both process ends, so the ends of the ladder sit about 1 % below 1.0 us. A bit at 1 opens its transmission gate
 and puts its segment in series. The segments and switches sit at end b, which the shaper always
 connects towards a summing node (fixed voltage), so the switches carry little swing.} -600 -1100 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -900 0 0 {name=p1 lab=a}
@@ -18,11 +19,11 @@ C {ipin.sym} -560 -810 0 0 {name=p4 lab=t1}
 C {ipin.sym} -560 -780 0 0 {name=p5 lab=t2}
 C {iopin.sym} -560 -750 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -560 -720 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=178.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=174.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l1 lab=a}
 C {lab_pin.sym} 0 -770 0 1 {name=l2 lab=n1}
-T {RB 0.5 x 178.83 um, 91.0 kohm; with three closed switches (about 1 kohm each) the
-base is 93.8 kohm. 0.5 um wide: its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
+T {RB 0.5 x 174.89 um, 89.0 kohm; with three closed switches (about 1 kohm each) the
+base is 91.8 kohm. 0.5 um wide: its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RS4 w=0.5e-6 l=61.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 1 {name=l3 lab=n1}
 C {lab_pin.sym} 0 -570 0 1 {name=l4 lab=n2}
@@ -35,53 +36,53 @@ C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS1 w=0.5e-6 l=15.16e-6 model=rppd body=
 C {lab_pin.sym} 0 -230 0 1 {name=l7 lab=n3}
 C {lab_pin.sym} 0 -170 0 1 {name=l8 lab=b}
 T {RS1 7.84 kohm (1 step)} 40 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MN4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MN4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=t2b}
 C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=n2}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 620 -630 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=t2}
 C {lab_pin.sym} 620 -570 0 1 {name=l15 lab=n2}
 C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 420 -430 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} 380 -400 0 0 {name=l18 lab=t1b}
 C {lab_pin.sym} 420 -370 0 1 {name=l19 lab=n3}
 C {lab_pin.sym} 420 -400 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 620 -430 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 580 -400 0 0 {name=l22 lab=t1}
 C {lab_pin.sym} 620 -370 0 1 {name=l23 lab=n3}
 C {lab_pin.sym} 620 -400 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 420 -230 0 1 {name=l25 lab=n3}
 C {lab_pin.sym} 380 -200 0 0 {name=l26 lab=t0b}
 C {lab_pin.sym} 420 -170 0 1 {name=l27 lab=b}
 C {lab_pin.sym} 420 -200 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 620 -230 0 1 {name=l29 lab=n3}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=t0}
 C {lab_pin.sym} 620 -170 0 1 {name=l31 lab=b}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=vdd}
-T {MN1..4 / MP1..4: transmission gates 8/0.13 NMOS and 2/0.13 PMOS across the segments. The NMOS
-carries the gate at every corner (the nodes sit at 0.45..0.83 V): about 1 kohm on, 0.77..0.98 kohm
-over the corners, an eighth of a step that moves little with temperature. Keep the switches small:
-their junctions load every inner node of the series strings R1 and R2, and 20 um gates on both sides
-raised the channel's gain by a quarter (tt, schematic, code 3).} 400 -130 0 0 0.2 0.2 {}
+T {MN1..4 / MP1..4: transmission gates 6/0.13 on both sides across the segments: 1.0 kohm on at tt,
+1.45 kohm at ss_cold, flat over the 0.45..0.75 V that the inner nodes of R2 reach at 40 fC. An
+NMOS-led gate (8/2) rose to several kohm near the top of that range at ss_cold and made the gain grow
+with the charge. Keep the switches small all the same: their junctions load every inner node of the
+series strings R1 and R2, and 20 um gates on both sides raised the channel's gain by a quarter.} 400 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
