@@ -7,8 +7,8 @@
 * identical units, so the bias must set vref2 on a 3:17 divider between vin_rep and vlo for v2 to
 * sit at vlo. Ra below Rb keeps Cm.Ra near tau, which is the factor by which Rb's and A2's noise
 * rise above tau's frequency; Ra is not lower because A1 drives it.
-* With the unit at about 117 kohm (code 3, typical process, 27 C) the three time constants are
-* 0.47 us and the peak falls 1.0 us after the step.
+* With the unit at about 115 kohm (code 3, typical process, 27 C) the three time constants are
+* 0.46 us and the peak falls 0.97 us after the step (trim bench, schematic).
 * Every rtrim unit has its switched end (b) towards the summing node (sum1, m, sum2), where the
 * voltage is fixed or filtered, and all of them share the static trim code t2 t1 t0.
 .subckt shaper sum1 vref1 vref2 v1o v1 v2o v2 t0 t1 t2 vbp vbpc vbn vbnc vdd vss
