@@ -121,12 +121,17 @@ def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search
         raise BenchError(f"trim search: {exc}") from None
 
 
+def nearest_code(tpeak):
+    """The code whose peaking time lies nearest 1.0 us ({code: seconds}); a tie takes the lower code."""
+    if not tpeak:
+        raise BenchError("trim search: no peaking times")
+    return min(sorted(tpeak), key=lambda c: abs(tpeak[c] - TARGET_S))
+
+
 def pick_code(workdir, header, netlist, cd="40p", ileak="1n"):
-    """The code whose peaking time at 27 C lies nearest 1.0 us, from two runs (codes 3 and 4) and
-    the straight line through them (the ladder is linear in the code), held inside 0..7."""
-    tp = sweep_27c(workdir, header, netlist, (3, 4), cd, ileak)
-    slope = tp[4] - tp[3]
-    if not slope > 0:
-        raise BenchError(f"trim search: peaking time does not rise with the code ({tp[3]:.4g} s, {tp[4]:.4g} s)")
-    code = int(round(3 + (TARGET_S - tp[3]) / slope))
-    return min(7, max(0, code)), tp
+    """The code whose peaking time at 27 C lies nearest 1.0 us, over all eight codes.
+
+    A straight line through two codes misses at the ladder's ends, where a step also changes the
+    number of closed switches: at ss it chose one code high."""
+    tp = sweep_27c(workdir, header, netlist, range(8), cd, ileak)
+    return nearest_code(tp), tp

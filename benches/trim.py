@@ -10,7 +10,7 @@ def main():
     try:
         workdir, header, netlist = tb.env()
         tp27 = tb.sweep_27c(workdir, header, netlist, range(8), tag="sweep")
-        code = min(range(8), key=lambda c: abs(tp27[c] - tb.TARGET_S))
+        code = tb.nearest_code(tp27)
         tp = {}
         for tag, c in (("trimmed", code), ("untrimmed", tb.RESET_CODE)):
             tb.run(workdir, tag, header, netlist, tb.fixture(tb.SEARCH_STEP, c),
