@@ -95,7 +95,7 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 - Still open: some ss runs drift all the same (5 of 60 mismatch runs at ss_cold, the trim sweep at
   27 C for the ss process, the noise bench at ss_cold): see item 12.
 
-## 11. The CSA loop's DC gain is negative at ff_cold (stab bench)
+## 11. The CSA loop's DC gain is negative at ff_cold (stab bench; found in item 17)
 - Seen: with no leakage, the probe gives T = -3900 at 1 mHz at ff_cold: a change at fb lowers in
   (vin/v(fb) = -0.15 at DC), though Mf alone would raise it. Transients at ff_cold (pulse, 0 nA)
   behave.
@@ -106,7 +106,7 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   while A0 alone (vcsa/in) is 74.6 dB at 100 Hz; with Mf alone closing the loop at DC the two would
   agree. The crossing (phase margin 54.9 deg at tt, Cd 0) lies far above, where Cf closes the loop.
 
-## 12. Some ss runs leave their operating point
+## 12. Some ss runs leave their operating point (see item 23)
 - Seen: at ss_cold (and for the ss process at 27 C) a few transients start at a DC solution and
   the output then falls by tens of mV in microseconds; the stab bench's AC operating point at
   ss_cold has every loop dead (T near 1e-11).
@@ -157,7 +157,14 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   -38 uV. The loop gain's phase turns through +180 deg near 300 Hz with |T| about 1e4.
 - Cause: the replica's cascode MNRC takes its gate from vg2, the booster's output. A change of
   vcsa moves the folding node, the booster answers on vg2, and MNRC passes it on to vin_rep, vgf
-  and Mf: a second DC loop around A0 that the probe between vcsa and fb does not open.
+  and Mf: a second DC loop around A0 that the probe between vcsa and fb does not open. The replica
+  sink MNR also sat in its linear region (89 mV at tt), which made vin_rep follow vcsa by 0.4 % at
+  ff_hot. The sign of that path follows Mf's DC current, which changes from corner to corner: this
+  is item 11's negative loop gain at ff_cold and the ratios of -0.44 (tt), -2.43 (ff_hot) and
+  +3.73 (ss_hot).
+- Fix: a small replica booster (MRT, MRA, MRB, MRN1, MRN2) holds MNR's drain at vbnc and drives
+  MNRC. v(in)/v(fb) at DC is now +1.04 to +1.14, and the loop gain at ff_cold +6180 (scratch probe
+  deck, schematic).
 
 ## 18. A start-up slip that the benches cannot see
 - Seen: with the start-up injector MSI's gate on vgn instead of st (a planted slip tried as a
@@ -166,3 +173,77 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   simulation, and MSI then stays on and raises the reference by a third.
 - Fix: none in the circuit. The channel's planted circuit fault is aimed at a slip that a row
   shows for certain, and the start-up circuit's worth rests on the startup row at every corner.
+
+## 19. The booster's noise followed its pair's gm, and a fast booster took the loop's phase
+- Seen: the booster's input noise reaches vcsa through the folding node's conductance (about
+  0.32 mS, 1/26 of M1's gm). With its pair at 2.5, 10 and 78 uA a side it gave 511, 335 and 132 e
+  at tt (scratch noise deck). At 10 uA a side the CSA loop's margin at Cd 0 fell to 29 deg: the
+  booster's gain peak sat near the loop's 22 MHz crossing.
+- Fix: pair 160/2 um at 78 uA a side, mirror 64/8 um (its gm below the pair's), and CB, 2 pF on
+  vg2. Booster 139 e at tt, phase margin 76.4 deg at Cd 0 (stab bench, tt, schematic).
+
+## 20. A0 at ss_hot was 56 dB
+- Seen: 55.9 dB at ss_hot (stab bench), which cost gain (5.56 mV/fC) and tail (1.09 %).
+- Cause: the booster's MBA kept 95 mV under vg2, MN2 (80/2) had 121 mV of Vds against a 163 mV
+  Vdsat, and MP1 ran in its linear region at 0.16 V.
+- Fix: the booster at 78 uA (more pair Vsg), MN2 240/1 um (lower Vdsat and Vgs), MP2 160/1 um (pc
+  lower, so MP1 keeps its Vsd). A0 79.4 dB at ss_hot. MP2 at 240/1 gave 80.2 dB but left 61 mV
+  above vcsa at the 40 fC peak at ff_hot: with vbpc fixed against vdd the two bounds meet near
+  160 um, which leaves 84 mV there (dc bench, ff_hot).
+
+## 21. The replica must share one ratio
+- Seen: with M1 in 70 fingers and the replica's parts at 1/70, 1/40 and 1/4, vin_rep was 19 mV off
+  vin at ff_hot.
+- Cause: M1R carries the difference of two currents, so each part must be the same fraction of
+  its main device.
+- Fix: M1R, MNR and MPR all 1/40, M1 in 80 fingers of 8.75 um. vin - vin_rep is within 3.4 mV at
+  five corners (scratch operating point).
+
+## 22. M1 is bound by Vsg at ff_hot, the sink by its drop
+- Seen: in the M1 sweep (doc/m1-characterisation.md) every device more than about 100 e quieter
+  than the first cut has Vsg1 below 0.48 V at ff_hot. RD's share (259 e at tt) has the shape of
+  channel noise: its noise current is about sqrt(4kT I/0.15 V), fixed by the drop and the current.
+- Fix: M1 700/1.25 um at 1 mA (Vsg1 0.487 V at ff_hot in the channel): M1's share from 786 to
+  706 e at tt. The sink stays at 1.07 mA on 150 mV.
+
+## 23. The ss_cold operating point needs the input held
+- Seen: gmin stepping fails at ss_cold for every variant tried. Where source stepping fails too,
+  ngspice falls back to a transient operating point that never charges the filtered bias lines
+  (vbn 0.03 V), so every loop is dead. About 1 Gohm from in to a rail, an ideal source under the
+  Mf replica, or one at the bias's vin_rep input each let gmin stepping complete.
+- Cause: the input node, held only by Mf, together with the high-impedance paths out of vin_rep,
+  defeats the solver's homotopy. The first-cut circuit fell back too, for 2 of 6 trim codes.
+- Fix: none in the circuit yet. Every bench now fails on a fallback (fantail/opcheck.py), so no
+  figure comes from such a run. See signoff/pending.
+
+## 24. The shaper's noise: lower T resistances, more pair current
+- Seen: Ra and Rb at 1/5 and 1/3 unit (Cm 32 pF) gave 4.05 mV/fC instead of 7.6 with the first-cut
+  sh_amp, and 5.55 with 2.5 times its pair current (scratch decks, tt).
+- Cause: A1 is a single stage loaded by Ra at the signal's frequencies; its loop gain there is
+  about gm Ra C1/(C1 + Cp + Cin), near 5 at 21 kohm.
+- Fix: Ra 1/2 unit and Rb 1 unit with Cm 12 pF, g1 = 1.25 (C1 four units), g2 = 17/3, sh_amp at
+  40 uA a side with a 5 uA cascode branch. The shaper's share fell from 567 to 294 e at tt (noise
+  bench, schematic). vref2's divider follows g2 at 3:17.
+
+## 25. The trim switches' junctions moved the gain and bent it at ss_cold
+- Seen: 20 um switch gates raised the gain from 7.98 to 9.93 mV/fC at tt on every code. With
+  8/0.13 NMOS and 2/0.13 PMOS gates the INL at ss_cold was 0.76 % (linearity bench).
+- Cause: the junctions load every inner node of R1 and R2, comparable to C1 and C2. At code 0 the
+  inner nodes of R2 reach 0.75 V at 40 fC, where an NMOS gate at 1.08 V nearly turns off.
+- Fix: 6/0.13 um on both sides, flat at 1.45 kohm from 0.45 to 0.75 V at ss_cold: 7.99 mV/fC at
+  tt, INL 0.27 % at ss_cold.
+
+## 26. A2 needed a compensation capacitor
+- Seen: with 80 uA tails, A2's loop crossed at 21 MHz with 58.9 deg at tt (stab bench).
+- Cause: the crossing reached the pole of the mirror node dm.
+- Fix: 0.5 pF MIM on sh_amp's output: 13 MHz and 73.9 deg, and A2's noise 150 to 124 e, since its
+  flat noise above tau is band-limited. The ladder's base moved down for the later peak.
+
+## 27. The trim search chose one code high at ss, and the peak drifts with temperature
+- Seen: the line through codes 3 and 4 chose code 1 at ss (1.047 us at 27 C) where the full sweep
+  chose code 0 (0.990 us). After trim the peak comes 5 % later at 85 C than at 27 C for ss and
+  ff, and 3 % earlier at -20 C (trim bench).
+- Cause: a step between codes 3 and 4 also changes the number of closed switches, so the ladder
+  is not a line. The drift is mostly the amplifiers' speed; rppd's 170 ppm/K explains about 1 %.
+- Fix: every bench searches all eight codes at 27 C (benches/tb.py). Both ends of the ladder
+  sit about 1 % below 1.0 us at 27 C, so that ss_hot and ff_hot land at 1.04 us.
