@@ -2,22 +2,27 @@
 
 # Device sizes from cells/csa_core.sch: total W and L in um, finger count
 set size {
-    M1    {500   1     50}
-    M1R   {10    1     1}
+    M1    {700   1.25  80}
+    M1R   {17.5  1.25  2}
     MP1   {80    2     8}
-    MPR   {10    2     1}
-    MP2   {80    1     8}
-    MPRC  {10    1     1}
-    MBT   {8     2     1}
+    MPR   {2     2     1}
+    MP2   {160   1     16}
+    MPRC  {4     1     1}
+    MBT   {256   2     32}
     MPS   {1     10    1}
-    MBA   {40    4     4}
-    MBB   {40    4     4}
+    MBA   {160   2     16}
+    MBB   {160   2     16}
     MN1   {400   1     40}
     MNR   {10    1     1}
-    MN2   {80    2     8}
-    MNRC  {10    2     1}
-    MBN1  {4     4     1}
-    MBN2  {4     4     1}
+    MN2   {240   1     24}
+    MNRC  {40    2     4}
+    MBN1  {64    8     8}
+    MBN2  {64    8     8}
+    MRT   {4     2     1}
+    MRA   {2     4     1}
+    MRB   {2     4     1}
+    MRN1  {2     4     1}
+    MRN2  {2     4     1}
     MF    {1     6     1}
     MFR   {1     6     1}
     MPC   {1     6     1}
@@ -26,6 +31,7 @@ set size {
     CF    {11.5  11.5}
     CP    {11.5  11.5}
     CGF   {20    20}
+    CB    {36.5  36.5}
 }
 
 # Drain, gate and source nets from the schematic
@@ -36,8 +42,11 @@ set nets {
     MBT {bt vbp vdd}       MPS {vgf visat vdd}
     MBA {vg2 f bt}         MBB {bm vbnc bt}
     MN1 {f vbn sd}         MNR {rf vbn rsd}
-    MN2 {vcsa vg2 f}       MNRC {vin_rep vg2 rf}
+    MN2 {vcsa vg2 f}       MNRC {vin_rep vgr rf}
     MBN1 {bm bm vss}       MBN2 {vg2 bm vss}
+    MRT {rbt vbp vdd}      MRA {vgr rf rbt}
+    MRB {rbm vbnc rbt}     MRN1 {rbm rbm vss}
+    MRN2 {vgr rbm vss}
     MF {fb vgf in}         MFR {vgf vgf vin_rep}
     MPC {fb vgf sum1}
 }
@@ -48,8 +57,8 @@ set ports {in vcsa fb sum1 vin_rep vbp vbpc vbn vbnc visat vdd vss}
 # Vertical trunks on Metal3, left to right, with their widths
 # Quiet bias trunks lie between in, fb and sum1, which Cf and the Cp units join
 set trunks {
-    vss 2.0  vdd 2.0  bt 0.4  f 1.0  sd 1.0  rsd 0.4  rf 0.4  vcsa 0.6  pc 0.4  rpc 0.4
-    vg2 0.4  bm 0.4  fb 0.6  vbn 0.4  vbpc 0.4  sum1 0.6  vbnc 0.4  visat 0.4  in 0.6  vbp 0.4
+    vss 2.0  vdd 2.0  rbt 0.4  rbm 0.4  vgr 0.4  bt 0.4  f 1.0  sd 1.0  rsd 0.4  rf 0.4
+    vcsa 0.6  pc 0.4  rpc 0.4  vg2 0.4  bm 0.4  fb 0.6  vbn 0.4  vbpc 0.4  sum1 0.6  vbnc 0.4  visat 0.4  in 0.6  vbp 0.4
     vgf 0.4  vin_rep 0.4
 }
 
@@ -308,16 +317,32 @@ foreach d {dummy MPC MFR MPC MFR MPC MF MFR MPC MFR MPC dummy} {
 # strip buses: fb between quiet ones, apart from sum1 and in
 set y [expr {[row [expr {$y + 0.8}] $specs {vss sum1 vin_rep fb vgf in}] + 0.6}]
 
-# MN2 row: the cascode, its replica finger, the booster's mirror
+# MN2 row: the cascode, its replica at MN2's density, the replica booster's mirror
 tap_at ptap vss $y
 set specs {}
 foreach d {MN2 MNRC} {
     lappend specs [list nmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
 }
+lassign [dict get $nets MRN2] d2 g2 s2
+lassign [dict get $nets MRN1] d1 g1 s1
+lassign [dev MRN2] w l
+lappend specs [list nmos $l $w [list $d2 $s2 $d1] [list $g2 $g1]]
+set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
+
+# Booster mirror: MBN2 and MBN1 drains in ABBA order on shared sources, dummy-ended
+tap_at ptap vss $y
 lassign [dict get $nets MBN2] d2 g2 s2
 lassign [dict get $nets MBN1] d1 g1 s1
-lassign [dev MBN2] w l
-lappend specs [list nmos $l $w [list $d2 $s2 $d1] [list $g2 $g1]]
+lassign [dev MBN2] w l ng
+set strips [list $s2]
+set gates {}
+for {set k 0} {$k < $ng} {incr k} {
+    set d [expr {$k % 4 == 0 || $k % 4 == 3 ? $d2 : $d1}]
+    set g [expr {$d eq $d2 ? $g2 : $g1}]
+    lappend strips $d $s2
+    lappend gates $g $g
+}
+set specs [list [list nmos $l [finger_w MBN2] {*}[dummies $strips $gates]]]
 set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
 
 # MN1 row: the sink and its replica finger, dummy-ended
@@ -330,11 +355,14 @@ set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
 tap_at ptap vss $y
 set ynw [expr {$y + 2.0}]
 
-# PMOS well on vdd: loads, replicas, booster tail and Isat source
+# PMOS well on vdd: the booster tail, then loads, replicas and Isat source
 set y [expr {$ynw + 0.6}]
 tap_at ntap vdd $y
+set specs [list [list pmos [lindex [dev MBT] 1] [finger_w MBT] {*}[fingers MBT]]]
+set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
+tap_at ntap vdd $y
 set specs {}
-foreach d {MP1 MPR MP2 MPRC MBT MPS} {
+foreach d {MP1 MPR MP2 MPRC MPS MRT} {
     lappend specs [list pmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
 }
 set ypb $y
@@ -356,29 +384,53 @@ set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
 tap_at ntap vdd $y
 set ynw2 [expr {$y + 1.2}]
 
-# Booster pair in a well of its own on bt
+# Booster pair in a well of its own on bt, drains in ABBA order on shared sources
 set ybw [expr {$ynw2 + 2.5}]
 set y [expr {$ybw + 0.6}]
 tap_at ntap bt $y
-lassign [fingers MBA] sa ga
-lassign [fingers MBB] sb gb
-if {[lindex $sa end] eq [lindex $sb 0]} {
-    set specs [list [list pmos [lindex [dev MBA] 1] [finger_w MBA] \
-        {*}[dummies [concat $sa [lrange $sb 1 end]] [concat $ga $gb]]]]
-} else {
-    set specs [list [list pmos [lindex [dev MBA] 1] [finger_w MBA] {*}[dummies $sa $ga]] \
-        [list pmos [lindex [dev MBB] 1] [finger_w MBB] {*}[dummies $sb $gb]]]
+lassign [dict get $nets MBA] da ga sa
+lassign [dict get $nets MBB] db gb sb
+lassign [dev MBA] w l ng
+set strips [list $sa]
+set gates {}
+for {set k 0} {$k < $ng} {incr k} {
+    set a [expr {$k % 4 == 0 || $k % 4 == 3}]
+    lappend strips [expr {$a ? $da : $db}] $sa [expr {$a ? $db : $da}] $sa
+    lappend gates {*}[expr {$a ? [list $ga $ga $gb $gb] : [list $gb $gb $ga $ga]}]
+    incr k
 }
+set specs [list [list pmos $l [finger_w MBA] {*}[dummies $strips $gates]]]
 set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
 tap_at ntap bt $y
 set ybw2 [expr {$y + 1.2}]
-set ycap [expr {$ybw2 + 3.0}]
 
-# Taps and wells across the widest row
+# Replica booster pair in a well of its own on rbt
+set yrw [expr {$ybw2 + 2.5}]
+set y [expr {$yrw + 0.6}]
+set ktap [llength $taps]
+tap_at ntap rbt $y
+lassign [dict get $nets MRA] da ga sa
+lassign [dict get $nets MRB] db gb sb
+lassign [dev MRA] w l
+set specs [list [list pmos $l $w [list $da $sa $db] [list $ga $gb]]]
+set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
+set xrw [expr {[lindex $rows_xe end] + 1.0}]
+set rows_xe [lrange $rows_xe 0 end-1]
+tap_at ntap rbt $y
+set yrw2 [expr {$y + 1.2}]
+set ycap [expr {$yrw2 + 3.0}]
+
+# Taps and wells across the widest row; the rbt well only as wide as its row
 set span [tcl::mathfunc::max {*}$rows_xe]
-foreach t $taps { lassign $t kind net yt; tap $kind $net $yt $span }
+set k 0
+foreach t $taps {
+    lassign $t kind net yt
+    tap $kind $net $yt [expr {$k >= $ktap ? $xrw : $span}]
+    incr k
+}
 rect nwell [expr {$x0 - 1.0}] $ynw [expr {$span + 1.0}] $ynw2
 rect nwell [expr {$x0 - 1.0}] $ybw [expr {$span + 1.0}] $ybw2
+rect nwell [expr {$x0 - 1.0}] $yrw [expr {$xrw + 1.0}] $yrw2
 
 # MIM units: the top plate up on a TopMetal1 tab, TopVia1 to a Metal5 pad, Via4 to
 # its line; the bottom plate down on a Metal5 tab, Via4 to its line
@@ -436,6 +488,8 @@ lassign [dev CF] cw cl
 set unit [magic::gencell_makecell sg13g2::cap_cmim w $cw l $cl]
 lassign [dev CGF] gw gl
 set cgf [magic::gencell_makecell sg13g2::cap_cmim w $gw l $gl]
+lassign [dev CB] bw bl
+set cb [magic::gencell_makecell sg13g2::cap_cmim w $bw l $bl]
 load csa_core
 set yrow [expr {$ycap + 8.0}]
 foreach units {
@@ -450,12 +504,19 @@ foreach units {
     }
     set tnets [ordered [uniq [lmap p $placed {lindex $p 3}]] {in vss sum1}]
     cap_lines $placed $tnets {fb vss}
+    if {![info exists ycb]} { set ycb [expr {[lindex $placed 0 1] - 2.0}] }
+    set xcb [expr {[lindex $placed end 0] + $cw / 2.0 + 3.0}]
     # the next row's bottom lines clear this row's top pads
     set yrow [expr {[lindex $placed 0 2] + [llength $tnets] + 5.5}]
 }
 
 # CGF over the free end of the PMOS well, beside the loads' row
 cap_lines [list [place_cap $cgf [expr {$xpb + 3.0}] [expr {$ypb + 3.0}] vgf vss]] {vgf} {vss}
+
+# CB beside the unit array; its lines pass below and above the array's, not under its units
+set placed [list [place_cap $cb $xcb $ycb vg2 vss]]
+puts "CB at [lrange [lindex $placed 0] 0 2], array from [expr {$ycb + 2.0}] to $yrow"
+cap_lines $placed {vg2} {vss}
 
 # Trunks with their vias
 foreach net [dict keys $hits] {
