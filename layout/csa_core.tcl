@@ -181,14 +181,14 @@ proc island {type l w strips gates} {
 
 # A row of islands {type l w strips gates} above y: strip buses first, then
 # the islands, then the gate buses; returns the row's top
-proc row {y specs {order {}}} {
+proc row {y specs {order {}} {xstart {}}} {
     global cursor yb x0 row_strips row_gates bus_space rows_xe track_order
     set track_order $order
     set zone 0.4
     foreach net [uniq [concat {*}[lmap s $specs {lindex $s 3}]]] {
         set zone [expr {$zone + [bw $net] + $bus_space}]
     }
-    set cursor $x0
+    set cursor [expr {$xstart eq "" ? $x0 : $xstart}]
     set yb [expr {$y + $zone}]
     set row_strips {}
     set row_gates {}
@@ -260,14 +260,15 @@ proc end_row {} {
 }
 
 # Tap strip: ptap (vss) in the substrate or ntap in a well, with a Metal2 line
-proc tap {kind net y xe} {
+proc tap {kind net y xe {xs {}}} {
     global x0
+    if {$xs eq ""} { set xs $x0 }
     set d [expr {$kind eq "ptap" ? "psd" : "nsd"}]
     set c [expr {$kind eq "ptap" ? "psc" : "nsc"}]
-    rect $d [expr {$x0 - 0.5}] $y $xe [expr {$y + 0.6}]
-    rect $c [expr {$x0 - 0.4}] [expr {$y + 0.22}] [expr {$xe - 0.1}] [expr {$y + 0.38}]
-    rect m1 [expr {$x0 - 0.45}] [expr {$y + 0.07}] [expr {$xe - 0.05}] [expr {$y + 0.53}]
-    rect via1 [expr {$x0 - 0.35}] [expr {$y + 0.17}] [expr {$xe - 0.15}] [expr {$y + 0.43}]
+    rect $d [expr {$xs - 0.5}] $y $xe [expr {$y + 0.6}]
+    rect $c [expr {$xs - 0.4}] [expr {$y + 0.22}] [expr {$xe - 0.1}] [expr {$y + 0.38}]
+    rect m1 [expr {$xs - 0.45}] [expr {$y + 0.07}] [expr {$xe - 0.05}] [expr {$y + 0.53}]
+    rect via1 [expr {$xs - 0.35}] [expr {$y + 0.17}] [expr {$xe - 0.15}] [expr {$y + 0.43}]
     bus $net [expr {$y + 0.3}] 0.46 [expr {$xe - 0.05}]
 }
 
@@ -300,7 +301,7 @@ set y [expr {$yres + 13.0}]
 
 # Rows from the bottom up; taps and wells are drawn once the widest row is known
 set taps {}
-proc tap_at {kind net y} { global taps; lappend taps [list $kind $net $y] }
+proc tap_at {kind net y {xs {}}} { global taps; lappend taps [list $kind $net $y $xs] }
 set rows_xe {}
 
 # Mf row: Mf, the four Mfr and the five Mp copies, one island a device
@@ -404,33 +405,35 @@ set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
 tap_at ntap bt $y
 set ybw2 [expr {$y + 1.2}]
 
-# Replica booster pair in a well of its own on rbt
+# Replica booster pair in a well of its own on rbt, at the right end of the band that
+# the MIM array's left part and CB take from the left
 set yrw [expr {$ybw2 + 2.5}]
 set y [expr {$yrw + 0.6}]
-set ktap [llength $taps]
-tap_at ntap rbt $y
+set xrs [expr {[tcl::mathfunc::max {*}$rows_xe] - 11.0}]  ;# the row is 10.2 um wide
+tap_at ntap rbt $y $xrs
 lassign [dict get $nets MRA] da ga sa
 lassign [dict get $nets MRB] db gb sb
 lassign [dev MRA] w l
 set specs [list [list pmos $l $w [list $da $sa $db] [list $ga $gb]]]
-set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
-set xrw [expr {[lindex $rows_xe end] + 1.0}]
-set rows_xe [lrange $rows_xe 0 end-1]
-tap_at ntap rbt $y
+set y [expr {[row [expr {$y + 0.9}] $specs {} $xrs] + 0.6}]
+set xrw [lindex $rows_xe end]
+tap_at ntap rbt $y $xrs
 set yrw2 [expr {$y + 1.2}]
-set ycap [expr {$yrw2 + 3.0}]
+set ycap [expr {$ybw2 + 3.0}]
 
-# Taps and wells across the widest row; the rbt well only as wide as its row
+# Taps and wells across the widest row; the rbt well only over its row
 set span [tcl::mathfunc::max {*}$rows_xe]
-set k 0
 foreach t $taps {
-    lassign $t kind net yt
-    tap $kind $net $yt [expr {$k >= $ktap ? $xrw : $span}]
-    incr k
+    lassign $t kind net yt xs
+    if {$xs eq ""} {
+        tap $kind $net $yt $span
+    } else {
+        tap $kind $net $yt $xrw $xs
+    }
 }
 rect nwell [expr {$x0 - 1.0}] $ynw [expr {$span + 1.0}] $ynw2
 rect nwell [expr {$x0 - 1.0}] $ybw [expr {$span + 1.0}] $ybw2
-rect nwell [expr {$x0 - 1.0}] $yrw [expr {$xrw + 1.0}] $yrw2
+rect nwell [expr {$xrs - 1.0}] $yrw [expr {$xrw + 1.0}] $yrw2
 
 # MIM units: the top plate up on a TopMetal1 tab, TopVia1 to a Metal5 pad, Via4 to
 # its line; the bottom plate down on a Metal5 tab, Via4 to its line
@@ -515,7 +518,6 @@ cap_lines [list [place_cap $cgf [expr {$xpb + 3.0}] [expr {$ypb + 3.0}] vgf vss]
 
 # CB beside the unit array; its lines pass below and above the array's, not under its units
 set placed [list [place_cap $cb $xcb $ycb vg2 vss]]
-puts "CB at [lrange [lindex $placed 0] 0 2], array from [expr {$ycb + 2.0}] to $yrow"
 cap_lines $placed {vg2} {vss}
 
 # Trunks with their vias
