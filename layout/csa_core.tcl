@@ -328,7 +328,8 @@ lassign [dict get $nets MRN2] d2 g2 s2
 lassign [dict get $nets MRN1] d1 g1 s1
 lassign [dev MRN2] w l
 lappend specs [list nmos $l $w [list $d2 $s2 $d1] [list $g2 $g1]]
-set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
+# strip buses: vss between vcsa and the replica's rf
+set y [expr {[row [expr {$y + 0.8}] $specs {f vcsa vss rf vin_rep vgr rbm}] + 0.6}]
 
 # Booster mirror: MBN2 and MBN1 drains in ABBA order on shared sources, dummy-ended
 tap_at ptap vss $y
@@ -507,7 +508,7 @@ foreach units {
     }
     set tnets [ordered [uniq [lmap p $placed {lindex $p 3}]] {in vss sum1}]
     cap_lines $placed $tnets {fb vss}
-    if {![info exists ycb]} { set ycb [expr {[lindex $placed 0 1] - 2.0}] }
+    if {![info exists ycb]} { set ycb [expr {[lindex $placed 0 1] - 1.0}] }
     set xcb [expr {[lindex $placed end 0] + $cw / 2.0 + 3.0}]
     # the next row's bottom lines clear this row's top pads
     set yrow [expr {[lindex $placed 0 2] + [llength $tnets] + 5.5}]
@@ -516,7 +517,8 @@ foreach units {
 # CGF over the free end of the PMOS well, beside the loads' row
 cap_lines [list [place_cap $cgf [expr {$xpb + 3.0}] [expr {$ypb + 3.0}] vgf vss]] {vgf} {vss}
 
-# CB beside the unit array; its lines pass below and above the array's, not under its units
+# CB beside the unit array, its vss line on the array's lowest one: its vg2 line then runs
+# 1.8 um above sum1's (0.8 um gave 10.1 fF from vg2 to sum1, 2.9 fF now, extracted)
 set placed [list [place_cap $cb $xcb $ycb vg2 vss]]
 cap_lines $placed {vg2} {vss}
 
