@@ -58,8 +58,8 @@ set ports {in vcsa fb sum1 vin_rep vbp vbpc vbn vbnc visat vdd vss}
 # Quiet bias trunks lie between in, fb and sum1, which Cf and the Cp units join
 set trunks {
     vss 2.0  vdd 2.0  rbt 0.4  rbm 0.4  vgr 0.4  bt 0.4  f 1.0  sd 1.0  rsd 0.4  rf 0.4
-    vcsa 0.6  pc 0.4  rpc 0.4  vg2 0.4  bm 0.4  fb 0.6  vbn 0.4  vbpc 0.4  sum1 0.6  vbnc 0.4  visat 0.4  in 0.6  vbp 0.4
-    vgf 0.4  vin_rep 0.4
+    vcsa 0.6  pc 0.4  rpc 0.4  vg2 0.4  bm 0.4  fb 0.6  vbn 0.4  vbpc 0.4  sum1 0.6  vbnc 0.4
+    visat 0.4  in 0.6  vbp 0.4  vgf 0.4  vin_rep 0.4
 }
 
 # Bus widths on Metal2 for the nets with current
@@ -395,11 +395,10 @@ lassign [dict get $nets MBB] db gb sb
 lassign [dev MBA] w l ng
 set strips [list $sa]
 set gates {}
-for {set k 0} {$k < $ng} {incr k} {
-    set a [expr {$k % 4 == 0 || $k % 4 == 3}]
+for {set k 0} {$k < $ng} {incr k 2} {
+    set a [expr {$k % 4 == 0}]
     lappend strips [expr {$a ? $da : $db}] $sa [expr {$a ? $db : $da}] $sa
     lappend gates {*}[expr {$a ? [list $ga $ga $gb $gb] : [list $gb $gb $ga $ga]}]
-    incr k
 }
 set specs [list [list pmos $l [finger_w MBA] {*}[dummies $strips $gates]]]
 set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
