@@ -596,11 +596,11 @@ C {lab_pin.sym} 6300 -770 0 1 {name=l1004 lab=vref1}
 C {sg13g2_pr/cap_cmim.sym} 6600 -700 0 0 {name=CF1 model=cap_cmim w=115.47e-6 l=115.47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 -730 0 1 {name=l1009 lab=vref1}
 C {lab_pin.sym} 6600 -670 0 1 {name=l1010 lab=vss}
-C {sg13g2_pr/rppd.sym} 6300 -500 0 0 {name=RD1 w=0.5e-6 l=1442.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6300 -500 0 0 {name=RD1 w=0.5e-6 l=1602.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 -530 0 1 {name=l279 lab=vin_rep}
 C {lab_pin.sym} 6300 -470 0 1 {name=l280 lab=vdv}
-T {RD1..RD8: RD1 741 kohm above the tap and seven 600 kohm segments below it, 3:17 as g2 = 17/3:
-vdv = vin_rep + 3 (vlo - vin_rep)/20, so that v2 sits at vlo.
+T {RD1..RD8: RD1 824 kohm above the tap and seven 600 kohm segments below it, 1:g2 with g2 = 5.1:
+vdv = vin_rep + (vlo - vin_rep)/6.1, so that v2 sits at vlo.
 4.9 Mohm keeps the current from vin_rep under 100 nA.} 6370 -545 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 6300 -300 0 0 {name=RD2 w=0.5e-6 l=1167.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6300 -330 0 1 {name=l281 lab=vdv}

@@ -1,14 +1,11 @@
-* shaper: the CR-(RC)^2 shaper of the channel (hand-written).
-* A1 (sh_amp) holds sum1 at vref1. The CSA's pole-zero copies (Cp, Mp in csa_core) inject N.Q into
-* sum1. C1 = 4 units of Cf and R1 = 5 rtrim units make the CR with g1 = N.Cf/C1 = 1.25, the most
-* that A1's NMOS cascode allows at the 40 fC dip at ss_cold; tau1 = R1.C1.
-* The passive T (Ra = 1/2 unit, Cm 12 pF, Rb = 1 unit) gives the first RC pole Cm.(Ra||Rb), and A2
-* with R2 (8.5 units) || C2 (0.471 pF) the second, R2.C2. g2 = R2/(Ra+Rb) = 17/3, a ratio of
-* identical units, so the bias must set vref2 on a 3:17 divider between vin_rep and vlo for v2 to
-* sit at vlo. Ra below Rb keeps Cm.Ra near tau, which is the factor by which Rb's and A2's noise
-* rise above tau's frequency; Ra is not lower because A1 drives it.
-* With the unit at about 115 kohm (code 3, typical process, 27 C) the three time constants are
-* 0.46 us and the peak falls 0.97 us after the step (trim bench, schematic).
+* C1 = 4 units of Cf and R1 = 5 rtrim units make the CR with g1 = N.Cf/C1 = 1.25, the most that
+* A1's NMOS cascode allows at the 40 fC dip at ss_cold.
+* The passive T (Ra = 2/3 unit, Cm 10 pF, Rb = 1 unit) gives the first RC pole Cm.(Ra||Rb), and A2
+* with R2 (8.5 units) || C2 (0.471 pF) the second. g2 = R2/(Ra+Rb) = 5.1, a ratio of identical
+* units, which centres the 20 fC peak between ss_hot and ff_cold. The bias sets vref2 on a 10:51
+* divider between vin_rep and vlo so that v2 sits at vlo. Ra below Rb keeps Cm.Ra near tau, the
+* factor by which Rb's and A2's noise rise above tau's frequency; Ra is not lower because A1
+* drives it.
 * Every rtrim unit has its switched end (b) towards the summing node (sum1, m, sum2), where the
 * voltage is fixed or filtered, and all of them share the static trim code t2 t1 t0.
 .subckt shaper sum1 vref1 vref2 v1o v1 v2o v2 t0 t1 t2 vbp vbpc vbn vbnc vdd vss
@@ -28,11 +25,12 @@ xr1c r1b r1c t0 t1 t2 vdd vss rtrim
 xr1d r1c r1d t0 t1 t2 vdd vss rtrim
 xr1e r1d sum1 t0 t1 t2 vdd vss rtrim
 
-* passive T: Ra two units in parallel, Cm two 6 pF plates, Rb one unit
-xraa v1 m t0 t1 t2 vdd vss rtrim
-xrab v1 m t0 t1 t2 vdd vss rtrim
-xcma m vss cap_cmim w=63.19e-6 l=63.19e-6 m=1
-xcmb m vss cap_cmim w=63.19e-6 l=63.19e-6 m=1
+* passive T: Ra two units in series beside a third (2/3 unit), Cm two 5 pF plates, Rb one unit
+xraa v1 ra1 t0 t1 t2 vdd vss rtrim
+xrab ra1 m t0 t1 t2 vdd vss rtrim
+xrac v1 m t0 t1 t2 vdd vss rtrim
+xcma m vss cap_cmim w=57.68e-6 l=57.68e-6 m=1
+xcmb m vss cap_cmim w=57.68e-6 l=57.68e-6 m=1
 xrb m sum2 t0 t1 t2 vdd vss rtrim
 
 * A2: inverting input sum2, reference vref2, output v2
