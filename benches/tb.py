@@ -102,6 +102,8 @@ def tpeak_of(workdir, dat, tail_after=1e-6):
 
 
 SEARCH_STEP = "0 0 2u 0 2.005u -20m"
+# the 27 C sweep's own stimulus: its runs start at the DC solution, so a short lead-in will do
+SWEEP_STEP = "0 0 0.8u 0 0.805u -20m"
 
 
 def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search", degen=True):
@@ -112,8 +114,8 @@ def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search
         b0, b1, b2 = bits(code)
         for k, b in enumerate((b0, b1, b2)):
             control += f"let x = {b}*$vddv\nset x{k} = $&x\nalter vt{k} dc = $x{k}\n"
-        control += f"tran 10n 5u\nwrdata {tag}_code{code}.dat v(out) v(st2)\n"
-    run(workdir, tag, header, netlist, fixture(SEARCH_STEP, RESET_CODE, cd, ileak), control, temp27=True,
+        control += f"tran 10n 3.5u\nwrdata {tag}_code{code}.dat v(out) v(st2)\n"
+    run(workdir, tag, header, netlist, fixture(SWEEP_STEP, RESET_CODE, cd, ileak), control, temp27=True,
         degen=degen)
     try:
         return {code: tpeak_of(workdir, f"{tag}_code{code}.dat") for code in codes}
