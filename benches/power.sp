@@ -2,6 +2,8 @@
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/channel.spice
 vdd vdd 0 {vdd}
+* a starting guess for the input, which only Mf holds at DC (benches/tb.py)
+.nodeset v(in)={vdd-0.6}
 cd in 0 40p
 ileak in 0 1n
 xch in out t0 t1 t2 vdd 0 channel

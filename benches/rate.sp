@@ -2,6 +2,8 @@
 .include $ROOT/cells/shaper.spice
 .include $ROOT/cells/channel.spice
 vdd vdd 0 {vdd}
+* a starting guess for the input, which only Mf holds at DC (benches/tb.py)
+.nodeset v(in)={vdd-0.6}
 cd in 0 40p
 ileak in 0 1n
 * steps on a 1 pF test capacitor: 1 mV = 1 fC, negative charge

@@ -2,6 +2,8 @@
 .include $ROOT/cells/shaper.spice
 .param cd=40p
 vdd vdd 0 {vdd}
+* a starting guess for the input, which only Mf holds at DC (benches/tb.py)
+.nodeset v(in)={vdd-0.6}
 cdet in 0 {max(cd,1e-18)}
 ctest in st2 1p
 rst st2 0 50

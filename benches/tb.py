@@ -30,10 +30,17 @@ def bits(code):
     return code & 1, (code >> 1) & 1, (code >> 2) & 1
 
 
+# The input is held at DC only by Mf's nanoamperes, and gmin stepping, which loads every node,
+# loses it at ss_cold: a starting guess for its level lets the solver find the working point,
+# which every bench then checks against the DC table.
+NODESET = ".nodeset v(in)={vdd-0.6}"
+
+
 def fixture(step, code=RESET_CODE, cd="40p", ileak="1n"):
     """The channel with its strip, test charge (step: a PWL list of 'time value' pairs), trim and load."""
     b0, b1, b2 = bits(code)
     return f"""vdd vdd 0 {{vdd}}
+{NODESET}
 cd in 0 {cd}
 ileak in 0 {ileak}
 vstep st 0 dc 0 ac 1 pwl({step})

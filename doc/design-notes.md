@@ -213,8 +213,12 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   Mf replica, or one at the bias's vin_rep input each let gmin stepping complete.
 - Cause: the input node, held only by Mf, together with the high-impedance paths out of vin_rep,
   defeats the solver's homotopy. The first-cut circuit fell back too, for 2 of 6 trim codes.
-- Fix: none in the circuit yet. Every bench now fails on a fallback (fantail/opcheck.py), so no
-  figure comes from such a run. See signoff/pending.
+- Fix: every bench gives the solver a starting guess for the input's level (.nodeset v(in) =
+  vdd - 0.6 V). The stab bench at ss_cold, Cd 0, no leakage, then converges in dynamic gmin
+  stepping to vin 0.471 V (scratch copy of the bench, extracted csa_core), and tt, ss_hot, ff_cold
+  and ff_hot converge too. A guess on vin_rep as well made it fail again, so only the input gets
+  one. The solution is the circuit's own: every bench still fails on a fallback or a DC level off
+  the DC table (fantail/opcheck.py).
 
 ## 24. The shaper's noise: lower T resistances, more pair current
 - Seen: Ra and Rb at 1/5 and 1/3 unit (Cm 32 pF) gave 4.05 mV/fC instead of 7.6 with the first-cut
