@@ -2,7 +2,7 @@
 # Installs what the project uses beyond the machine's EDA tools: Python packages for the measurement
 # code, its tests and the datasheet's plots. Fails if a tool the benches call is missing.
 set -euo pipefail
-for tool in ngspice xschem signoff python3; do
+for tool in ngspice xschem magic signoff python3; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
