@@ -2,8 +2,9 @@
 .include $ROOT/cells/shaper.spice
 .param cd=40p
 vdd vdd 0 {vdd}
-* a starting guess for the input, which only Mf holds at DC (benches/tb.py)
-.nodeset v(in)={vdd-0.6}
+* a starting guess for the input, which only Mf holds at DC (benches/tb.py), and for fb, which stays at the
+* input's level when vp0 lifts vcsa
+.nodeset v(in)={vdd-0.6} v(fb)={vdd-0.6}
 cdet in 0 {max(cd,1e-18)}
 ctest in st2 1p
 rst st2 0 50
