@@ -147,29 +147,6 @@ echo "sink_ua = $&isink"
     return parts, gain, isink
 
 
-def read_ascii_raw(path):
-    """Vectors of an ngspice ASCII rawfile (one plot): {name: numpy array}."""
-    with open(path) as fh:
-        lines = fh.read().splitlines()
-    try:
-        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        iv = lines.index("Variables:")
-        ival = lines.index("Values:")
-    except (StopIteration, ValueError) as exc:
-        raise RuntimeError(f"{path}: not an ngspice ASCII rawfile ({exc})") from None
-    names = [lines[iv + 1 + k].split()[1] for k in range(nvar)]
-    nums = []
-    for line in lines[ival + 1:]:
-        parts = line.split()
-        if parts:
-            nums.append(float(parts[-1]))
-    if len(nums) != nvar * npts:
-        raise RuntimeError(f"{path}: {len(nums)} values, expected {nvar * npts}")
-    data = np.array(nums).reshape(npts, nvar)
-    return {n: data[:, k] for k, n in enumerate(names)}
-
-
 # PSP's igig is the channel's induced gate noise (it follows idid at every frequency); the gate
 # current's shot noise is igs and igd
 M1_PARTS = {"m1_flicker": ["flicker"], "m1_channel": ["idid", "ididedge", "igig"],
@@ -178,7 +155,7 @@ M1_PARTS = {"m1_flicker": ["flicker"], "m1_channel": ["idid", "ididedge", "igig"
 
 def grouped(workdir, tag, gain, netlist):
     """Each group's share of the output noise in e rms, from the noise1 spectra of one case."""
-    vec = read_ascii_raw(os.path.join(workdir, f"{tag}_noise1.raw"))
+    vec = tb.read_ascii_raw(os.path.join(workdir, f"{tag}_noise1.raw"))
     f = vec.get("frequency")
     if f is None or "onoise_spectrum" not in vec:
         raise RuntimeError(f"{tag}_noise1.raw has no frequency or onoise_spectrum")

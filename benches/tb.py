@@ -2,6 +2,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 from fantail import opcheck
 from fantail.measure import MeasureError, pulse_figures, read_wrdata, step_time
 
@@ -73,9 +75,8 @@ def with_probes(control):
     return "\n".join(lines) + "\n"
 
 
-def run(workdir, name, header, netlist, body, control, temp27=False, degen=True):
-    """Writes NAME.sp into workdir, runs ngspice there and returns its output; fails on any error,
-    on a fallback to a transient operating point, and on a DC level off the DC table."""
+def deck(workdir, name, header, netlist, body, control, temp27=False):
+    """Writes NAME.sp into workdir, runs ngspice there and returns its output; fails on any error."""
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as fh:
         fh.write(f"""* {name}
@@ -86,7 +87,7 @@ def run(workdir, name, header, netlist, body, control, temp27=False, degen=True)
 .include {ROOT}/cells/channel.spice
 {body}.control
 set num_threads=1
-{with_probes(control)}.endc
+{control}.endc
 .end
 """)
     proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
@@ -95,11 +96,73 @@ set num_threads=1
         fh.write(out)
     if proc.returncode != 0 or re.search(r"^\s*Error|failed!", out, re.M):
         raise BenchError(f"ngspice failed on {path} (see {name}.log)")
+    return out
+
+
+# nodes of csa_core and the bias, which the trim code does not move
+HELD = re.compile(r"^(in|xch\.(xcsa|xbias)\.[^#]+|xch\.(vcsa|sum1|vin_rep|vref1|vref2|vlo|vbsf|visat"
+                  r"|vbp|vbpc|vbn|vbnc|vbps|vbpcs|vbns|vbncs))$")
+
+
+def initial_conditions(workdir, name, header, netlist, body, temp27, degen=True):
+    """.ic lines for csa_core's and the bias's nodes from the deck's own DC solution.
+
+    ngspice's transient initial solution ignores .nodeset, and at ss_cold its homotopy can lose
+    the input, which only Mf holds; the op with the nodeset converges. Held through the initial
+    solution and released at t = 0, these nodes start the transient at that same solution."""
+    out = deck(workdir, name + "_op", header, netlist, body,
+               f"op\n{opcheck.probe(index=False)}set filetype=ascii\nwrite {name}_op.raw all\n", temp27)
+    try:
+        opcheck.check_run(out, f"{name}_op.log", degen=degen)
+    except opcheck.OperatingPointError as exc:
+        raise BenchError(str(exc)) from None
+    vec = read_ascii_raw(os.path.join(workdir, f"{name}_op.raw"))
+    lines = []
+    for key, value in vec.items():
+        m = re.fullmatch(r"v\((.+)\)", key)
+        if m and HELD.match(m.group(1)):
+            lines.append(f".ic v({m.group(1)})={value[0]:.9g}")
+    if not any(line.startswith(".ic v(in)=") for line in lines):
+        raise BenchError(f"{name}_op.raw holds no input node for the initial conditions")
+    return "\n".join(lines) + "\n"
+
+
+def run(workdir, name, header, netlist, body, control, temp27=False, degen=True):
+    """Runs a deck and returns its output; fails on any error, on a fallback to a transient
+    operating point and on a DC level off the DC table. A transient whose initial solution fell
+    back is run once more from the op's solution (initial_conditions)."""
+    out = deck(workdir, name, header, netlist, body, with_probes(control), temp27)
+    if opcheck.FALLBACK.search(out) and "tran" in control:
+        ic = initial_conditions(workdir, name, header, netlist, body, temp27, degen)
+        out = deck(workdir, name, header, netlist, body + ic, with_probes(control), temp27)
     try:
         opcheck.check_run(out, f"{name}.log", degen=degen)
     except opcheck.OperatingPointError as exc:
         raise BenchError(str(exc)) from None
     return out
+
+
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII rawfile (one plot): {name: numpy array}."""
+    with open(path) as fh:
+        lines = fh.read().splitlines()
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError) as exc:
+        raise BenchError(f"{path}: not an ngspice ASCII rawfile ({exc})") from None
+    names = [lines[iv + 1 + k].split()[1] for k in range(nvar)]
+    nums = []
+    for line in lines[ival + 1:]:
+        parts = line.split()
+        if parts:
+            nums.append(float(parts[-1]))
+    if len(nums) != nvar * npts:
+        raise BenchError(f"{path}: {len(nums)} values, expected {nvar * npts}")
+    data = np.array(nums).reshape(npts, nvar)
+    return {n: data[:, k] for k, n in enumerate(names)}
 
 
 def tpeak_of(workdir, dat, tail_after=1e-6):

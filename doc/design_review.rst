@@ -106,7 +106,7 @@ are schematic.
    * - DR18
      - power-up of the filtered lines unmeasured
      - major
-     - the startup bench records 5 ms and prints the settling time of the output baseline and of the sink's degeneration drop (design note 15)
+     - the startup bench records 8 ms and prints the settling time of the output baseline and of the sink's degeneration drop (design note 15)
      - startup bench (settle_us) at five corners
    * - DR19
      - ss_hot peaked at 1.084 us at code 0

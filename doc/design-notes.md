@@ -141,7 +141,7 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 - Seen: the plan gave vbn's filter as 184 ms. It is 9.2 Mohm x 20 pF = 184 us. The startup bench
   measures 1.2 ms (1 us ramp) and 1.6 ms (1 ms ramp) to 1 % on the output baseline and the sink's
   degeneration drop before item 13's capacitors, 2.6 ms and 3.0 ms after them (tt, schematic).
-- Fix: none needed. The startup bench records 5 ms after the ramp and prints the settling time.
+- Fix: none needed. The startup bench records 8 ms after the ramp (5 ms did not settle at ss_cold) and prints the settling time.
 
 ## 16. The extracted netlist renames every device
 - Seen: with csa_core's layout key, the pulse bench failed at tt: ngspice had no vector
