@@ -1,31 +1,14 @@
-* dc
-.include $ROOT/cells/shaper.spice
-.include $ROOT/cells/channel.spice
-vdd vdd 0 {vdd}
-* a starting guess for the input, which only Mf holds at DC (benches/tb.py)
-.nodeset v(in)={vdd-0.6}
-cd in 0 40p
-ileak in 0 1n
-vstep st 0 pwl(0 0 5u 0 5.005u -40m)
-rst st st2 50
-ctest st2 in 1p
-xch in out t0 t1 t2 vdd 0 channel
-vt0 t0s 0 0
-rt0 t0s t0 1k
-vt1 t1s 0 0
-rt1 t1s t1 1k
-vt2 t2s 0 {vdd}
-rt2 t2s t2 1k
-cl out 0 2p
-.control
-set num_threads=1
-save v(vdd) v(in) v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out)
-+ v(xch.xcsa.vgf) v(xch.vin_rep) v(xch.vref1) v(xch.vref2) v(xch.vlo) v(xch.xsh.xa1.tail) v(xch.xsh.xa2.tail)
-+ v(xch.xsh.xa1.fo) v(xch.xsh.xa2.pb) @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from benches import tb  # noqa: E402
+
+# one 40 fC charge at 5 us, 1 nA, reset code; idle levels at 4.9 us, swings' extremes after
+STEP = "0 0 5u 0 5.005u -40m"
+CONTROL = """save v(vdd) v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out) v(xch.xcsa.vgf) v(xch.vin_rep) v(xch.vref1) v(xch.vref2) v(xch.vlo) v(xch.xsh.xa1.tail) v(xch.xsh.xa2.tail) v(xch.xsh.xa1.fo) v(xch.xsh.xa2.pb) @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
 tran 10n 11u
-let opc_vin = v(in)[0]*1e3
-let opc_degen = v(xch.xcsa.sd)[0]*1e3
-echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 meas tran vin find v(in) at=4.9u
 meas tran vcsa find v(xch.vcsa) at=4.9u
 meas tran vf find v(xch.xcsa.f) at=4.9u
@@ -96,5 +79,25 @@ let x = iref*1e6
 echo "dc_iref_ua = $&x"
 let x = (outmax - vout)*k
 echo "peak40_mv = $&x"
-.endc
-.end
+"""
+FIGURE = re.compile(r"^(dc_\w+|room_\w+|degen_mv|tail\d_mv|isat_vds_mv|peak40_mv) = (\S+)$", re.M)
+
+
+def main():
+    try:
+        workdir, header, netlist = tb.env()
+        out = tb.run(workdir, "dc", header, netlist, tb.fixture(STEP, tb.RESET_CODE), CONTROL)
+    except (tb.BenchError, OSError) as exc:
+        print(f"dc: {exc}", file=sys.stderr)
+        return 1
+    figures = FIGURE.findall(out)
+    if not figures:
+        print("dc: no figures in dc.log", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
