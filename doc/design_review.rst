@@ -81,7 +81,7 @@ are schematic.
    * - DR13
      - the bias lines gave 499 e
      - blocking
-     - every line filtered by rhigh and MIM below 2 kHz; vref1 and vref2 below 1 kHz (design notes 13, 14)
+     - every line but visat filtered by rhigh and MIM below 2 kHz; vref1 and vref2 below 1 kHz (design notes 13, 14)
      - noise bench (noise_bias_e)
    * - DR14
      - the shaper gave 567 e

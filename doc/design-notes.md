@@ -124,7 +124,8 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   The shaper's tail, sink and cascode lines are not fully common-mode in a folded cascode whose two
   sides see different impedances. The reference inputs reach v2 with gains of about 2 x 7 (vref1)
   and 1 + g2 (vref2).
-- Fix: every line filtered by 5 Mohm rhigh units and a MIM (to vdd for PMOS gates) with its pole at
+- Fix: every line but visat (whose noise only moves Isat) filtered by 5 Mohm rhigh units and a MIM
+  (to vdd for PMOS gates) with its pole at
   0.4 to 1.7 kHz; vbn's capacitor 40 pF, vbnc's and vbp's 20 pF. The bias went from 499 e to 202 e,
   and the channel from 1328 e to 1221 e (noise bench, tt, schematic).
 
