@@ -125,8 +125,7 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   sides see different impedances. The reference inputs reach v2 with gains of about 2 x 7 (vref1)
   and 1 + g2 (vref2).
 - Fix: every line but visat (whose noise only moves Isat) filtered by 5 Mohm rhigh units and a MIM
-  (to vdd for PMOS gates) with its pole at
-  0.4 to 1.7 kHz; vbn's capacitor 40 pF, vbnc's and vbp's 20 pF. The bias went from 499 e to 202 e,
+  (to vdd for PMOS gates) with its pole at 0.4 to 1.7 kHz; vbn's capacitor 40 pF, vbnc's and vbp's 20 pF. The bias went from 499 e to 202 e,
   and the channel from 1328 e to 1221 e (noise bench, tt, schematic).
 
 ## 14. A resistor's noise below its filter's pole reaches the output
