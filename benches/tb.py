@@ -104,27 +104,52 @@ HELD = re.compile(r"^(in|xch\.(xcsa|xbias)\.[^#]+|xch\.(vcsa|sum1|vin_rep|vref1|
                   r"|vbp|vbpc|vbn|vbnc|vbps|vbpcs|vbns|vbncs))$")
 
 
+def held_values(vec):
+    """{node: value} of csa_core's and the bias's nodes in a rawfile's vectors, at its last point."""
+    values = {}
+    for key, value in vec.items():
+        m = re.fullmatch(r"v\((.+)\)", key)
+        if m and HELD.match(m.group(1)):
+            values[m.group(1)] = value[-1]
+    if "in" not in values:
+        raise BenchError("no input node among the rawfile's vectors")
+    return values
+
+
+OP_CONTROL = "op\n{probe}set filetype=ascii\nwrite {name}.raw all\n"
+
+
 def initial_conditions(workdir, name, header, netlist, body, temp27, degen=True):
     """.ic lines for csa_core's and the bias's nodes from the deck's own DC solution.
 
     ngspice's transient initial solution ignores .nodeset, and at ss_cold its homotopy can lose
-    the input, which only Mf holds; the op with the nodeset converges. Held through the initial
-    solution and released at t = 0, these nodes start the transient at that same solution."""
-    out = deck(workdir, name + "_op", header, netlist, body,
-               f"op\n{opcheck.probe(index=False)}set filetype=ascii\nwrite {name}_op.raw all\n", temp27)
+    the input, which only Mf holds; the op with the nodeset converges. Where even that op falls
+    back (a few mismatch samples at ss_cold), the channel is powered up from a 1 us supply ramp
+    for 6 ms, and the op is solved again from those levels as its nodeset. Held through the
+    initial solution and released at t = 0, the nodes start the transient at the op's solution."""
+    probe = opcheck.probe(index=False)
+    op_name = name + "_op"
+    out = deck(workdir, op_name, header, netlist, body, OP_CONTROL.format(probe=probe, name=op_name), temp27)
+    if opcheck.FALLBACK.search(out):
+        supply = "vdd vdd 0 {vdd}\n"
+        if supply not in body:
+            raise BenchError(f"{name}: no supply line to ramp for the power-up")
+        nodes = held_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw")))
+        ramp = body.replace(supply, "vdd vdd 0 pwl(0 0 1u {vdd})\n", 1)
+        deck(workdir, name + "_ramp", header, netlist, ramp,
+             "save " + " ".join(f"v({n})" for n in nodes)
+             + f"\ntran 2u 6m uic\nset filetype=ascii\nwrite {name}_ramp.raw\n", temp27)
+        levels = held_values(read_ascii_raw(os.path.join(workdir, f"{name}_ramp.raw")))
+        nodeset = ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in levels.items()) + "\n"
+        op_name = name + "_op2"
+        out = deck(workdir, op_name, header, netlist, body.replace(NODESET + "\n", "") + nodeset,
+                   OP_CONTROL.format(probe=probe, name=op_name), temp27)
     try:
-        opcheck.check_run(out, f"{name}_op.log", degen=degen)
+        opcheck.check_run(out, f"{op_name}.log", degen=degen)
     except opcheck.OperatingPointError as exc:
         raise BenchError(str(exc)) from None
-    vec = read_ascii_raw(os.path.join(workdir, f"{name}_op.raw"))
-    lines = []
-    for key, value in vec.items():
-        m = re.fullmatch(r"v\((.+)\)", key)
-        if m and HELD.match(m.group(1)):
-            lines.append(f".ic v({m.group(1)})={value[0]:.9g}")
-    if not any(line.startswith(".ic v(in)=") for line in lines):
-        raise BenchError(f"{name}_op.raw holds no input node for the initial conditions")
-    return "\n".join(lines) + "\n"
+    values = held_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw")))
+    return "".join(f".ic v({n})={v:.9g}\n" for n, v in values.items())
 
 
 def run(workdir, name, header, netlist, body, control, temp27=False, degen=True):
