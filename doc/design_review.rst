@@ -116,7 +116,7 @@ are schematic.
    * - DR20
      - a lower Vsg1 starves A1's and A2's tails
      - major
-     - Vsg1 kept near the first cut's; tails at 124 mV or more
+     - Vsg1 kept near the first cut's; the tails keep 153 mV or more
      - dc bench (tail1_mv, tail2_mv) at five corners
    * - DR21
      - a weak-inversion M1 leaves no room above vcsa at ff_hot
@@ -136,7 +136,7 @@ are schematic.
    * - DR24
      - g1 above 1.3 puts A1's cascode out of saturation at ss_cold
      - major
-     - g1 = 1.25; MNCB keeps 178 mV at the 40 fC dip at ss_cold
+     - g1 = 1.25; MNCB keeps 193 mV at the 40 fC dip at ss_cold
      - dc bench (room_v1_mv) at ss_cold
    * - R2-1
      - 1e5 counts/s: Mf must carry leakage, gate and signal current or vcsa climbs

@@ -42,7 +42,38 @@ doc/m1-characterisation.md; the crossings of supply, temperature and passives: d
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff sim signoff/channel.toml BENCH --corner CORNER` runs of this stage,
+one bench at one corner, with csa_core's extracted netlist (Magic, capacitance only) and the other
+blocks' schematics; the final CI run's `signoff run` repeats them (its log prints the same rows).
+"tt" is 1.2 V, 27 C; ss_cold 1.08 V, -20 C; ss_hot 1.08 V, 85 C; ff_cold 1.32 V, -20 C; ff_hot
+1.32 V, 85 C. Model and logic rows are not built yet.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
+|---|---|---|---|---|---|---|---|
+| function (20 fC peak), function_tt | 120..180 mV | 150.3 | 137.6 | 124.1 | 175.2 | 163.0 | met |
+| gain | 6..9 mV/fC | 7.55 | 7.04 | 6.27 | 8.78 | 8.02 | met |
+| enc (Cd 40 pF, 1 nA) | <= 1000 e | 926.7 | 818.4 | 1039.4 | 843.8 | 1049.1 | pending (ss_hot, ff_hot) |
+| peaking after trim | 0.92..1.08 us | 1.015 | 1.015 | 1.054 | 0.945 | 0.998 | met |
+| inl (2..40 fC, 1 nA) | <= 1 % FS | 0.10 | 0.34 | 0.22 | 0.06 | 0.70 | met |
+| undershoot, worst of 0 and 1 nA | <= 1 % | 0.07 | 0.14 | 0.37 | 0.03 | 0.00 | met |
+| csa_pm, lowest of Cd 0, 10, 40 pF | >= 45 deg | 72.8 | 71.2 | 76.4 | 73.3 | 75.5 | met |
+| shaper1_pm, shaper2_pm | >= 45 deg | 80.6, 72.9 | 76.9, 69.0 | 86.7, 78.7 | 75.4, 68.1 | 85.5, 77.5 | met |
+| startup (iref 200 us after a 1 us and a 1 ms ramp) | >= 2.5 uA | 5.04 | 3.63 | 5.36 | 4.88 | 7.13 | met |
+| power | <= 3.4 mW | 1.81 | - | - | - | - | met |
+| mc_gain, mc_lin40, mc_baseline (30 samples) | see the lock | - | MC_SSCOLD | MC_SSHOT | - | - | MC_STATE |
+| enc_nodegen (project: degeneration shorted) | recorded | 1230.7 | 1110.6 | 1339.4 | 1154.2 | 1355.3 | met |
+| csa_a0 (project: A0 at idle) | >= 80 dB | 85.5 | 87.4 | 79.4 | 88.6 | 82.3 | pending (ss_hot) |
+| csa_a0_swing (project: A0 at the 40 fC peak) | >= 80 dB | 80.9 | 87.1 | 76.2 | 81.9 | 54.8 | pending (ss_hot, ff_hot) |
+| rate_pileup (project, review case R2-1) | <= 1 % | 1.43 | 3.70 | 4.90 | 0.76 | 0.64 | pending |
+| enc_stretch, enc_slope (stretch) | 700 e, 15 e/pF | 926.7, 13.1 | 818.4, 11.3 | 1039.4, 15.1 | 843.8, 11.5 | 1049.1, 14.9 | printed |
+| csa_core: drc, lvs, csa_pm (extracted, signoff/csa_core.toml) | 0, match, >= 45 deg | - | - | - | - | - | met |
+
+Other figures: the channel takes 1.51 mA at tt; the startup bench's settling to 1 % of the output
+baseline and the sink's degeneration drop is 2.8 ms at tt and 4.3 ms at ss_cold after a 1 us ramp;
+the untrimmed peaking time (code 4) is 1.015 us at tt, 1.213 us at ss_cold, 1.261 us at ss_hot,
+0.811 us at ff_cold, 0.861 us at ff_hot. csa_core's layout is 182.4 x 205.5 um (37409 um2) with
+1654 fF of extracted wiring; `make rules` finds LU.b's worst at 10.7 um (limit 20) and no wide-metal
+space below its rule. The list of what is open, with reasons, is `signoff/pending`, which CI prints.
 
 ## Commands
 
