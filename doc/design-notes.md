@@ -251,3 +251,29 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   is not a line. The drift is mostly the amplifiers' speed; rppd's 170 ppm/K explains about 1 %.
 - Fix: every bench searches all eight codes at 27 C (benches/tb.py). Both ends of the ladder
   sit about 1 % below 1.0 us at 27 C, so that ss_hot and ff_hot land at 1.04 us.
+
+## Attempts on the rows still open
+Figures are the noise, stab and rate benches' at the corner named, before and after each attempt.
+
+enc (at most 1000 e at every corner):
+1. Bias lines filtered below 2 kHz (notes 13, 14): tt 1328 to 1221 e (schematic).
+2. csa_core: booster, replica, A0's headroom, M1 700/1.25 um (notes 17, 19 to 22): with the
+   filtered bias, tt 1221 to about 1045 e, ff_hot to about 1150 e (schematic).
+3. Shaper: g1 1.25, lower T resistances, 40 uA pairs, output capacitors (notes 24 to 26), and g2
+   5.1 to centre the gain: tt 926.7 e, ss_cold 818.4, ff_cold 843.8, ss_hot 1039.4, ff_hot
+   1049.1 e (extracted csa_core).
+What is left at ff_hot: M1 785 e (bound by Vsg1 >= 0.48 V there, note 22), the sink 411 e (bound
+by its 150 mV drop), Mf and its copies 370 e (Isat kept for the rate). MN1 at 800/2 um with its
+replica at the same L gave 1044 e at ff_hot in a scratch run (sink 414 to 371 e): not enough alone,
+and not applied.
+
+csa_a0 (project row, at least 80 dB at idle): MN2 240/1, MP2 160/1 and the booster at 78 uA took
+ss_hot from 55.9 to 79.4 dB; MP2 240/1 gave 80.2 dB but 61 mV above vcsa at the 40 fC peak at
+ff_hot (note 20).
+
+csa_a0_swing (project row, added at this stage): no attempt yet. The room above vcsa at the
+40 fC peak is Vsg1 - 0.22 V shared between MP1 and MP2, 0.27 V at ff_hot; a vbpc that follows vin
+instead of vdd would give MP2 its share where vin is high.
+
+rate_pileup (project row): no attempt at this stage. It rose from 2.32 to 4.90 % at ss_hot with
+the new shaper (R1 of five units sees the CSA's slow residual into sum1).
