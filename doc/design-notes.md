@@ -258,7 +258,7 @@ Figures are the noise, stab and rate benches' at the corner named, before and af
 enc (at most 1000 e at every corner):
 1. Bias lines filtered below 2 kHz (notes 13, 14): tt 1328 to 1221 e (schematic).
 2. csa_core: booster, replica, A0's headroom, M1 700/1.25 um (notes 17, 19 to 22): with the
-   filtered bias, tt 1221 to about 1045 e, ff_hot to about 1150 e (schematic).
+   filtered bias, tt 1221 to 1045 e (extracted csa_core, first shaper).
 3. Shaper: g1 1.25, lower T resistances, 40 uA pairs, output capacitors (notes 24 to 26), and g2
    5.1 to centre the gain: tt 926.7 e, ss_cold 818.4, ff_cold 843.8, ss_hot 1039.4, ff_hot
    1049.1 e (extracted csa_core).
