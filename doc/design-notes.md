@@ -256,12 +256,12 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 - Seen: in the linearity bench's 30 samples at ss_cold, several transients fell back to a transient
   operating point, and for a few the op with the input's starting guess did too. Powered up from a
   1 us supply ramp for 6 ms, the channel reaches its working point (vin 0.470 V, degeneration
-  165 mV, sample 10), and the op solved from those levels converges. For sample 8 even that op fell
+  165 mV, sample 10), and the op solved from those levels converges. For samples 8 and 26 even that op fell
   back (scratch run of the bench, extracted csa_core).
 - Cause: as in item 23, the input held only by Mf's nanoamperes; the mismatch moves the solution
   far enough from the homotopy's path.
 - Fix: the benches rerun a fallen-back transient from the op's solution, and a fallen-back op from
-  a power-up's levels (benches/tb.py). Sample 8 is still open and keeps the mismatch rows pending.
+  a power-up's levels (benches/tb.py). Samples 8 and 26 are still open and keep the mismatch rows pending (final CI run).
 
 ## Attempts on the rows still open
 Figures are the noise, stab and rate benches' at the corner named, before and after each attempt.
