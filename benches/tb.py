@@ -119,31 +119,39 @@ def held_values(vec):
 OP_CONTROL = "op\n{probe}set filetype=ascii\nwrite {name}.raw all\n"
 
 
+def powerup_levels(workdir, name, header, netlist, body, temp27, nodes):
+    """csa_core's and the bias's levels 6 ms after a 1 us supply ramp from 0 V."""
+    supply = "vdd vdd 0 {vdd}\n"
+    if supply not in body:
+        raise BenchError(f"{name}: no supply line to ramp for the power-up")
+    ramp = body.replace(supply, "vdd vdd 0 pwl(0 0 1u {vdd})\n", 1)
+    deck(workdir, name + "_ramp", header, netlist, ramp,
+         "save " + " ".join(f"v({n})" for n in nodes)
+         + f"\ntran 2u 6m uic\nset filetype=ascii\nwrite {name}_ramp.raw\n", temp27)
+    return held_values(read_ascii_raw(os.path.join(workdir, f"{name}_ramp.raw")))
+
+
 def initial_conditions(workdir, name, header, netlist, body, temp27, degen=True):
     """.ic lines for csa_core's and the bias's nodes from the deck's own DC solution.
 
     ngspice's transient initial solution ignores .nodeset, and at ss_cold its homotopy can lose
     the input, which only Mf holds; the op with the nodeset converges. Where even that op falls
     back (a few mismatch samples at ss_cold), the channel is powered up from a 1 us supply ramp
-    for 6 ms, and the op is solved again from those levels as its nodeset. Held through the
-    initial solution and released at t = 0, the nodes start the transient at the op's solution."""
+    for 6 ms, and the op is solved again from those levels as its nodeset; where that fails too,
+    the transient starts from the powered-up levels themselves. Held through the initial solution
+    and released at t = 0, the nodes start the transient there."""
     probe = opcheck.probe(index=False)
     op_name = name + "_op"
     out = deck(workdir, op_name, header, netlist, body, OP_CONTROL.format(probe=probe, name=op_name), temp27)
     if opcheck.FALLBACK.search(out):
-        supply = "vdd vdd 0 {vdd}\n"
-        if supply not in body:
-            raise BenchError(f"{name}: no supply line to ramp for the power-up")
         nodes = held_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw")))
-        ramp = body.replace(supply, "vdd vdd 0 pwl(0 0 1u {vdd})\n", 1)
-        deck(workdir, name + "_ramp", header, netlist, ramp,
-             "save " + " ".join(f"v({n})" for n in nodes)
-             + f"\ntran 2u 6m uic\nset filetype=ascii\nwrite {name}_ramp.raw\n", temp27)
-        levels = held_values(read_ascii_raw(os.path.join(workdir, f"{name}_ramp.raw")))
+        levels = powerup_levels(workdir, name, header, netlist, body, temp27, nodes)
         nodeset = ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in levels.items()) + "\n"
         op_name = name + "_op2"
         out = deck(workdir, op_name, header, netlist, body.replace(NODESET + "\n", "") + nodeset,
                    OP_CONTROL.format(probe=probe, name=op_name), temp27)
+        if opcheck.FALLBACK.search(out):
+            return "".join(f".ic v({n})={v:.9g}\n" for n, v in levels.items())
     try:
         opcheck.check_run(out, f"{op_name}.log", degen=degen)
     except opcheck.OperatingPointError as exc:
@@ -155,11 +163,22 @@ def initial_conditions(workdir, name, header, netlist, body, temp27, degen=True)
 def run(workdir, name, header, netlist, body, control, temp27=False, degen=True):
     """Runs a deck and returns its output; fails on any error, on a fallback to a transient
     operating point and on a DC level off the DC table. A transient whose initial solution fell
-    back is run once more from the op's solution (initial_conditions)."""
+    back is run once more from the op's solution (initial_conditions); an analysis on an op that
+    fell back is run once more with a power-up's levels as the op's nodeset."""
     out = deck(workdir, name, header, netlist, body, with_probes(control), temp27)
-    if opcheck.FALLBACK.search(out) and "tran" in control:
-        ic = initial_conditions(workdir, name, header, netlist, body, temp27, degen)
-        out = deck(workdir, name, header, netlist, body + ic, with_probes(control), temp27)
+    if opcheck.FALLBACK.search(out):
+        if "tran" in control:
+            ic = initial_conditions(workdir, name, header, netlist, body, temp27, degen)
+            out = deck(workdir, name, header, netlist, body + ic, with_probes(control), temp27)
+        else:
+            op_name = name + "_op"
+            deck(workdir, op_name, header, netlist, body,
+                 OP_CONTROL.format(probe=opcheck.probe(index=False), name=op_name), temp27)
+            nodes = held_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw")))
+            levels = powerup_levels(workdir, name, header, netlist, body, temp27, nodes)
+            nodeset = ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in levels.items()) + "\n"
+            out = deck(workdir, name, header, netlist, body.replace(NODESET + "\n", "") + nodeset,
+                       with_probes(control), temp27)
     try:
         opcheck.check_run(out, f"{name}.log", degen=degen)
     except opcheck.OperatingPointError as exc:

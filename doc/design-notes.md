@@ -288,3 +288,13 @@ instead of vdd would give MP2 its share where vin is high.
 
 rate_pileup (project row): no attempt at this stage. It rose from 2.32 to 4.90 % at ss_hot with
 the new shaper (R1 of five units sees the CSA's slow residual into sum1).
+
+## 29. The final CI run: DC solutions still missing at ss_cold
+- Seen: the final CI run (`bash .ci/run` in a fresh clone, 44 min 50 s) ended SIGNOFF FAIL: the
+  noise bench at ss_cold found no DC solution for its .noise analysis (cd40_noise.log), and
+  mismatch samples 8 and 26 at ss_cold none for their transients; a row whose run gives no value is
+  an error that the pending list does not cover. A scratch rerun of that .noise deck with every
+  csa_core and bias node given its power-up level as a nodeset still fell back: ngspice's
+  analyses other than `op` do not take the nodeset the way `op` does.
+- Fix, in part: a transient whose op falls back even from the power-up's levels now starts from
+  those levels (benches/tb.py), untested in a whole run. The .noise analysis at ss_cold is open.
