@@ -120,20 +120,24 @@ def run_case(tag, header, netlist_path, cd, workdir, code, degen=True):
 tran 5n 6u
 wrdata {tag}_tran.dat v(out) v(st2)
 """)
-    # the noise and AC runs in a deck of their own, so that ngspice names their plots noise1, noise2
-    out = tb.run(workdir, tag + "_noise", header, netlist_path, body, degen=degen, control=f"""noise v(out) vstep dec 20 1 100meg 1
+    # The noise and AC runs start from the DC solution that an op run of their own finds and
+    # checks (tb.solve_op): their plots hold no node voltages to check, and at ss_cold a later
+    # analysis in the same ngspice run, or a small change to the deck, can make ngspice's homotopy
+    # fall back (design note 30). Each runs in a deck of its own, so that ngspice names its plots
+    # noise1, noise2.
+    values, out = tb.solve_op(workdir, tag, header, netlist_path, body, degen=degen,
+                              extra=f'let isink = {sink}\necho "sink_ua = $&isink"\n')
+    tb.run_from_op(workdir, tag + "_noise", header, netlist_path, body, f"""noise v(out) vstep dec 20 1 100meg 1
 setplot noise1
 wrdata {tag}_noise.dat onoise_spectrum
 set filetype=ascii
 write {tag}_noise1.raw
-alter vstep ac=0
+""", values)
+    tb.run_from_op(workdir, tag + "_ac", header, netlist_path, body, f"""alter vstep ac=0
 alter iac ac=1
 ac dec 20 1 100meg
 wrdata {tag}_hi.dat v(out)
-op
-let isink = {sink}
-echo "sink_ua = $&isink"
-""")
+""", values)
     m = re.search(r"^sink_ua = (\S+)", out, re.M)
     if not m:
         raise tb.BenchError(f"{tag}: no sink current printed")

@@ -104,83 +104,98 @@ HELD = re.compile(r"^(in|xch\.(xcsa|xbias)\.[^#]+|xch\.(vcsa|sum1|vin_rep|vref1|
                   r"|vbp|vbpc|vbn|vbnc|vbps|vbpcs|vbns|vbncs))$")
 
 
-def held_values(vec):
-    """{node: value} of csa_core's and the bias's nodes in a rawfile's vectors, at its last point."""
+def node_values(vec, held_only=False):
+    """{node: value} of a rawfile's node voltages at its last point (devices' inner nodes left out)."""
     values = {}
     for key, value in vec.items():
         m = re.fullmatch(r"v\((.+)\)", key)
-        if m and HELD.match(m.group(1)):
+        if m and "#" not in m.group(1) and (not held_only or HELD.match(m.group(1))):
             values[m.group(1)] = value[-1]
     if "in" not in values:
         raise BenchError("no input node among the rawfile's vectors")
     return values
 
 
-OP_CONTROL = "op\n{probe}set filetype=ascii\nwrite {name}.raw all\n"
+def nodeset_lines(values, per_line=12):
+    items = [f"v({n})={v:.9g}" for n, v in values.items()]
+    return "".join(".nodeset " + " ".join(items[k:k + per_line]) + "\n"
+                   for k in range(0, len(items), per_line))
 
 
-def powerup_levels(workdir, name, header, netlist, body, temp27, nodes):
-    """csa_core's and the bias's levels 6 ms after a 1 us supply ramp from 0 V."""
+OP_CONTROL = "op\n{probe}{extra}set filetype=ascii\nwrite {name}.raw all\n"
+POWERUP_S = 6e-3
+
+
+def powerup_levels(workdir, name, header, netlist, body, temp27):
+    """Every node's level POWERUP_S after a 1 us supply ramp from 0 V (a transient from rest)."""
     supply = "vdd vdd 0 {vdd}\n"
     if supply not in body:
         raise BenchError(f"{name}: no supply line to ramp for the power-up")
     ramp = body.replace(supply, "vdd vdd 0 pwl(0 0 1u {vdd})\n", 1)
+    # only the last 20 us are stored
     deck(workdir, name + "_ramp", header, netlist, ramp,
-         "save " + " ".join(f"v({n})" for n in nodes)
-         + f"\ntran 2u 6m uic\nset filetype=ascii\nwrite {name}_ramp.raw\n", temp27)
-    return held_values(read_ascii_raw(os.path.join(workdir, f"{name}_ramp.raw")))
+         f"tran 2u {POWERUP_S:g} {POWERUP_S - 20e-6:g} uic\nset filetype=ascii\nwrite {name}_ramp.raw all\n",
+         temp27)
+    return node_values(read_ascii_raw(os.path.join(workdir, f"{name}_ramp.raw")))
 
 
-def initial_conditions(workdir, name, header, netlist, body, temp27, degen=True):
-    """.ic lines for csa_core's and the bias's nodes from the deck's own DC solution.
+def solve_op(workdir, name, header, netlist, body, temp27=False, degen=True, extra=""):
+    """The channel's DC solution, every node's level, and the op run's output.
 
-    ngspice's transient initial solution ignores .nodeset, and at ss_cold its homotopy can lose
-    the input, which only Mf holds; the op with the nodeset converges. Where even that op falls
-    back (a few mismatch samples at ss_cold), the channel is powered up from a 1 us supply ramp
-    for 6 ms, and the op is solved again from those levels as its nodeset; where that fails too,
-    the transient starts from the powered-up levels themselves. Held through the initial solution
-    and released at t = 0, the nodes start the transient there."""
+    At ss_cold, and for some mismatch samples there, gmin and source stepping can lose the input,
+    which only Mf holds, and ngspice falls back to a transient operating point (design notes 23,
+    28, 30). The op first runs with the input's starting guess; where it falls back, the channel
+    is powered up from a 1 us supply ramp for 6 ms and the op is solved again from every node's
+    powered-up level. The solution is the circuit's own in both cases (Newton converges without a
+    fallback), and it is checked against the DC table."""
     probe = opcheck.probe(index=False)
     op_name = name + "_op"
-    out = deck(workdir, op_name, header, netlist, body, OP_CONTROL.format(probe=probe, name=op_name), temp27)
+    out = deck(workdir, op_name, header, netlist, body,
+               OP_CONTROL.format(probe=probe, extra=extra, name=op_name), temp27)
     if opcheck.FALLBACK.search(out):
-        nodes = held_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw")))
-        levels = powerup_levels(workdir, name, header, netlist, body, temp27, nodes)
-        nodeset = ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in levels.items()) + "\n"
+        levels = powerup_levels(workdir, name, header, netlist, body, temp27)
         op_name = name + "_op2"
-        out = deck(workdir, op_name, header, netlist, body.replace(NODESET + "\n", "") + nodeset,
-                   OP_CONTROL.format(probe=probe, name=op_name), temp27)
-        if opcheck.FALLBACK.search(out):
-            return "".join(f".ic v({n})={v:.9g}\n" for n, v in levels.items())
+        out = deck(workdir, op_name, header, netlist, body.replace(NODESET + "\n", "") + nodeset_lines(levels),
+                   OP_CONTROL.format(probe=probe, extra=extra, name=op_name), temp27)
     try:
         opcheck.check_run(out, f"{op_name}.log", degen=degen)
     except opcheck.OperatingPointError as exc:
         raise BenchError(str(exc)) from None
-    values = held_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw")))
-    return "".join(f".ic v({n})={v:.9g}\n" for n, v in values.items())
+    return node_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw"))), out
+
+
+def from_solution(body, values, tran):
+    """BODY started from a DC solution: every node's level as its nodeset and, for a transient
+    (whose initial solution ngspice finds without the nodeset), csa_core's and the bias's levels
+    as .ic, held through the initial solution and released at t = 0."""
+    text = body.replace(NODESET + "\n", "") + nodeset_lines(values)
+    if tran:
+        text += "".join(f".ic v({n})={v:.9g}\n" for n, v in values.items() if HELD.match(n))
+    return text
 
 
 def run(workdir, name, header, netlist, body, control, temp27=False, degen=True):
     """Runs a deck and returns its output; fails on any error, on a fallback to a transient
-    operating point and on a DC level off the DC table. A transient whose initial solution fell
-    back is run once more from the op's solution (initial_conditions); an analysis on an op that
-    fell back is run once more with a power-up's levels as the op's nodeset."""
+    operating point and on a DC level off the DC table. A deck whose initial solution fell back
+    is run once more from the channel's DC solution (solve_op)."""
     out = deck(workdir, name, header, netlist, body, with_probes(control), temp27)
     if opcheck.FALLBACK.search(out):
-        if "tran" in control:
-            ic = initial_conditions(workdir, name, header, netlist, body, temp27, degen)
-            out = deck(workdir, name, header, netlist, body + ic, with_probes(control), temp27)
-        else:
-            op_name = name + "_op"
-            deck(workdir, op_name, header, netlist, body,
-                 OP_CONTROL.format(probe=opcheck.probe(index=False), name=op_name), temp27)
-            nodes = held_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw")))
-            levels = powerup_levels(workdir, name, header, netlist, body, temp27, nodes)
-            nodeset = ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in levels.items()) + "\n"
-            out = deck(workdir, name, header, netlist, body.replace(NODESET + "\n", "") + nodeset,
-                       with_probes(control), temp27)
+        values, _ = solve_op(workdir, name, header, netlist, body, temp27, degen)
+        out = deck(workdir, name, header, netlist, from_solution(body, values, "tran" in control),
+                   with_probes(control), temp27)
     try:
         opcheck.check_run(out, f"{name}.log", degen=degen)
+    except opcheck.OperatingPointError as exc:
+        raise BenchError(str(exc)) from None
+    return out
+
+
+def run_from_op(workdir, name, header, netlist, body, control, values, temp27=False):
+    """An analysis whose plots hold no node voltages (noise, ac), started from a DC solution that
+    solve_op found and checked; it fails on any error and on a fallback."""
+    out = deck(workdir, name, header, netlist, from_solution(body, values, False), control, temp27)
+    try:
+        opcheck.check_fallback(out, f"{name}.log")
     except opcheck.OperatingPointError as exc:
         raise BenchError(str(exc)) from None
     return out

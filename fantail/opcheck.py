@@ -39,11 +39,16 @@ def process_of(corner=None):
     return process
 
 
-def check_log(text, name="run"):
-    """Raises when ngspice fell back to a transient operating point, or printed no probe line."""
+def check_fallback(text, name="run"):
+    """Raises when ngspice fell back to a transient operating point."""
     if FALLBACK.search(text):
         raise OperatingPointError(f"{name}: .op failed and ngspice fell back to a transient "
                                   "operating point; its figures are not the working point's")
+
+
+def check_log(text, name="run"):
+    """Raises when ngspice fell back to a transient operating point, or printed no probe line."""
+    check_fallback(text, name)
     found = PROBE.findall(text)
     if not found:
         raise OperatingPointError(f"{name}: no 'opcheck' line (vin and degeneration drop) in the log")

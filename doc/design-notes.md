@@ -298,3 +298,23 @@ the new shaper (R1 of five units sees the CSA's slow residual into sum1).
   analyses other than `op` do not take the nodeset the way `op` does.
 - Fix, in part: a transient whose op falls back even from the power-up's levels now starts from
   those levels (benches/tb.py), untested in a whole run. The .noise analysis at ss_cold is open.
+
+## 30. A later analysis, or a small change to a deck, loses the ss_cold operating point
+- Seen: at ss_cold (noise bench, scratch copies of its deck, extracted csa_core) the first op of
+  an ngspice run converges in source stepping to the working point (vin 470.7 mV, degeneration
+  164.8 mV), while a second op or an AC or noise analysis in the same run falls back to a
+  transient operating point whose short run leaves the filtered bias lines at 0 V (vin 129 mV,
+  no sink current); four ideal probe elements added to the deck made even its first analysis fall
+  back. In mismatch samples 8 and 26 the op fell back, and so did an op whose nodeset held only
+  csa_core's and the bias's powered-up levels; "singular matrix" warnings at the bias's divider
+  and filter resistors appear on the way. With every node's level from a 6 ms power-up as its
+  nodeset, the op of sample 8 converges in Newton's first attempt (vin 470.6 mV, 165.3 mV).
+- Cause: ngspice's homotopy runs on a knife's edge here (item 23): the input held only by Mf,
+  the kit's resistor model near its vmax on the way, and shaper nodes started at 0 V.
+- Fix: one way to the DC solution for every bench (benches/tb.py, solve_op): an op of its own,
+  and where that falls back, a 6 ms power-up from a 1 us supply ramp and an op from every node's
+  powered-up level; the solution is checked against the DC table. A deck that fell back reruns
+  from that solution (every node's nodeset, and .ic on csa_core and the bias for a transient),
+  and the noise bench's noise and AC runs always start from it, each in a run of its own. No
+  tolerance changed, and a fallback still fails the bench.
+
