@@ -60,7 +60,7 @@ blocks' schematics; the final CI run's `signoff run` repeats them (its log print
 | shaper1_pm, shaper2_pm | >= 45 deg | 80.6, 72.9 | 76.9, 69.0 | 86.7, 78.7 | 75.4, 68.1 | 85.5, 77.5 | met |
 | startup (iref 200 us after a 1 us and a 1 ms ramp) | >= 2.5 uA | 5.04 | 3.63 | 5.36 | 4.88 | 7.13 | met |
 | power | <= 3.4 mW | 1.81 | - | - | - | - | met |
-| mc_gain, mc_lin40, mc_baseline (30 samples) | 6..9 mV/fC, 1.5 %, 15 mV sigma | - | 28 of 30: 6.89..7.29, 0.29, 4.9 | 30 of 30: 6.15..6.45, 0.27, 5.1 | - | - | pending (ss_cold samples 8, 26) |
+| mc_gain, mc_lin40, mc_baseline (30 samples) | 6..9 mV/fC, 1.5 %, 15 mV sigma | - | 30 of 30: 6.89..7.29, 0.29, 4.9 | 30 of 30: 6.15..6.45, 0.27, 5.1 | - | - | met |
 | enc_nodegen (project: degeneration shorted) | recorded | 1230.7 | 1110.6 | 1339.4 | 1154.2 | 1355.3 | met |
 | csa_a0 (project: A0 at idle) | >= 80 dB | 85.5 | 87.4 | 79.4 | 88.6 | 82.3 | pending (ss_hot) |
 | csa_a0_swing (project: A0 at the 40 fC peak) | >= 80 dB | 80.9 | 87.1 | 76.2 | 81.9 | 54.8 | pending (ss_hot, ff_hot) |

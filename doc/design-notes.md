@@ -261,7 +261,7 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
 - Cause: as in item 23, the input held only by Mf's nanoamperes; the mismatch moves the solution
   far enough from the homotopy's path.
 - Fix: the benches rerun a fallen-back transient from the op's solution, and a fallen-back op from
-  a power-up's levels (benches/tb.py). Samples 8 and 26 are still open and keep the mismatch rows pending (final CI run).
+  a power-up's levels (benches/tb.py). Samples 8 and 26 still fell back (final CI run); item 30 closes them.
 
 ## Attempts on the rows still open
 Figures are the noise, stab and rate benches' at the corner named, before and after each attempt.
@@ -297,7 +297,7 @@ the new shaper (R1 of five units sees the CSA's slow residual into sum1).
   csa_core and bias node given its power-up level as a nodeset still fell back: ngspice's
   analyses other than `op` do not take the nodeset the way `op` does.
 - Fix, in part: a transient whose op falls back even from the power-up's levels now starts from
-  those levels (benches/tb.py), untested in a whole run. The .noise analysis at ss_cold is open.
+  those levels (benches/tb.py), untested in a whole run. Item 30 replaces both paths.
 
 ## 30. A later analysis, or a small change to a deck, loses the ss_cold operating point
 - Seen: at ss_cold (noise bench, scratch copies of its deck, extracted csa_core) the first op of
