@@ -259,10 +259,41 @@ def nearest_code(tpeak):
     return min(sorted(tpeak), key=lambda c: abs(tpeak[c] - TARGET_S))
 
 
+# where each process's search starts; only the search's length depends on it
+START_CODE = {"tt": 4, "ss": 1, "ff": 7}
+
+
+def local_search(measure, start):
+    """The code nearest 1.0 us over all eight, walking from START: MEASURE(codes) returns their
+    peaking times, and the walk ends where the best code's neighbours are both measured. Peaking
+    time rises with the code, so |tpeak - 1 us| has one minimum; where the measured times do not
+    rise, every code is measured."""
+    tp = {}
+    codes = [c for c in (start - 1, start, start + 1) if 0 <= c <= 7]
+    for _ in range(8):
+        tp.update(measure(codes))
+        best = nearest_code(tp)
+        codes = [c for c in (best - 1, best + 1) if 0 <= c <= 7 and c not in tp]
+        if not codes:
+            break
+    ordered = [tp[c] for c in sorted(tp)]
+    if any(b <= a for a, b in zip(ordered, ordered[1:])):
+        rest = [c for c in range(8) if c not in tp]
+        if rest:
+            tp.update(measure(rest))
+    return nearest_code(tp), tp
+
+
 def pick_code(workdir, header, netlist, cd="40p", ileak="1n"):
     """The code whose peaking time at 27 C lies nearest 1.0 us, over all eight codes.
 
     A straight line through two codes misses at the ladder's ends, where a step also changes the
-    number of closed switches: at ss it chose one code high."""
-    tp = sweep_27c(workdir, header, netlist, range(8), cd, ileak)
-    return nearest_code(tp), tp
+    number of closed switches: at ss it chose one code high. The walk measures three or four
+    codes where the sweep of all eight took 90 s of each run."""
+    process = os.environ.get("SIGNOFF_PROCESS", "").split("_")[0]
+    decks = iter(range(8))
+
+    def measure(codes):
+        return sweep_27c(workdir, header, netlist, codes, cd, ileak, tag=f"search{next(decks)}")
+
+    return local_search(measure, START_CODE.get(process, RESET_CODE))
