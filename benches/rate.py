@@ -17,7 +17,8 @@ BURST_20FC = [2, 3, 4, 5]  # indices of the burst's 20 fC pulses
 def main():
     try:
         workdir, header, netlist = tb.env()
-        tb.run(workdir, "rate", header, netlist, tb.fixture(STEP, tb.RESET_CODE),
+        code, _ = tb.pick_code(workdir, header, netlist, ileak="1n")
+        tb.run(workdir, "rate", header, netlist, tb.fixture(STEP, code),
                "save v(out) v(st2) v(xch.vcsa)\ntran 10n 44u\nwrdata rate.dat v(out) v(st2) v(xch.vcsa)\n")
         t, (vout, vstep, vcsa) = read_wrdata(os.path.join(workdir, "rate.dat"), 3)
         ts = []
@@ -35,6 +36,7 @@ def main():
     print(f"pileup_pct = {max(dev):.3f}")
     print(f"vcsa_idle_mv = {vcsa[t < 1.9e-6][-1] * 1e3:.1f}")
     print(f"vcsa_peak_mv = {vcsa.max() * 1e3:.1f}")
+    print(f"trim_code = {code}")
     return 0
 
 

@@ -278,16 +278,35 @@ by its 150 mV drop), Mf and its copies 370 e (Isat kept for the rate). MN1 at 80
 replica at the same L gave 1044 e at ff_hot in a scratch run (sink 414 to 371 e): not enough alone,
 and not applied.
 
-csa_a0 (project row, at least 80 dB at idle): MN2 240/1, MP2 160/1 and the booster at 78 uA took
-ss_hot from 55.9 to 79.4 dB; MP2 240/1 gave 80.2 dB but 61 mV above vcsa at the 40 fC peak at
-ff_hot (note 20).
+csa_a0 (project row, at least 80 dB at idle; stab bench, extracted csa_core, scratch copies of the bias):
+1. MN2 240/1, MP2 160/1 and the booster at 78 uA took ss_hot from 55.9 to 79.4 dB; MP2 240/1
+   gave 80.2 dB but 61 mV above vcsa at the 40 fC peak at ff_hot (note 20).
+2. vbnc 20 mV lower (RDNC 86.2 um), so that MN2 keeps more of the folding node's room at ss_hot:
+   79.4 to 79.82 dB at ss_hot; 40 mV lower (80.8 um) gave 78.62 dB, with MN1 then short of room.
+   Not applied: it takes 0.5 dB from csa_a0_swing at ss_hot and 20 mV from MN1 at ss_cold.
+3. RDPC 25 % shorter (39.2 um), moving pc 40 mV up: ss_hot 78.01 dB, ff_hot 82.3 to 79.62 dB.
+   Not applied.
+Best figure 79.82 dB at ss_hot (attempt 2). A0 at ss_hot is held by the NMOS side (MN2 near 126 mV)
+and the PMOS side (MP1 near its knee) at once, with 0.36 V between vcsa's idle level and vdd for
+MP1 and MP2 together: moving either bias line trades one against the other.
 
-csa_a0_swing (project row, added at this stage): no attempt yet. The room above vcsa at the
-40 fC peak is Vsg1 - 0.22 V shared between MP1 and MP2, 0.27 V at ff_hot; a vbpc that follows vin
-instead of vdd would give MP2 its share where vin is high.
+csa_a0_swing (project row, at least 80 dB at the 40 fC peak; same runs):
+1. RDPC 25 % shorter (pc 40 mV up, for MP2's room at ff_hot): ff_hot 54.8 to 55.73 dB, ss_hot
+   76.2 to 75.02 dB. Not applied.
+2. vbnc 20 and 40 mV lower: ss_hot 75.66 and 74.77 dB. Not applied.
+3. A vbpc that follows vin (pc = vin + Vsg of a PMOS follower), worked by hand from the follower's
+   Vsg in a scratch op at three corners and three temperatures (0.28 to 0.48 V for 2.6 uA in
+   20/1 to 4/1 um): it leaves MP1 0.11 V at ss_hot or MP2 0.06 V at ff_hot, so it was not built.
+The room above vcsa at the 40 fC peak is Vsg1 - 0.22 V for MP1 and MP2 together, 0.27 V at ff_hot
+(Vsg1 0.487 V, bound there by M1's noise, note 22); the row is out of reach with this stack.
 
-rate_pileup (project row): no attempt at this stage. It rose from 2.32 to 4.90 % at ss_hot with
-the new shaper (R1 of five units sees the CSA's slow residual into sum1).
+rate_pileup (project row, at most 1 %; rate bench):
+1. Isat 1.44 times larger (MDSAT 9 fingers where 13 were): ss_hot 4.90 to 5.25 %. Not applied.
+2. The bench ran at the reset code, which at the ss process peaks at 1.26 us: run at the trimmed
+   code (as every other bench), ss_hot 4.90 to 1.63 % (scratch run). Applied (note 31).
+What is left is the shaper's own tail: the lone 20 fC pulse still stands at 0.92 % of its peak
+5 us after the charge and 0.44 % 1 us later, so a 20 fC pulse 5 us after a 40 fC one, measured
+from the level just before it, loses about 1 % for a CR-(RC)^2 of 1 us peaking.
 
 ## 29. The final CI run: DC solutions still missing at ss_cold
 - Seen: the final CI run (`bash .ci/run` in a fresh clone, 44 min 50 s) ended SIGNOFF FAIL: the
@@ -317,4 +336,10 @@ the new shaper (R1 of five units sees the CSA's slow residual into sum1).
   from that solution (every node's nodeset, and .ic on csa_core and the bias for a transient),
   and the noise bench's noise and AC runs always start from it, each in a run of its own. No
   tolerance changed, and a fallback still fails the bench.
+
+## 31. The rate bench ran untrimmed
+- Seen: the rate bench gave 4.90 % at ss_hot and 0.64 % at ff_hot, and ran at the reset code 4,
+  where the ss process peaks at 1.26 us and the ff process at 0.86 us.
+- Cause: the bench predates the trim search; every other bench picks the code first.
+- Fix: the rate bench picks the trim code as the others do: 1.63 % at ss_hot (scratch run).
 
