@@ -1,4 +1,4 @@
-// Serial trim register of one channel: shift on sck, load t0..t2 on strobe, reset to code 4.
+// Serial trim register of one channel, with a code latch loaded by strobe.
 module trim_reg (
   input  logic rst_n,
   input  logic sck,

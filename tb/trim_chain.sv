@@ -1,4 +1,3 @@
-// A daisy chain of trim registers, stage 0 nearest sdi.
 module trim_chain #(
   parameter int Stages = 2
 ) (

@@ -1,4 +1,3 @@
-// Reset from an unknown power-up state: every output bit of a two-register chain must be known.
 `timescale 1ns / 1ps
 
 module trim_reg_reset_tb;

@@ -1,4 +1,3 @@
-// Random sequences on chains of one, two and four trim registers against a reference model.
 `timescale 1ns / 1ps
 
 module trim_reg_tb;
