@@ -10,7 +10,7 @@ BENCHES = {
     "random": os.path.join(ROOT, "tb", "trim_reg_tb.sv"),
     "reset": os.path.join(ROOT, "tb", "trim_reg_reset_tb.sv"),
 }
-PLATFORM = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "ihp-sg13g2")
+PLATFORM = os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "ihp-sg13g2")
 LIBERTY = os.path.join(PLATFORM, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 CELL_MODELS = os.path.join(PLATFORM, "verilog", "sg13g2_stdcell.v")
 
@@ -58,6 +58,8 @@ def main():
     os.makedirs(workdir, exist_ok=True)
     figures = {}
     try:
+        if not os.environ.get("FLOW_HOME"):
+            raise LogicError("FLOW_HOME must point at the stock OpenROAD flow (its cell models)")
         gates = os.path.join(workdir, "trim_reg_gates.v")
         script = os.path.join(workdir, "synth.ys")
         with open(script, "w") as f:

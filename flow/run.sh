@@ -1,5 +1,6 @@
 #!/bin/bash
 set -euo pipefail
+: "${FLOW_HOME:?FLOW_HOME must point at the stock OpenROAD flow}"
 here=$(cd "$(dirname "$0")" && pwd)
 work=${1:?usage: flow/run.sh WORK_FOLDER}
 mkdir -p "$work"

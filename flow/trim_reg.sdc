@@ -18,8 +18,8 @@ set_timing_derate -late -net_delay 1.05
 # drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [get_ports sdo]
-# t0..t2 each reach the gates of 19 rtrim units, about 20 fF a unit, and the wire across the shaper.
-set_load 0.45 [get_ports {t0 t1 t2}]
+# t0..t2 each reach 19 rtrim units, 9.3 to 10 fF a unit over a full swing, and about 60 fF of wire.
+set_load 0.25 [get_ports {t0 t1 t2}]
 
 # ports against sck
 # The controller, and the channel ahead in a chain, change sdi, strobe and rst_n after the

@@ -60,12 +60,14 @@ and removal).
 
 ## Driving t0..t2
 
-Each t bit reaches the gates of the 19 rtrim units of the shaper: one 6/0.13 um switch gate and a
-1/0.13 um plus 0.5/0.13 um inverter in each. We estimate about 20 fF a unit from the gate area,
-and 0.45 pF with the wire across the shaper; the SDC loads t0..t2 with that. The flow buffers each
-output port, and on the routed layout t0..t2 are each driven by an sg13g2_buf_2 (its limit is
-0.6 pF), with a 1.42 ns edge at the slow corner. That is an output resistance of about 1.4 kohm,
-which the transistor benches stand in for with 1 kohm. sdo is driven by an sg13g2_buf_1.
+Each t bit reaches the 19 rtrim units of the shaper, where it drives a 6/0.13 um switch gate and a
+small inverter. One unit draws 9.3 fF (ss), 9.7 fF (tt) and 10.0 fF (ff) of charge over a full
+swing (one schematic rtrim unit, a and b held at 0.64 V). With about 60 fF of wire across the
+shaper, the SDC loads t0..t2 with 0.25 pF. The flow buffers each output port, and on the routed
+layout t0..t2 are each driven by an sg13g2_buf_1 (its limit is 0.3 pF), with a 1.59 ns edge at the
+slow corner. That is an output resistance of about 3 kohm; the transistor benches drive t0..t2
+through 1 kohm, which makes no difference to a static code. A longer wire in the chip's layout moves
+the flow to sg13g2_buf_2 once the SDC's load says so. sdo is driven by an sg13g2_buf_1.
 
 ## Verification
 
@@ -104,11 +106,11 @@ routing (flow/fill.tcl). benches/flow.py runs it and reads the flow's final repo
 | figure | value |
 |---|---|
 | die | 96 x 94.5 um (the power rings and TopMetal straps set it) |
-| cells | 29, 562 um2 (7 flip-flops, 6 sg13g2_buf_2, 4 sg13g2_buf_1, 1 hold delay cell) |
-| worst setup slack, slow corner | 4.88 ns (rst_n recovery at code_q) |
+| cells | 29, 557 um2: 7 flip-flops, 9 gates, 7 port buffers, 3 clock buffers, 2 clock inverters, 1 hold delay |
+| worst setup slack, slow corner | 4.89 ns (rst_n recovery) |
 | worst setup slack, fast corner | 5.43 ns |
 | worst hold slack, slow corner | 0.40 ns |
-| worst hold slack, fast corner | 0.13 ns (shift_q[2] to code_q[2]) |
+| worst hold slack, fast corner | 0.13 ns (at shift_q[2]) |
 | violations after detailed routing | 0 |
 | KLayout minimal deck, local rules | 0 |
 | KLayout minimal deck, global density rules | 15 |
@@ -117,8 +119,7 @@ routing (flow/fill.tcl). benches/flow.py runs it and reads the flow's final repo
 Run: `signoff sim signoff/channel.toml flow` on the routed layout; the slack per corner is from
 OpenSTA on that run's final database, SDC and SPEF. The global density rules (Activ, GatPoly,
 Metal1 to Metal5, TopMetal1 and TopMetal2) hold for the chip with its fill, not for a block of
-this size. The flow's density fill (USE_FILL) cleared only the two TopMetal rules on this die,
-so we leave it off. We give them as a figure of their
-own. No LVS is run on this block.
+this size, so the bench prints them as a figure of their own. The flow's density fill (USE_FILL)
+cleared only the two TopMetal rules on this die, and we leave it off. No LVS is run on this block.
 
 ![Routed trim register](trim-register-layout.png)
