@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -12,6 +13,13 @@ DESIGN = os.path.join("ihp-sg13g2", "trim_reg", "base")
 
 class FlowError(RuntimeError):
     pass
+
+
+def last_error(log):
+    with open(log, errors="replace") as f:
+        lines = [line.strip() for line in f if line.strip()]
+    errors = [line for line in lines if "error" in line.lower()]
+    return (errors or lines or ["an empty log"])[-1]
 
 
 def metrics(work, step):
@@ -52,7 +60,9 @@ def klayout_violations(work):
 def main():
     workdir = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
     work = os.path.join(workdir, "orfs")
-    os.makedirs(work, exist_ok=True)
+    # a fresh flow: make would take an earlier run's results as up to date
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
     log = os.path.join(workdir, "flow.log")
     start = time.monotonic()
     try:
@@ -60,7 +70,7 @@ def main():
             done = subprocess.run(["bash", SCRIPT, work], stdout=out, stderr=subprocess.STDOUT,
                                   timeout=1800)
         if done.returncode != 0:
-            raise FlowError(f"flow/run.sh failed (exit {done.returncode}), see {log}")
+            raise FlowError(f"flow/run.sh failed (exit {done.returncode}): {last_error(log)}; see {log}")
         for name in ("6_final.odb", "6_final.gds"):
             if not os.path.isfile(os.path.join(work, "results", DESIGN, name)):
                 raise FlowError(f"the flow left no {name}")
