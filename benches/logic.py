@@ -69,6 +69,7 @@ def main():
         for view, sources, extra in views:
             text, log = simulate(workdir, view, sources, "random", extra)
             figures[f"checks_{view}"] = figure(text, "checks", log)
+            figures[f"codes_held_{view}"] = figure(text, "codes_held", log)
             figures[f"failures_{view}"] = figure(text, "failures", log)
             text, log = simulate(workdir, view, sources, "reset", extra)
             figures[f"x_after_reset_{view}"] = figure(text, "x_after_reset", log)

@@ -56,6 +56,7 @@ module trim_reg_tb;
   // comparison
   int failures = 0;
   int checks   = 0;
+  logic [7:0] loaded [Chains][4];
 
   function automatic logic [MaxBits-1:0] dut_code(int c);
     case (c)
@@ -81,7 +82,10 @@ module trim_reg_tb;
       got_code = dut_code(c) & mask(stages[c]);
       got_sdo  = dut_sdo(c) & 4'((1 << stages[c]) - 1);
       want_sdo = '0;
-      for (int k = 0; k < stages[c]; k++) want_sdo[k] = word[c][3*k+2];
+      for (int k = 0; k < stages[c]; k++) begin
+        want_sdo[k] = word[c][3*k+2];
+        loaded[c][k][3'(copy[c] >> (3 * k))] = 1'b1;
+      end
       checks++;
       if (got_code !== copy[c] || got_sdo !== want_sdo) begin
         failures++;
@@ -95,6 +99,7 @@ module trim_reg_tb;
   // stimulus
   int seed;
   int bursts;
+  int codes;
   int length;
   int kind;
   logic reset_in_high;
@@ -131,6 +136,8 @@ module trim_reg_tb;
 
   initial begin
     stages = '{1, 2, 4};
+    for (int c = 0; c < Chains; c++)
+      for (int k = 0; k < 4; k++) loaded[c][k] = '0;
     if (!$value$plusargs("seed=%d", seed)) seed = 4242;
     if (!$value$plusargs("bursts=%d", bursts)) bursts = 4000;
     reset_in_high = 1'b0;
@@ -169,6 +176,12 @@ module trim_reg_tb;
       end
     end
 
+    // fewest codes that any channel has held
+    codes = 8;
+    for (int c = 0; c < Chains; c++)
+      for (int k = 0; k < stages[c]; k++)
+        if ($countones(loaded[c][k]) < codes) codes = $countones(loaded[c][k]);
+    $display("codes_held = %0d", codes);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

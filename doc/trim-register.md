@@ -87,6 +87,7 @@ inverted data, where an unknown after reset would show).
 | figure | RTL | gate level | limit |
 |---|---|---|---|
 | comparisons | 68892 | 68892 | |
+| codes held by every channel of every chain | 8 of 8 | 8 of 8 | |
 | failures (random bench and reset codes) | 0 | 0 | 0 |
 | unknown output bits after reset | 0 | 0 | 0 |
 
