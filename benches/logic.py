@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-RTL = [os.path.join(ROOT, "rtl", "trim_reg.sv")]
+RTL = os.path.join(ROOT, "rtl", "trim_reg.sv")
 CHAIN = os.path.join(ROOT, "tb", "trim_chain.sv")
 BENCHES = {
     "random": os.path.join(ROOT, "tb", "trim_reg_tb.sv"),
@@ -63,9 +63,9 @@ def main():
         gates = os.path.join(workdir, "trim_reg_gates.v")
         script = os.path.join(workdir, "synth.ys")
         with open(script, "w") as f:
-            f.write(SYNTH.format(rtl=RTL[0], lib=LIBERTY, out=gates))
+            f.write(SYNTH.format(rtl=RTL, lib=LIBERTY, out=gates))
         run(["yosys", "-q", "-s", script], os.path.join(workdir, "synth.log"))
-        views = (("rtl", RTL, ()), ("gates", [gates, CELL_MODELS], ("-gspecify",)))
+        views = (("rtl", [RTL], ()), ("gates", [gates, CELL_MODELS], ("-gspecify",)))
         for view, sources, extra in views:
             text, log = simulate(workdir, view, sources, "random", extra)
             figures[f"checks_{view}"] = figure(text, "checks", log)

@@ -17,7 +17,7 @@ export DIE_AREA      = 0 0 96 94.5
 export CORE_AREA     = 17.76 17.64 78.24 76.86
 export PLACE_DENSITY = 0.4
 export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
-# Pins a few tracks apart: on neighbouring tracks the router needed five more passes for Metal3 spacing.
+# Keep pins 2 um apart. On neighbouring tracks the router needed five more passes for Metal3 spacing.
 export PLACE_PINS_ARGS = -min_distance 2
 
 # Liberty's fanout limit of 8 binds the clock tree too.

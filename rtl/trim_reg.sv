@@ -1,4 +1,4 @@
-// Serial trim register of one channel, with a code latch loaded by strobe.
+// Serial trim register of one channel, with a code register loaded on strobe.
 module trim_reg (
   input  logic rst_n,
   input  logic sck,
@@ -16,7 +16,7 @@ module trim_reg (
   logic [2:0] code_q;
   logic       sdo_q;
 
-  // shift register, most significant bit first; held while strobe is high
+  // shift register, most significant bit first, held during strobe
   always_ff @(posedge sck or negedge rst_n) begin
     if (!rst_n) begin
       shift_q <= ResetCode;
@@ -25,7 +25,7 @@ module trim_reg (
     end
   end
 
-  // code latch
+  // code register
   always_ff @(posedge sck or negedge rst_n) begin
     if (!rst_n) begin
       code_q <= ResetCode;

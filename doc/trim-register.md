@@ -25,6 +25,9 @@ on the same sck edge.
 | code_q | 3 | sck, rising | 100 | takes shift_q while strobe is high; drives t2, t1, t0 |
 | sdo_q | 1 | sck, falling | 1 | shift_q[2] half a period later |
 
+The code register is a flip-flop stage on sck with strobe as its enable, not a level latch. The
+register then has one clock, which the flow times whole, and its netlist holds no latch.
+
 The falling-edge stage on sdo gives the next channel half a period of hold margin, so the chain
 tolerates a skew of sck between channels of nearly half a period. It does not change the
 function: the next channel still takes, on each rising edge, the bit that left shift_q[2] on the
