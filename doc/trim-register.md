@@ -64,13 +64,20 @@ and removal).
 ## Driving t0..t2
 
 Each t bit reaches the 19 rtrim units of the shaper, where it drives a 6/0.13 um switch gate and a
-small inverter. One unit draws 9.3 fF (ss), 9.7 fF (tt) and 10.0 fF (ff) of charge over a full
-swing (one schematic rtrim unit, a and b held at 0.64 V). With about 60 fF of wire across the
-shaper, the SDC loads t0..t2 with 0.25 pF. The flow buffers each output port, and on the routed
+small inverter. The trim_load bench (benches/trim_load.sp, one schematic rtrim unit with a and b at
+0.64 V, t2 swung through 1 kohm) measures the charge of a full swing:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| t2 input, rising (fF) | 9.69 | 9.32 | 9.37 | 10.03 | 10.06 |
+
+Run: `signoff sim signoff/channel.toml trim_load --corner CORNER`. t0 and t1 drive the same
+devices in their own segments. Nineteen units make 0.19 pF, and with about 60 fF of wire across
+the shaper the SDC loads t0..t2 with 0.25 pF. The flow buffers each output port, and on the routed
 layout t0..t2 are each driven by an sg13g2_buf_1 (its limit is 0.3 pF), with a 1.59 ns edge at the
-slow corner. That is an output resistance of about 3 kohm; the transistor benches drive t0..t2
-through 1 kohm, which makes no difference to a static code. A longer wire in the chip's layout moves
-the flow to sg13g2_buf_2 once the SDC's load says so. sdo is driven by an sg13g2_buf_1.
+slow corner. That is an output resistance of about 3 kohm. The transistor benches drive t0..t2
+through 1 kohm, which makes no difference to a static code. A longer wire in the chip's layout
+moves the flow to sg13g2_buf_2 once the SDC's load says so. sdo is driven by an sg13g2_buf_1.
 
 ## Verification
 
