@@ -5,7 +5,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim unit signoff test crossings clean layout rules
+.PHONY: all setup netlists sim unit signoff test crossings clean layout rules logic flow
 
 all: setup netlists signoff
 
@@ -49,6 +49,13 @@ build/layout/csa_core.gds: layout/csa_core.tcl tools/extblock.py
 
 rules: build/layout/csa_core.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/layout/csa_core.gds
+
+# the trim register: Icarus benches, and its OpenROAD flow into build/flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build
