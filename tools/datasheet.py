@@ -1,0 +1,847 @@
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.linearity import CHARGES_FC  # noqa: E402
+from fantail.measure import MeasureError, linear_fit, pulse_figures, read_wrdata, step_time  # noqa: E402
+from tools.noise_budget import ROWS as NOISE_ROWS  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNER_WORDS = {
+    "tt": "typical, 1.2 V, 27 C",
+    "ss_cold": "slow, 1.08 V, -20 C",
+    "ss_hot": "slow, 1.08 V, 85 C",
+    "ff_cold": "fast, 1.32 V, -20 C",
+    "ff_hot": "fast, 1.32 V, 85 C",
+}
+COLORS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ss_hot": "#d0461c", "ff_cold": "#2aa3c9", "ff_hot": "#e0a020"}
+CODES = range(8)
+RESET_CODE = 4
+TARGET_US = 1.0
+CODE_CORNER = "tt"  # the pulse-at-every-code plot
+TRANSISTOR_BENCHES = {"pulse", "linearity", "trim", "noise", "stab", "startup", "power", "rate", "dc"}
+OTHER_VIEWS = {"model": "model", "logic": "RTL in Icarus", "flow": "routed layout, OpenROAD"}
+LEAVES = ["csa_core", "sh_amp", "rtrim", "bias", "sf_buf"]
+PNG_SIZE = (6.0, 4.0)  # inches at 100 dpi
+MODEL_FILE = "enc_cd.csv"  # the model bench's ENC against Cd, in spec/model/CORNER/
+
+# the noise bench's groups, shorter for the chart; keys as benches/noise.py prints them
+NOISE_SHORT = {
+    "noise_m1_flicker_e": "M1 flicker",
+    "noise_m1_channel_e": "M1 channel",
+    "noise_m1_gate_e": "M1 gate shot",
+    "noise_booster_e": "booster",
+    "noise_sink_e": "sink (RD, MN1)",
+    "noise_mf_e": "Mf",
+    "noise_mp_e": "Mp copies",
+    "noise_cascodes_load_e": "cascodes, load",
+    "noise_a1_e": "A1",
+    "noise_a2_e": "A2",
+    "noise_shaper_r_e": "shaper R, switches",
+    "noise_bias_e": "bias",
+    "noise_rest_e": "rest",
+    "enc_shot_e": "leakage shot, 1 nA",
+}
+
+# why a pending row is open; a pending row not named here is printed with its reason from signoff/pending
+LIMIT_NOTES = {
+    "enc": "M1 is bound by its Vsg at ff_hot, where the room above vcsa at the 40 fC peak needs "
+           "at least 0.48 V, and the sink by its 150 mV drop. The hot corners carry the most noise.",
+    "csa_a0": "MN2 keeps little Vds above the folding node at ss_hot, and MP1 sits near its knee. "
+              "A wider MP2 gains a fraction of a dB there and costs the room above vcsa at ff_hot.",
+    "csa_a0_swing": "At the 40 fC peak MP2 leaves saturation where vin is high (fast and hot), "
+                    "because vbpc is fixed against vdd. A vbpc that follows vin is the next step.",
+    "rate_pileup": "The 40 fC pulse's slow residual under Isat still moves the next 20 fC pulse 5 us "
+                   "later, most at the slow corners.",
+}
+
+
+class DatasheetError(RuntimeError):
+    """A run folder or a file in it that the datasheet cannot be made from."""
+
+
+# ---------------------------------------------------------------- reading
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+
+
+def read_text(path):
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise DatasheetError(f"{path}: cannot be read ({exc})") from None
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_figures(path):
+    """{name: value} of the 'name = number' lines that a bench prints."""
+    figures = {}
+    for n, line in enumerate(read_text(path).splitlines(), 1):
+        m = FIGURE_LINE.match(line)
+        if m:
+            figures[m.group(1)] = number(m.group(2), f"{path}: line {n}")
+    if not figures:
+        raise DatasheetError(f"{path}: no 'name = number' lines")
+    return figures
+
+
+def need(figures, names, path):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return [figures[n] for n in names]
+
+
+def read_values(path):
+    """signoff's spec/values.csv as {row: [(where, value, unit)]}."""
+    text = read_text(path)
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    if header != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{path}: unexpected header {header}")
+    rows = {}
+    for n, fields in enumerate(reader, 2):
+        if len(fields) != 5:
+            raise DatasheetError(f"{path}: line {n}: {len(fields)} fields, expected 5")
+        name, where, value, unit, _ = fields
+        if not where.split() or where.split()[0] not in CORNERS:
+            raise DatasheetError(f"{path}: line {n}: no corner in {where!r}")
+        rows.setdefault(name, []).append((where, number(value, f"{path}: line {n}"), unit))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def read_rows():
+    """The [[spec]] rows of the locked limits and of the project's configuration, in that order."""
+    rows = []
+    for name in ("signoff/channel.limits.toml", "signoff/channel.toml"):
+        path = ROOT / name
+        try:
+            rows += tomllib.loads(read_text(path)).get("spec", [])
+        except tomllib.TOMLDecodeError as exc:
+            raise DatasheetError(f"{path}: {exc}") from None
+    return rows
+
+
+def read_benches():
+    """The names of the configuration's [[bench]] entries."""
+    path = ROOT / "signoff/channel.toml"
+    try:
+        return {b["name"] for b in tomllib.loads(read_text(path)).get("bench", [])}
+    except (tomllib.TOMLDecodeError, KeyError) as exc:
+        raise DatasheetError(f"{path}: {exc}") from None
+
+
+def read_pending():
+    """{key: reason} of signoff/pending."""
+    path = ROOT / "signoff/pending"
+    pending = {}
+    for line in read_text(path).splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+def wave(path, nvec):
+    try:
+        return read_wrdata(path, nvec)
+    except MeasureError as exc:
+        raise DatasheetError(str(exc)) from None
+
+
+def pulse_of(path, tail_after=5e-6):
+    """(t - t0 in us, v(out) above its baseline in mV, figures) of a dat file of v(out) and v(st2)."""
+    t, (vout, vstep) = wave(path, 2)
+    try:
+        fig = pulse_figures(t, vout, step_time(t, vstep), tail_after=tail_after)
+        t0 = step_time(t, vstep)
+    except MeasureError as exc:
+        raise DatasheetError(f"{path}: {exc}") from None
+    return (t - t0) * 1e6, (vout - fig["baseline"]) * 1e3, fig
+
+
+def agree(value, printed, tol, what):
+    if abs(value - printed) > tol:
+        raise DatasheetError(f"{what}: {value:.5g} from the data file against {printed:.5g} printed "
+                             "by its bench; the files are not of one run")
+
+
+def transistor_view(run):
+    """How the run simulated the leaves, from the netlists signoff wrote for it: (short, long) words."""
+    folder = run / "netlists"
+    extracted, schematic = [], []
+    for cell in LEAVES:
+        if (folder / f"{cell}.schematic.spice").is_file():
+            schematic.append(cell)
+        elif (folder / f"{cell}.spice").is_file():
+            first = read_text(folder / f"{cell}.spice").splitlines()[:1]
+            if not first or "extracted" not in first[0]:
+                raise DatasheetError(f"{folder / cell}.spice: neither a schematic nor an extracted netlist")
+            extracted.append(cell)
+        else:
+            raise DatasheetError(f"{folder}: no netlist of {cell}")
+    if not extracted:
+        return "schematic", "every block schematic"
+    if not schematic:
+        return "extracted", "every block extracted"
+    return f"{', '.join(extracted)} extracted", f"{', '.join(extracted)} extracted, the other blocks schematic"
+
+
+def collect(run, with_model):
+    spec = run / "spec"
+    if not spec.is_dir():
+        raise DatasheetError(f"{run}: no spec/ folder; give the folder that signoff run or signoff sim --out left")
+    view, view_long = transistor_view(run)
+    data = {"view": view, "view_long": view_long, "values": read_values(spec / "values.csv"),
+            "rows": read_rows(), "pending": read_pending(), "benches": read_benches()}
+    for bench in ("pulse", "trim", "noise", "linearity", "rate"):
+        data[bench] = {c: read_figures(spec / bench / c / "command.log") for c in CORNERS}
+
+    data["pulse_wave"] = {}
+    for c in CORNERS:
+        path = spec / "pulse" / c / "pulse.dat"
+        data["pulse_wave"][c] = pulse_of(path)
+        agree(data["pulse_wave"][c][2]["peak"] * 1e3, *need(data["pulse"][c], ["peak_mv"], path), 0.01, path)
+
+    data["code_wave"] = {}
+    for code in CODES:
+        path = spec / "trim" / CODE_CORNER / f"sweep_code{code}.dat"
+        data["code_wave"][code] = pulse_of(path, tail_after=1e-6)
+        printed = need(data["trim"][CODE_CORNER], [f"tpeak27_code{code}_us"], path)[0]
+        agree(data["code_wave"][code][2]["tpeak"] * 1e6, printed, 1e-3, path)
+
+    for c in CORNERS:
+        log = spec / "trim" / c / "command.log"
+        need(data["trim"][c], [f"tpeak27_code{k}_us" for k in CODES] + ["code", "tpeak_us", "tpeak_untrimmed_us"], log)
+        log = spec / "noise" / c / "command.log"
+        need(data["noise"][c], ["enc_e", "enc20_e", "enc_nodegen_e", "sink_ua"] + list(NOISE_SHORT), log)
+        log = spec / "rate" / c / "command.log"
+        need(data["rate"][c], ["lone_mv", "pileup_pct", "vcsa_idle_mv", "vcsa_peak_mv"], log)
+
+    data["inl"] = {}
+    for c in CORNERS:
+        log = spec / "linearity" / c / "command.log"
+        amps = need(data["linearity"][c], [f"amp_{int(q)}fc_mv" for q in CHARGES_FC], log)
+        try:
+            fit = linear_fit(CHARGES_FC, np.array(amps))
+        except MeasureError as exc:
+            raise DatasheetError(f"{log}: {exc}") from None
+        agree(fit["inl_pct"], *need(data["linearity"][c], ["inl_pct"], log), 0.005, log)
+        full = fit["gain"] * CHARGES_FC.max() + fit["offset"]
+        data["inl"][c] = (CHARGES_FC, 100.0 * fit["residuals"] / full, fit)
+
+    data["startup"], data["settle"] = {}, {}
+    for c in CORNERS:
+        folder = spec / "startup" / f"{c}_tramp_1u"
+        t, (vout, degen) = wave(folder / "startup.dat", 2)
+        data["startup"][c] = (t * 1e3, vout * 1e3, degen * 1e3)
+        data["settle"][c] = need(read_figures(folder / "post.log"), ["settle_us"], folder / "post.log")[0]
+
+    log = spec / "power" / "tt" / "run.log"
+    data["idd_ua"], data["power_mw"] = need(read_figures(log), ["idd_ua", "power_mw"], log)
+
+    data["model"] = {}
+    if with_model:
+        for c in CORNERS:
+            data["model"][c] = read_model(spec / "model" / c / MODEL_FILE)
+    return data
+
+
+def read_model(path):
+    """(Cd in pF, ENC in e) of the model bench's table, a csv with the header cd_pf,enc_e."""
+    lines = read_text(path).splitlines()
+    if not lines or [h.strip() for h in lines[0].split(",")] != ["cd_pf", "enc_e"]:
+        raise DatasheetError(f"{path}: the first line must be cd_pf,enc_e")
+    points = []
+    for n, line in enumerate(lines[1:], 2):
+        if line.strip():
+            fields = line.split(",")
+            if len(fields) != 2:
+                raise DatasheetError(f"{path}: line {n}: {len(fields)} fields, expected 2")
+            points.append([number(f, f"{path}: line {n}") for f in fields])
+    if len(points) < 2:
+        raise DatasheetError(f"{path}: fewer than two points")
+    cd, enc = np.array(points).T
+    if np.any(np.diff(cd) <= 0):
+        raise DatasheetError(f"{path}: cd_pf must increase")
+    return cd, enc
+
+
+# ---------------------------------------------------------------- curves
+
+
+def new_figure(rows=1):
+    fig, axes = plt.subplots(rows, 1, figsize=PNG_SIZE, dpi=100, sharex=True, squeeze=False)
+    return fig, axes[:, 0]
+
+
+def save(fig, path, source):
+    fig.tight_layout()
+    fig.savefig(path, dpi=100, metadata={"Software": "tools/datasheet.py", "Source": source})
+    plt.close(fig)
+
+
+def draw_pulse_corners(data, path, source):
+    fig, (ax,) = new_figure()
+    for c in CORNERS:
+        t, v, _ = data["pulse_wave"][c]
+        ax.plot(t, v, color=COLORS[c], lw=1.2, label=f"{c}, code {int(data['pulse'][c]['trim_code'])}")
+    ax.set_xlim(-0.5, 7.0)
+    ax.set_xlabel("time after the charge (us)")
+    ax.set_ylabel("out above baseline (mV)")
+    ax.set_title("20 fC, Cd 40 pF, no leakage, trimmed", fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    save(fig, path, source)
+
+
+def draw_pulse_codes(data, path, source):
+    fig, (ax,) = new_figure()
+    cmap = plt.get_cmap("viridis")
+    for code in CODES:
+        t, v, f = data["code_wave"][code]
+        ax.plot(t, v, color=cmap(code / 7), lw=1.2, label=f"code {code}: {f['tpeak'] * 1e6:.3f} us")
+    ax.axvline(TARGET_US, color="grey", ls=":", lw=1)
+    ax.set_xlim(-0.3, 2.7)
+    ax.set_xlabel("time after the charge (us)")
+    ax.set_ylabel("out above baseline (mV)")
+    ax.set_title(f"20 fC at the eight trim codes, {CODE_CORNER} process at 27 C, Cd 40 pF, 1 nA", fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    save(fig, path, source)
+
+
+def draw_trim_ladder(data, path, source):
+    fig, (ax,) = new_figure()
+    ax.axhspan(0.92, 1.08, color="#dddddd", label="0.92 to 1.08 us")
+    drawn = []
+    for c in CORNERS:
+        trim = data["trim"][c]
+        ladder = [trim[f"tpeak27_code{k}_us"] for k in CODES]
+        # both corners of a process share its supply, so their 27 C ladders are one curve
+        if not any(np.allclose(ladder, other, atol=1e-4) for other in drawn):
+            process, vdd = CORNER_WORDS[c].split(", ")[:2]
+            ax.plot(list(CODES), ladder, "o-", color=COLORS[c], ms=3, lw=1, label=f"{process}, {vdd}, 27 C")
+            drawn.append(ladder)
+    for c in CORNERS:
+        trim = data["trim"][c]
+        ax.plot(trim["code"], trim["tpeak_us"], "s", color=COLORS[c], ms=8, mfc="none",
+                label=f"{c}: code {int(trim['code'])}")
+    ax.set_xlabel("trim code (t2 t1 t0)")
+    ax.set_ylabel("peaking time (us)")
+    ax.set_title("Peaking time at 27 C against code; squares: the chosen code at the corner", fontsize=10)
+    ax.legend(fontsize=7, ncol=2)
+    ax.grid(alpha=0.3)
+    save(fig, path, source)
+
+
+def draw_enc_cd(data, path, source):
+    fig, (ax,) = new_figure()
+    for c in CORNERS:
+        noise = data["noise"][c]
+        ax.plot([20, 40], [noise["enc20_e"], noise["enc_e"]], "o-", color=COLORS[c], lw=1, label=c)
+        ax.plot([40], [noise["enc_nodegen_e"]], "^", color=COLORS[c], mfc="none")
+        if c in data["model"]:
+            cd, enc = data["model"][c]
+            ax.plot(cd, enc, "--", color=COLORS[c], lw=1)
+    ax.axhline(1000, color="red", ls=":", lw=1)
+    ax.plot([], [], "^", color="grey", mfc="none", label="40 pF, degeneration shorted")
+    if data["model"]:
+        ax.plot([], [], "--", color="grey", label="model")
+    ax.set_xlim(0, 45)
+    ax.set_xlabel("detector capacitance Cd (pF)")
+    ax.set_ylabel("ENC (e rms), 1 nA leakage")
+    ax.set_title("ENC against Cd; dotted: the 1000 e limit at 40 pF", fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    save(fig, path, source)
+
+
+def draw_inl(data, path, source):
+    fig, (ax,) = new_figure()
+    for c in CORNERS:
+        q, res, fit = data["inl"][c]
+        order = np.argsort(q)
+        ax.plot(q[order], res[order], "o-", color=COLORS[c], ms=4, lw=1,
+                label=f"{c}: {fit['gain']:.2f} mV/fC, INL {fit['inl_pct']:.2f} %")
+    ax.axhline(0, color="grey", lw=0.8)
+    ax.set_xlabel("input charge (fC)")
+    ax.set_ylabel("residual from the linear fit (% FS)")
+    ax.set_title("Amplitude residuals, 2 to 40 fC, 1 nA leakage, trimmed", fontsize=10)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    save(fig, path, source)
+
+
+def draw_noise_budget(data, path, source):
+    fig, (ax,) = new_figure()
+    keys = list(NOISE_SHORT)
+    height = 0.16
+    for k, c in enumerate(CORNERS):
+        y = np.arange(len(keys)) + (k - 2) * height
+        ax.barh(y, [data["noise"][c][key] for key in keys], height, color=COLORS[c],
+                label=f"{c}: {data['noise'][c]['enc_e']:.0f} e")
+    ax.set_yticks(np.arange(len(keys)), [NOISE_SHORT[key] for key in keys], fontsize=7)
+    ax.invert_yaxis()
+    ax.set_xlabel("share of the ENC (e rms, adds in quadrature)")
+    ax.set_title("Noise by source, Cd 40 pF, 1 nA; legend: total ENC", fontsize=10)
+    ax.grid(axis="x", alpha=0.3)
+    ax.legend(fontsize=7, loc="lower right")
+    save(fig, path, source)
+
+
+def draw_startup(data, path, source):
+    fig, (top, bottom) = new_figure(2)
+    for c in CORNERS:
+        t, vout, degen = data["startup"][c]
+        top.plot(t, vout, color=COLORS[c], lw=1, label=f"{c}: {data['settle'][c] / 1e3:.1f} ms")
+        bottom.plot(t, degen, color=COLORS[c], lw=1)
+    top.set_ylabel("out (mV)")
+    bottom.set_ylabel("sink drop (mV)")
+    bottom.set_xlabel("time after the start of a 1 us supply ramp (ms)")
+    top.set_title("Power-up; legend: settling to 1 % of both", fontsize=10)
+    top.legend(fontsize=7, ncol=2)
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3)
+    save(fig, path, source)
+
+
+CURVES = [
+    ("pulse-corners", draw_pulse_corners),
+    ("pulse-codes", draw_pulse_codes),
+    ("trim-ladder", draw_trim_ladder),
+    ("enc-cd", draw_enc_cd),
+    ("inl", draw_inl),
+    ("noise-budget", draw_noise_budget),
+    ("startup", draw_startup),
+]
+
+
+# ---------------------------------------------------------------- tables
+
+
+def fmt(value, digits=4):
+    if abs(value) >= 10 ** digits:
+        return f"{value:.0f}"
+    return f"{value:.{digits}g}"
+
+
+def limit_words(row):
+    lo, hi = row.get("min"), row.get("max")
+    if lo is not None and hi is not None:
+        return f"{fmt(lo)} to {fmt(hi)}"
+    return f"at most {fmt(hi)}" if hi is not None else f"at least {fmt(lo)}"
+
+
+def within(row, value):
+    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+
+
+def worst(row, values):
+    """The value nearest to or furthest past the row's limit."""
+    lo, hi = row.get("min"), row.get("max")
+    margin = [min(v - lo if lo is not None else math.inf, hi - v if hi is not None else math.inf) for v in values]
+    return values[int(np.argmin(margin))]
+
+
+def corner_cell(row, entries):
+    """A row's figure at one corner: its worst over the row's conditions, or the samples' range."""
+    values = [v for _, v, _ in entries]
+    if row.get("samples"):
+        if row.get("statistic"):
+            return fmt(values[0]) if len(values) == 1 else f"{len(values)} values"
+        inside = sum(within(row, v) for v in values)
+        return f"{inside} of {len(values)} in, {fmt(min(values))} to {fmt(max(values))}"
+    return fmt(worst(row, values))
+
+
+def row_state(row, by_corner, pending):
+    corners = row.get("corners", CORNERS)
+    measured = all(c in by_corner for c in corners)
+    ok = measured and all(within(row, v) for c in corners for _, v, _ in by_corner[c])
+    if row.get("stretch"):
+        return "stretch, printed"
+    if ok:
+        return "met"
+    if f"channel:spec:{row['name']}" in pending:
+        return "open (signoff/pending)"
+    return "missed" if measured else "no value"
+
+
+def view_of(row, data):
+    bench = row["figure"].split(".")[0]
+    if bench in TRANSISTOR_BENCHES:
+        return data["view"]
+    return OTHER_VIEWS.get(bench, bench)
+
+
+def rows_table(data):
+    lines = ["| row | what | limit | unit | " + " | ".join(CORNERS) + " | bench | view | state |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    for row in data["rows"]:
+        by_corner = {}
+        for where, value, unit in data["values"].get(row["name"], []):
+            by_corner.setdefault(where.split()[0], []).append((where, value, unit))
+        cells = [corner_cell(row, by_corner[c]) if c in by_corner else "-" for c in CORNERS]
+        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_words(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells)
+                     + f" | {row['figure'].split('.')[0]} | {view_of(row, data)} | "
+                     + f"{row_state(row, by_corner, data['pending'])} |")
+    return "\n".join(lines)
+
+
+def corner_table(header, rows):
+    lines = ["| " + header + " | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, cells in rows:
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def trim_table(data):
+    trim = data["trim"]
+    return corner_table("peaking time (us)", [
+        ("code 4 (reset), at the corner", [f"{trim[c]['tpeak_untrimmed_us']:.3f}" for c in CORNERS]),
+        ("code chosen at 27 C", [f"{int(trim[c]['code'])}" for c in CORNERS]),
+        ("chosen code, at the corner", [f"{trim[c]['tpeak_us']:.3f}" for c in CORNERS]),
+        ("code 0 .. code 7, at 27 C",
+         [f"{trim[c]['tpeak27_code0_us']:.3f} .. {trim[c]['tpeak27_code7_us']:.3f}" for c in CORNERS]),
+    ])
+
+
+def noise_table(data):
+    noise = data["noise"]
+    rows = []
+    for label, key in NOISE_ROWS:
+        rows.append((label, [fmt(noise[c][key]) if key in noise[c] else "-" for c in CORNERS]))
+    rows.append(("ENC at Cd 20 pF", [fmt(noise[c]["enc20_e"]) for c in CORNERS]))
+    return corner_table("source (e rms)", rows)
+
+
+def rate_table(data):
+    noise, rate = data["noise"], data["rate"]
+    feedback = {c: math.hypot(noise[c]["noise_mf_e"], noise[c]["noise_mp_e"]) for c in CORNERS}
+    return corner_table("figure", [
+        ("ENC at Cd 40 pF, 1 nA (e rms)", [fmt(noise[c]["enc_e"]) for c in CORNERS]),
+        ("of it, Mf and its copies (e rms)", [fmt(feedback[c]) for c in CORNERS]),
+        ("lone 20 fC amplitude (mV)", [fmt(rate[c]["lone_mv"]) for c in CORNERS]),
+        ("largest change in the burst (%)", [fmt(rate[c]["pileup_pct"], 3) for c in CORNERS]),
+        ("vcsa's highest level above idle (mV)",
+         [fmt(rate[c]["vcsa_peak_mv"] - rate[c]["vcsa_idle_mv"]) for c in CORNERS]),
+    ])
+
+
+def change_table(data):
+    noise, pulse, lin, trim = data["noise"], data["pulse"], data["linearity"], data["trim"]
+    return corner_table("figure", [
+        ("ENC, 150 mV degeneration (e rms)", [fmt(noise[c]["enc_e"]) for c in CORNERS]),
+        ("ENC, degeneration shorted (e rms)", [fmt(noise[c]["enc_nodegen_e"]) for c in CORNERS]),
+        ("saved by the degeneration (%)",
+         [f"{100 * (1 - noise[c]['enc_e'] / noise[c]['enc_nodegen_e']):.0f}" for c in CORNERS]),
+        ("A0 sink current (uA)", [f"{noise[c]['sink_ua']:.0f}" for c in CORNERS]),
+        ("INL over 2 to 40 fC, trimmed (% FS)", [f"{lin[c]['inl_pct']:.2f}" for c in CORNERS]),
+        ("tail 5 us after the peak, 0 nA (% of peak)", [f"{pulse[c]['tail_pct']:.2f}" for c in CORNERS]),
+        ("trim step at 27 C, mean of seven (%)",
+         [f"{100 * ((trim[c]['tpeak27_code7_us'] / trim[c]['tpeak27_code0_us']) ** (1 / 7) - 1):.1f}"
+          for c in CORNERS]),
+    ])
+
+
+def limits_section(data):
+    lines, parts = [], []
+    for key, reason in data["pending"].items():
+        m = re.fullmatch(r"channel:spec:(\w+)", key)
+        if not m:
+            parts.append(f"- `{key}`: {reason}")
+            continue
+        name = m.group(1)
+        row = next((r for r in data["rows"] if r["name"] == name), None)
+        entries = data["values"].get(name, [])
+        if row is None:
+            raise DatasheetError(f"signoff/pending: {key} names no row of the configuration")
+        outside = [f"{fmt(v)} at {where}" for where, v, _ in entries if not within(row, v)]
+        if not entries:
+            figure = "no value in this run" if row["figure"].split(".")[0] in data["benches"] else "not built"
+        elif outside:
+            figure = "; ".join(outside)
+        else:
+            figure = "met in this run"
+        lines.append(f"| {name} | {limit_words(row)} {row.get('unit', '')} | {figure} | "
+                     f"{LIMIT_NOTES.get(name, reason)} |")
+    table = "| row | limit | figures outside the limit | why |\n|---|---|---|---|\n" + "\n".join(lines)
+    return table + ("\n\nParts not built yet:\n\n" + "\n".join(parts) if parts else "")
+
+
+# ---------------------------------------------------------------- the document
+
+TEMPLATE = """\
+# fantail-front datasheet
+
+Generated by tools/datasheet.py (`make datasheet`) from {run_name}; edit the script, not this file.
+Every figure and curve below comes from that run, whose transistor benches ran with {view_long}.
+
+fantail-front is one readout channel of a multichannel strip readout chip for gas detectors, in IHP
+SG13G2 with sg13_lv devices only. A charge-sensitive amplifier (CSA) integrates a negative charge of
+2 to 40 fC from a 40 pF strip, and a CR-(RC)^2 shaper turns it into a positive semi-Gaussian pulse
+that peaks 1.0 us after the charge, into a 2 pF load. The gain is {gain_range} mV/fC over the five
+corners and the ENC at Cd 40 pF with 1 nA of leakage is {enc_range} e rms. The channel draws
+{idd_ma:.2f} mA ({power_mw:.2f} mW) at 1.2 V, typical corner.
+
+The CSA is a PMOS-input folded cascode. Its NMOS current sinks carry about 150 mV of rppd
+degeneration, and a booster regulates the NMOS cascode. Its feedback is a 200 fF MIM capacitor Cf
+and a weak-inversion NMOS Mf whose gate a replica of the input stage biases, so that Mf carries the
+strip's leakage and saturates at Isat (about 8 nA at the typical corner). Five copies of Cf and Mf
+feed the shaper's summing node and cancel the CSA's decay (pole-zero). The shaper is two folded
+cascode amplifiers with a passive RC between them, and its resistors are rppd units with a 3-bit
+static trim. A constant-gm bias with start-up feeds every block, and a source follower drives the
+output.
+
+## Block diagram
+
+```
+               +------------------------- csa_core ---------------------------+
+ strip 40 pF   |  M1 PMOS input -> folded cascode: degenerated NMOS sinks     |
+ 0..1 nA  in --+--   (150 mV rppd), booster on the NMOS cascode, PMOS load     +-- vcsa
+ test 1 pF     |  Cf 200 fF and Mf (weak-inversion NMOS) from vcsa to in      |
+               |  replica of M1 and Mf -> vgf;  Cp = 5 Cf, Mp = 5 Mf -> sum1  |
+               +--------------------------------------------------------------+
+                                          | sum1
+               +------------------------- shaper -----------------------------+
+ t0 t1 t2 -----+  A1 with R1 || C1 (CR)  ->  Ra, Cm, Rb (RC)                  |
+               |  -> A2 with R2 || C2 (RC)   rtrim units: rppd, 3-bit trim    +-- v2
+               +--------------------------------------------------------------+
+                                          |
+                          sf_buf (NMOS follower) ---------------------------------- out, 2 pF
+               bias: constant-gm core with start-up, filtered lines to every block
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| in | analog input | the strip and the test capacitor; takes negative charge; its DC level is set by the CSA |
+| out | analog output | positive pulses on a baseline of {baseline_range} mV (no leakage); load 2 pF |
+| t0, t1, t2 | digital input, static | trim code, t0 the least significant bit; code 4 (t2 high) is the reset code |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | |
+
+On a chip, t0..t2 come from the trim register's outputs. [Placeholder: the standard cell that drives
+t0..t2 is named with the trim register.] The benches drive each input from the rail through 1 kohm.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| detector capacitance | 40 pF (ENC also given at 20 pF) |
+| detector leakage | 0 to 1 nA, flowing out of the input |
+| input charge | 2 to 40 fC, negative |
+| load on out | 2 pF |
+| trim code | chosen once per process at 27 C, then held over supply and temperature |
+
+The five corners are {corner_words}. Slow corners take the kit's high-resistance and
+high-capacitance passives, fast ones the low.
+
+## Characteristics
+
+Each figure is a row's worst over its conditions at that corner (leakage 0 and 1 nA, Cd 0 to 40 pF,
+supply ramps of 1 us and 1 ms). The mismatch rows give how many of their samples met the limit and
+their range. Run: {run_name}. "-" marks a corner that the row does not cover or a figure the run
+does not have.
+
+{rows_table}
+
+The channel draws {idd_ua:.0f} uA from 1.2 V at the typical corner (power bench), of which the CSA's
+degenerated sink takes {sink_tt:.0f} uA (noise bench).
+
+## Curves
+
+![pulses at the corners](datasheet-pulse-corners.png)
+
+Output pulse for 20 fC at Cd 40 pF with no leakage, at the five corners, each at the code its trim
+search chose (pulse bench). Run: {run_name}; {view_long}.
+
+![pulses at the codes](datasheet-pulse-codes.png)
+
+Output pulse at each of the eight trim codes, {code_corner} process at 27 C, 20 fC, Cd 40 pF, 1 nA
+(the trim bench's search). Run: {run_name}; {view_long}.
+
+![peaking time against code](datasheet-trim-ladder.png)
+
+Peaking time against trim code at 27 C for each corner's process and supply, with the code chosen
+and its peaking time at the corner itself (trim bench). Run: {run_name}; {view_long}.
+
+![ENC against Cd](datasheet-enc-cd.png)
+
+ENC against detector capacitance at 1 nA (noise bench, .noise at the output referred through the
+measured gain, with the leakage's shot noise added), and at 40 pF with the degeneration shorted and
+the sinks biased back to their current. {model_caption} Run: {run_name}; {view_long}.
+
+![INL](datasheet-inl.png)
+
+Residuals of the six amplitudes (2 to 40 fC, 1 nA) from their linear fit, in % of the fitted 40 fC
+amplitude (linearity bench). Run: {run_name}; {view_long}.
+
+![noise budget](datasheet-noise-budget.png)
+
+Each source's share of the output noise at Cd 40 pF and 1 nA, referred to the input (noise bench,
+grouped per device from the noise spectra). Run: {run_name}; {view_long}.
+
+![power-up](datasheet-startup.png)
+
+Output and sink degeneration drop after a 1 us supply ramp from 0 V (startup bench). The filtered
+bias lines set the settling time. Run: {run_name}; {view_long}.
+
+![csa_core layout](csa_core-layout.png)
+
+csa_core as drawn in Magic (layout/csa_core.tcl); every row above runs on its extracted netlist.
+
+## Noise by source
+
+{noise_table}
+
+## Peaking time and trim
+
+The shaper's time constants follow the rppd sheet resistance, the MIM capacitance and the
+amplifiers' speed. Untrimmed (code 4), the peaking time spreads from {untrimmed_lo:.3f} to
+{untrimmed_hi:.3f} us over the five corners. The trim search runs at 27 C for the corner's process,
+over all eight codes, and the code it chooses is held at the corner's supply and temperature.
+
+{trim_table}
+
+## Rate against ENC
+
+Mf sets both the CSA's decay and a part of the noise. Its current noise is shot-like and grows with
+Isat, while the mean signal current that the channel carries (charge times rate) plus the leakage
+and M1's gate current must stay below Isat. The rate bench applies a lone 20 fC charge, then 40 fC
+followed by four 20 fC charges 5 us apart, a mean of 4 nA on Mf during the burst (2e5 counts/s of
+20 fC, or 1e5 counts/s of 40 fC). It gives the largest change of a burst amplitude against the
+lone one.
+
+{rate_table}
+
+A lower Isat would take noise out of the feedback's share but leave Mf saturated for longer after
+each charge, so the burst amplitudes would move further.
+
+## What changed from the 5 V, 0.5 um original
+
+The channel follows "A Fully Integrated CMOS Readout Circuit for Particle Detectors" (Peking
+University, Chinese Journal of Semiconductors, 2007), sections 3.2 to 3.5, at 1.2 V instead of 5 V.
+
+- Degeneration of 150 mV instead of 0.5 V. The original drops 0.5 V on each sink resistor (its
+  section 4). At 1.08 V that would leave no window for the CSA's output, so we keep about 150 mV,
+  which still removes most of the sinks' noise. The first two lines below compare the same circuit
+  with its degeneration shorted and the sinks biased back to their current.
+- rppd segments with a static 3-bit trim instead of triode MOS tuning. The original puts a MOS in
+  the triode region in series with its poly resistors and tunes its gate voltage; at 1.2 V there is
+  too little overdrive for a linear MOS resistor. Each shaper resistor here is a string of rppd
+  units, and each unit's binary segments are shorted by switches at the summing node's end, where
+  the voltage is fixed. The code moves the peaking time in near-equal steps, and the linearity does
+  not depend on it.
+- The feedback resistor stays a MOS, now in weak inversion. The original's Rf is two MOS in
+  series in the triode region (its section 3.4). Rf must be tens to hundreds of megohms, far beyond
+  any resistor, and it must carry the strip's leakage. An NMOS in weak inversion whose gate a
+  replica sets does both, since its resistance follows the current it carries, and its copies Mp
+  cancel the pole-zero over 0 to 1 nA (the tail rows at 0 and 1 nA).
+
+{change_table}
+
+## Limits
+
+These rows are open in signoff/pending; the figures are this run's.
+
+{limits_section}
+
+The operating point over the five corners is in doc/dc-levels.md, the noise budget's history in
+doc/noise-budget.md, the crossings of supply, temperature and passives in doc/crossings.md, and
+each design failure with its fix in doc/design-notes.md.
+"""
+
+
+def spread(values):
+    return f"{fmt(min(values))} to {fmt(max(values))}"
+
+
+def write_doc(data, path, run_name):
+    noise, lin, pulse, trim = data["noise"], data["linearity"], data["pulse"], data["trim"]
+    untrimmed = [trim[c]["tpeak_untrimmed_us"] for c in CORNERS]
+    if data["model"]:
+        model_caption = "Dashed: the model's ENC at each corner (model bench, view: model)."
+    else:
+        model_caption = "The model's line is not drawn: this datasheet was made without the model bench."
+    text = TEMPLATE.format(
+        run_name=run_name,
+        view_long=data["view_long"],
+        gain_range=spread([lin[c]["gain_mv_fc"] for c in CORNERS]),
+        enc_range=spread([noise[c]["enc_e"] for c in CORNERS]),
+        idd_ma=data["idd_ua"] / 1e3,
+        idd_ua=data["idd_ua"],
+        power_mw=data["power_mw"],
+        sink_tt=noise["tt"]["sink_ua"],
+        baseline_range=spread([pulse[c]["baseline_mv"] for c in CORNERS]),
+        corner_words="; ".join(f"{c} ({CORNER_WORDS[c]})" for c in CORNERS),
+        rows_table=rows_table(data),
+        code_corner=CODE_CORNER,
+        model_caption=model_caption,
+        noise_table=noise_table(data),
+        untrimmed_lo=min(untrimmed),
+        untrimmed_hi=max(untrimmed),
+        trim_table=trim_table(data),
+        rate_table=rate_table(data),
+        change_table=change_table(data),
+        limits_section=limits_section(data),
+    )
+    path.write_text(text, encoding="utf-8")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draws the datasheet's curves and writes doc/datasheet.md "
+                                                 "from a signoff run folder.")
+    parser.add_argument("run", type=Path, help="the folder that holds spec/ (build/signoff/channel "
+                                               "after signoff run, or the --out folder of signoff sim)")
+    parser.add_argument("--run-name", required=True, help="how the datasheet names that run")
+    parser.add_argument("--model", action="store_true",
+                        help=f"draw the model's ENC line from spec/model/CORNER/{MODEL_FILE}")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="where the .md and PNGs go")
+    args = parser.parse_args()
+    try:
+        data = collect(args.run, args.model)
+        source = f"{args.run_name} ({args.run})"
+        for name, draw in CURVES:
+            draw(data, args.doc / f"datasheet-{name}.png", source)
+        write_doc(data, args.doc / "datasheet.md", args.run_name)
+    except DatasheetError as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        return 1
+    print(f"datasheet: {args.doc / 'datasheet.md'} and {len(CURVES)} curves from {args.run}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
