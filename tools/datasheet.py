@@ -58,8 +58,9 @@ NOISE_SHORT = {
 
 # why a pending row is open; a pending row not named here is printed with its reason from signoff/pending
 LIMIT_NOTES = {
-    "enc": "M1 is bound by its Vsg at ff_hot, where the room above vcsa at the 40 fC peak needs "
-           "at least 0.48 V, and the sink by its 150 mV drop. The hot corners carry the most noise.",
+    "enc": "M1's Vsg must stay at 0.48 V or more at ff_hot to leave room above vcsa at the 40 fC "
+           "peak, which bounds its inversion level, and the sink is bound by its 150 mV drop. The hot "
+           "corners carry the most noise.",
     "csa_a0": "MN2 keeps little Vds above the folding node at ss_hot, and MP1 sits near its knee. "
               "A wider MP2 gains a fraction of a dB there and costs the room above vcsa at ff_hot.",
     "csa_a0_swing": "At the 40 fC peak MP2 leaves saturation where vin is high (fast and hot), "
@@ -116,6 +117,12 @@ def need(figures, names, path):
     return [figures[n] for n in names]
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where': 'tt', 'tt ileak=0', 'ss_cold sample 3', 'ss_cold, sigma of 30 samples'."""
+    m = re.match(r"\w+", where)
+    return m.group(0) if m else ""
+
+
 def read_values(path):
     """signoff's spec/values.csv as {row: [(where, value, unit)]}."""
     text = read_text(path)
@@ -128,7 +135,7 @@ def read_values(path):
         if len(fields) != 5:
             raise DatasheetError(f"{path}: line {n}: {len(fields)} fields, expected 5")
         name, where, value, unit, _ = fields
-        if not where.split() or where.split()[0] not in CORNERS:
+        if corner_of(where) not in CORNERS:
             raise DatasheetError(f"{path}: line {n}: no corner in {where!r}")
         rows.setdefault(name, []).append((where, number(value, f"{path}: line {n}"), unit))
     if not rows:
@@ -374,7 +381,7 @@ def draw_enc_cd(data, path, source):
     ax.plot([], [], "^", color="grey", mfc="none", label="40 pF, degeneration shorted")
     if data["model"]:
         ax.plot([], [], "--", color="grey", label="model")
-    ax.set_xlim(0, 45)
+    ax.set_xlim(0, max([45.0] + [float(cd[-1]) for cd, _ in data["model"].values()]))
     ax.set_xlabel("detector capacitance Cd (pF)")
     ax.set_ylabel("ENC (e rms), 1 nA leakage")
     ax.set_title("ENC against Cd; dotted: the 1000 e limit at 40 pF", fontsize=10)
@@ -447,8 +454,8 @@ CURVES = [
 
 
 def fmt(value, digits=4):
-    if abs(value) >= 10 ** digits:
-        return f"{value:.0f}"
+    if abs(value) >= 100:
+        return f"{value:.1f}"
     return f"{value:.{digits}g}"
 
 
@@ -475,7 +482,7 @@ def corner_cell(row, entries):
     values = [v for _, v, _ in entries]
     if row.get("samples"):
         if row.get("statistic"):
-            return fmt(values[0]) if len(values) == 1 else f"{len(values)} values"
+            return f"{row['statistic']} {fmt(values[0])}" if len(values) == 1 else f"{len(values)} values"
         inside = sum(within(row, v) for v in values)
         return f"{inside} of {len(values)} in, {fmt(min(values))} to {fmt(max(values))}"
     return fmt(worst(row, values))
@@ -507,7 +514,7 @@ def rows_table(data):
     for row in data["rows"]:
         by_corner = {}
         for where, value, unit in data["values"].get(row["name"], []):
-            by_corner.setdefault(where.split()[0], []).append((where, value, unit))
+            by_corner.setdefault(corner_of(where), []).append((where, value, unit))
         cells = [corner_cell(row, by_corner[c]) if c in by_corner else "-" for c in CORNERS]
         lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_words(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells)
@@ -538,8 +545,8 @@ def noise_table(data):
     noise = data["noise"]
     rows = []
     for label, key in NOISE_ROWS:
-        rows.append((label, [fmt(noise[c][key]) if key in noise[c] else "-" for c in CORNERS]))
-    rows.append(("ENC at Cd 20 pF", [fmt(noise[c]["enc20_e"]) for c in CORNERS]))
+        rows.append((label, [f"{noise[c][key]:.1f}" if key in noise[c] else "-" for c in CORNERS]))
+    rows.append(("ENC at Cd 20 pF", [f"{noise[c]['enc20_e']:.1f}" for c in CORNERS]))
     return corner_table("source (e rms)", rows)
 
 
@@ -547,20 +554,20 @@ def rate_table(data):
     noise, rate = data["noise"], data["rate"]
     feedback = {c: math.hypot(noise[c]["noise_mf_e"], noise[c]["noise_mp_e"]) for c in CORNERS}
     return corner_table("figure", [
-        ("ENC at Cd 40 pF, 1 nA (e rms)", [fmt(noise[c]["enc_e"]) for c in CORNERS]),
-        ("of it, Mf and its copies (e rms)", [fmt(feedback[c]) for c in CORNERS]),
-        ("lone 20 fC amplitude (mV)", [fmt(rate[c]["lone_mv"]) for c in CORNERS]),
-        ("largest change in the burst (%)", [fmt(rate[c]["pileup_pct"], 3) for c in CORNERS]),
+        ("ENC at Cd 40 pF, 1 nA (e rms)", [f"{noise[c]['enc_e']:.1f}" for c in CORNERS]),
+        ("of it, Mf and its copies (e rms)", [f"{feedback[c]:.1f}" for c in CORNERS]),
+        ("lone 20 fC amplitude (mV)", [f"{rate[c]['lone_mv']:.1f}" for c in CORNERS]),
+        ("largest change in the burst (%)", [f"{rate[c]['pileup_pct']:.2f}" for c in CORNERS]),
         ("vcsa's highest level above idle (mV)",
-         [fmt(rate[c]["vcsa_peak_mv"] - rate[c]["vcsa_idle_mv"]) for c in CORNERS]),
+         [f"{rate[c]['vcsa_peak_mv'] - rate[c]['vcsa_idle_mv']:.1f}" for c in CORNERS]),
     ])
 
 
 def change_table(data):
     noise, pulse, lin, trim = data["noise"], data["pulse"], data["linearity"], data["trim"]
     return corner_table("figure", [
-        ("ENC, 150 mV degeneration (e rms)", [fmt(noise[c]["enc_e"]) for c in CORNERS]),
-        ("ENC, degeneration shorted (e rms)", [fmt(noise[c]["enc_nodegen_e"]) for c in CORNERS]),
+        ("ENC with the degeneration (e rms)", [f"{noise[c]['enc_e']:.1f}" for c in CORNERS]),
+        ("ENC with it shorted (e rms)", [f"{noise[c]['enc_nodegen_e']:.1f}" for c in CORNERS]),
         ("saved by the degeneration (%)",
          [f"{100 * (1 - noise[c]['enc_e'] / noise[c]['enc_nodegen_e']):.0f}" for c in CORNERS]),
         ("A0 sink current (uA)", [f"{noise[c]['sink_ua']:.0f}" for c in CORNERS]),
@@ -591,10 +598,10 @@ def limits_section(data):
             figure = "; ".join(outside)
         else:
             figure = "met in this run"
-        lines.append(f"| {name} | {limit_words(row)} {row.get('unit', '')} | {figure} | "
+        lines.append(f"| {name} | {' '.join([limit_words(row), row.get('unit', '')]).strip()} | {figure} | "
                      f"{LIMIT_NOTES.get(name, reason)} |")
     table = "| row | limit | figures outside the limit | why |\n|---|---|---|---|\n" + "\n".join(lines)
-    return table + ("\n\nParts not built yet:\n\n" + "\n".join(parts) if parts else "")
+    return table + ("\n\nThe other items of signoff/pending:\n\n" + "\n".join(parts) if parts else "")
 
 
 # ---------------------------------------------------------------- the document
@@ -756,14 +763,14 @@ University, Chinese Journal of Semiconductors, 2007), sections 3.2 to 3.5, at 1.
 
 - Degeneration of 150 mV instead of 0.5 V. The original drops 0.5 V on each sink resistor (its
   section 4). At 1.08 V that would leave no window for the CSA's output, so we keep about 150 mV,
-  which still removes most of the sinks' noise. The first two lines below compare the same circuit
-  with its degeneration shorted and the sinks biased back to their current.
+  which still lowers the ENC markedly. The first three lines below compare the same circuit with
+  its degeneration shorted and the sinks biased back to their current.
 - rppd segments with a static 3-bit trim instead of triode MOS tuning. The original puts a MOS in
   the triode region in series with its poly resistors and tunes its gate voltage; at 1.2 V there is
   too little overdrive for a linear MOS resistor. Each shaper resistor here is a string of rppd
   units, and each unit's binary segments are shorted by switches at the summing node's end, where
-  the voltage is fixed. The code moves the peaking time in near-equal steps, and the linearity does
-  not depend on it.
+  the voltage moves least. The code moves the peaking time in near-equal steps, and the INL row
+  holds at every corner at the code chosen there.
 - The feedback resistor stays a MOS, now in weak inversion. The original's Rf is two MOS in
   series in the triode region (its section 3.4). Rf must be tens to hundreds of megohms, far beyond
   any resistor, and it must carry the strip's leakage. An NMOS in weak inversion whose gate a
