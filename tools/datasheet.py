@@ -403,7 +403,7 @@ def draw_inl(data, path, source):
     ax.set_ylabel("residual from the linear fit (% FS)")
     ax.set_title("Amplitude residuals, 2 to 40 fC, 1 nA leakage, trimmed", fontsize=10)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
+    ax.legend(fontsize=7, loc="lower left")
     save(fig, path, source)
 
 
