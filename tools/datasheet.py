@@ -21,13 +21,6 @@ from fantail.measure import MeasureError, linear_fit, pulse_figures, read_wrdata
 from tools.noise_budget import ROWS as NOISE_ROWS  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CORNER_WORDS = {
-    "tt": "typical, 1.2 V, 27 C",
-    "ss_cold": "slow, 1.08 V, -20 C",
-    "ss_hot": "slow, 1.08 V, 85 C",
-    "ff_cold": "fast, 1.32 V, -20 C",
-    "ff_hot": "fast, 1.32 V, 85 C",
-}
 COLORS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ss_hot": "#d0461c", "ff_cold": "#2aa3c9", "ff_hot": "#e0a020"}
 CODES = range(8)
 RESET_CODE = 4
@@ -144,25 +137,34 @@ def read_values(path):
     return rows
 
 
+def read_config(name):
+    path = ROOT / name
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as exc:
+        raise DatasheetError(f"{path}: {exc}") from None
+
+
 def read_rows():
     """The [[spec]] rows of the locked limits and of the project's configuration, in that order."""
-    rows = []
-    for name in ("signoff/channel.limits.toml", "signoff/channel.toml"):
-        path = ROOT / name
-        try:
-            rows += tomllib.loads(read_text(path)).get("spec", [])
-        except tomllib.TOMLDecodeError as exc:
-            raise DatasheetError(f"{path}: {exc}") from None
-    return rows
+    return read_config("signoff/channel.limits.toml").get("spec", []) + read_config("signoff/channel.toml").get("spec", [])
+
+
+def read_corners():
+    """{name: [[corner]] entry} of the locked limits, which must hold the five corners."""
+    corners = {c.get("name"): c for c in read_config("signoff/channel.limits.toml").get("corner", [])}
+    missing = [c for c in CORNERS if c not in corners or not {"process", "vdd", "temp"} <= set(corners[c])]
+    if missing:
+        raise DatasheetError(f"signoff/channel.limits.toml: no full [[corner]] entry for {', '.join(missing)}")
+    return corners
 
 
 def read_benches():
     """The names of the configuration's [[bench]] entries."""
-    path = ROOT / "signoff/channel.toml"
     try:
-        return {b["name"] for b in tomllib.loads(read_text(path)).get("bench", [])}
-    except (tomllib.TOMLDecodeError, KeyError) as exc:
-        raise DatasheetError(f"{path}: {exc}") from None
+        return {b["name"] for b in read_config("signoff/channel.toml").get("bench", [])}
+    except KeyError:
+        raise DatasheetError("signoff/channel.toml: a [[bench]] without a name") from None
 
 
 def read_pending():
@@ -227,7 +229,7 @@ def collect(run, with_model):
         raise DatasheetError(f"{run}: no spec/ folder; give the folder that signoff run or signoff sim --out left")
     view, view_long = transistor_view(run)
     data = {"view": view, "view_long": view_long, "values": read_values(spec / "values.csv"),
-            "rows": read_rows(), "pending": read_pending(), "benches": read_benches()}
+            "rows": read_rows(), "corners": read_corners(), "pending": read_pending(), "benches": read_benches()}
     for bench in ("pulse", "trim", "noise", "linearity", "rate"):
         data[bench] = {c: read_figures(spec / bench / c / "command.log") for c in CORNERS}
 
@@ -370,8 +372,9 @@ def draw_trim_ladder(data, path, source):
         ladder = [trim[f"tpeak27_code{k}_us"] for k in CODES]
         # both corners of a process share its supply, so their 27 C ladders are one curve
         if not any(np.allclose(ladder, other, atol=1e-4) for other in drawn):
-            process, vdd = CORNER_WORDS[c].split(", ")[:2]
-            ax.plot(list(CODES), ladder, "o-", color=COLORS[c], ms=3, lw=1, label=f"{process}, {vdd}, 27 C")
+            corner = data["corners"][c]
+            ax.plot(list(CODES), ladder, "o-", color=COLORS[c], ms=3, lw=1,
+                    label=f"{corner['process']}, {corner['vdd']:g} V, 27 C")
             drawn.append(ladder)
     for c in CORNERS:
         trim = data["trim"][c]
@@ -547,6 +550,18 @@ def corner_table(header, rows):
     return "\n".join(lines)
 
 
+PASSIVES = {"wcs": "high resistance and capacitance", "bcs": "low resistance and capacitance"}
+
+
+def corners_table(data):
+    lines = ["| corner | transistors | vdd (V) | temperature (C) | resistors and capacitors |", "|---|---|---|---|---|"]
+    for c in CORNERS:
+        corner = data["corners"][c]
+        passives = PASSIVES.get(corner.get("res", ""), "typical")
+        lines.append(f"| {c} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
+    return "\n".join(lines)
+
+
 def trim_table(data):
     trim = data["trim"]
     return corner_table("peaking time (us)", [
@@ -689,8 +704,9 @@ t0..t2 is named with the trim register.] The benches drive each input from the r
 | load on out | 2 pF |
 | trim code | chosen once per process at 27 C, then held over supply and temperature |
 
-The five corners are {corner_words}. Slow corners take the kit's high-resistance and
-high-capacitance passives, fast ones the low.
+The figures are given at five corners of process, supply, temperature and passives:
+
+{corner_table}
 
 ## Characteristics
 
@@ -830,7 +846,7 @@ def write_doc(data, path, run_name):
         power_mw=data["power_mw"],
         sink_tt=noise["tt"]["sink_ua"],
         baseline_range=spread([pulse[c]["baseline_mv"] for c in CORNERS]),
-        corner_words="; ".join(f"{c} ({CORNER_WORDS[c]})" for c in CORNERS),
+        corner_table=corners_table(data),
         rows_table=rows_table(data),
         code_corner=CODE_CORNER,
         model_caption=model_caption,

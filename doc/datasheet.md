@@ -63,8 +63,15 @@ t0..t2 is named with the trim register.] The benches drive each input from the r
 | load on out | 2 pF |
 | trim code | chosen once per process at 27 C, then held over supply and temperature |
 
-The five corners are tt (typical, 1.2 V, 27 C); ss_cold (slow, 1.08 V, -20 C); ss_hot (slow, 1.08 V, 85 C); ff_cold (fast, 1.32 V, -20 C); ff_hot (fast, 1.32 V, 85 C). Slow corners take the kit's high-resistance and
-high-capacitance passives, fast ones the low.
+The figures are given at five corners of process, supply, temperature and passives:
+
+| corner | transistors | vdd (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss_cold | ss | 1.08 | -20 | high resistance and capacitance |
+| ss_hot | ss | 1.08 | 85 | high resistance and capacitance |
+| ff_cold | ff | 1.32 | -20 | low resistance and capacitance |
+| ff_hot | ff | 1.32 | 85 | low resistance and capacitance |
 
 ## Characteristics
 
