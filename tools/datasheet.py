@@ -253,6 +253,8 @@ def collect(run, with_model):
         need(data["noise"][c], ["enc_e", "enc20_e", "enc_nodegen_e", "sink_ua"] + list(NOISE_SHORT), log)
         log = spec / "rate" / c / "command.log"
         need(data["rate"][c], ["lone_mv", "pileup_pct", "vcsa_idle_mv", "vcsa_peak_mv"], log)
+        for bench in ("pulse", "linearity", "noise"):
+            need(data[bench][c], ["trim_code"], spec / bench / c / "command.log")
 
     data["inl"] = {}
     for c in CORNERS:
@@ -567,6 +569,8 @@ def trim_table(data):
     return corner_table("peaking time (us)", [
         (f"code {RESET_CODE} (reset), at the corner", [f"{trim[c]['tpeak_untrimmed_us']:.3f}" for c in CORNERS]),
         ("code chosen at 27 C", [f"{int(trim[c]['code'])}" for c in CORNERS]),
+        ("codes the pulse, linearity and noise benches chose",
+         [", ".join(f"{int(data[b][c]['trim_code'])}" for b in ("pulse", "linearity", "noise")) for c in CORNERS]),
         ("chosen code, at the corner", [f"{trim[c]['tpeak_us']:.3f}" for c in CORNERS]),
         ("code 0 .. code 7, at 27 C",
          [f"{trim[c]['tpeak27_code0_us']:.3f} .. {trim[c]['tpeak27_code7_us']:.3f}" for c in CORNERS]),
