@@ -566,13 +566,13 @@ def corners_table(data):
 
 def trim_table(data):
     trim = data["trim"]
-    return corner_table("peaking time (us)", [
-        (f"code {RESET_CODE} (reset), at the corner", [f"{trim[c]['tpeak_untrimmed_us']:.3f}" for c in CORNERS]),
+    return corner_table("figure", [
+        (f"peaking time at code {RESET_CODE} (reset), at the corner (us)", [f"{trim[c]['tpeak_untrimmed_us']:.3f}" for c in CORNERS]),
         ("code chosen at 27 C", [f"{int(trim[c]['code'])}" for c in CORNERS]),
         ("codes the pulse, linearity and noise benches chose",
          [", ".join(f"{int(data[b][c]['trim_code'])}" for b in ("pulse", "linearity", "noise")) for c in CORNERS]),
-        ("chosen code, at the corner", [f"{trim[c]['tpeak_us']:.3f}" for c in CORNERS]),
-        ("code 0 .. code 7, at 27 C",
+        ("peaking time at the chosen code, at the corner (us)", [f"{trim[c]['tpeak_us']:.3f}" for c in CORNERS]),
+        ("peaking time at code 0 .. code 7, at 27 C (us)",
          [f"{trim[c]['tpeak27_code0_us']:.3f} .. {trim[c]['tpeak27_code7_us']:.3f}" for c in CORNERS]),
     ])
 

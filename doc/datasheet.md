@@ -184,13 +184,13 @@ amplifiers' speed. Untrimmed (code 4), the peaking time spreads from 0.811 to
 1.261 us over the five corners. The trim search runs at 27 C for the corner's process,
 over all eight codes, and the code it chooses is held at the corner's supply and temperature.
 
-| peaking time (us) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| code 4 (reset), at the corner | 1.015 | 1.213 | 1.261 | 0.811 | 0.861 |
+| peaking time at code 4 (reset), at the corner (us) | 1.015 | 1.213 | 1.261 | 0.811 | 0.861 |
 | code chosen at 27 C | 4 | 1 | 1 | 7 | 7 |
 | codes the pulse, linearity and noise benches chose | 4, 4, 4 | 1, 1, 1 | 1, 1, 1 | 7, 7, 7 | 7, 7, 7 |
-| chosen code, at the corner | 1.015 | 1.015 | 1.054 | 0.945 | 0.998 |
-| code 0 .. code 7, at 27 C | 0.794 .. 1.179 | 0.968 .. 1.414 | 0.968 .. 1.414 | 0.653 .. 0.967 | 0.653 .. 0.967 |
+| peaking time at the chosen code, at the corner (us) | 1.015 | 1.015 | 1.054 | 0.945 | 0.998 |
+| peaking time at code 0 .. code 7, at 27 C (us) | 0.794 .. 1.179 | 0.968 .. 1.414 | 0.968 .. 1.414 | 0.653 .. 0.967 | 0.653 .. 0.967 |
 
 ## Rate against ENC
 
