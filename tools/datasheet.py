@@ -147,7 +147,8 @@ def read_config(name):
 
 def read_rows():
     """The [[spec]] rows of the locked limits and of the project's configuration, in that order."""
-    return read_config("signoff/channel.limits.toml").get("spec", []) + read_config("signoff/channel.toml").get("spec", [])
+    locked = read_config("signoff/channel.limits.toml").get("spec", [])
+    return locked + read_config("signoff/channel.toml").get("spec", [])
 
 
 def read_corners():
@@ -248,7 +249,8 @@ def collect(run, with_model):
 
     for c in CORNERS:
         log = spec / "trim" / c / "command.log"
-        need(data["trim"][c], [f"tpeak27_code{k}_us" for k in CODES] + ["code", "tpeak_us", "tpeak_untrimmed_us"], log)
+        ladder = [f"tpeak27_code{k}_us" for k in CODES]
+        need(data["trim"][c], ladder + ["code", "tpeak_us", "tpeak_untrimmed_us"], log)
         log = spec / "noise" / c / "command.log"
         need(data["noise"][c], ["enc_e", "enc20_e", "enc_nodegen_e", "sink_ua"] + list(NOISE_SHORT), log)
         log = spec / "rate" / c / "command.log"
@@ -556,7 +558,8 @@ PASSIVES = {"wcs": "high resistance and capacitance", "bcs": "low resistance and
 
 
 def corners_table(data):
-    lines = ["| corner | transistors | vdd (V) | temperature (C) | resistors and capacitors |", "|---|---|---|---|---|"]
+    lines = ["| corner | transistors | vdd (V) | temperature (C) | resistors and capacitors |",
+             "|---|---|---|---|---|"]
     for c in CORNERS:
         corner = data["corners"][c]
         passives = PASSIVES.get(corner.get("res", ""), "typical")
@@ -567,7 +570,8 @@ def corners_table(data):
 def trim_table(data):
     trim = data["trim"]
     return corner_table("figure", [
-        (f"peaking time at code {RESET_CODE} (reset), at the corner (us)", [f"{trim[c]['tpeak_untrimmed_us']:.3f}" for c in CORNERS]),
+        (f"peaking time at code {RESET_CODE} (reset), at the corner (us)",
+         [f"{trim[c]['tpeak_untrimmed_us']:.3f}" for c in CORNERS]),
         ("code chosen at 27 C", [f"{int(trim[c]['code'])}" for c in CORNERS]),
         ("codes the pulse, linearity and noise benches chose",
          [", ".join(f"{int(data[b][c]['trim_code'])}" for b in ("pulse", "linearity", "noise")) for c in CORNERS]),
