@@ -794,8 +794,10 @@ lone one.
 
 {rate_table}
 
-A lower Isat would take noise out of the feedback's share but leave Mf saturated for longer after
-each charge, so the burst amplitudes would move further.
+The burst moves a 20 fC amplitude by {pileup_lo:.2f} % ({pileup_lo_corner}) to {pileup_hi:.2f} %
+({pileup_hi_corner}), against the 1 % of the project's row rate_pileup. A lower Isat would take noise
+out of the feedback's share but leave Mf saturated for longer after each charge, so the burst
+amplitudes would move further.
 
 ## What changed from the 5 V, 0.5 um original
 
@@ -839,6 +841,8 @@ def spread(values):
 def write_doc(data, path, run_name):
     noise, lin, pulse, trim = data["noise"], data["linearity"], data["pulse"], data["trim"]
     untrimmed = [trim[c]["tpeak_untrimmed_us"] for c in CORNERS]
+    low = min(CORNERS, key=lambda c: data["rate"][c]["pileup_pct"])
+    high = max(CORNERS, key=lambda c: data["rate"][c]["pileup_pct"])
     if data["model"]:
         model_caption = "Dashed: the model's ENC at each corner (model bench, view: model)."
     else:
@@ -859,6 +863,10 @@ def write_doc(data, path, run_name):
         code_corner=CODE_CORNER,
         model_caption=model_caption,
         noise_table=noise_table(data),
+        pileup_lo=data["rate"][low]["pileup_pct"],
+        pileup_lo_corner=low,
+        pileup_hi=data["rate"][high]["pileup_pct"],
+        pileup_hi_corner=high,
         reset_code=RESET_CODE,
         untrimmed_lo=min(untrimmed),
         untrimmed_hi=max(untrimmed),

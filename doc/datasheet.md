@@ -209,8 +209,10 @@ lone one.
 | largest change in the burst (%) | 1.43 | 3.70 | 4.90 | 0.76 | 0.64 |
 | vcsa's highest level above idle (mV) | 183.8 | 170.7 | 165.5 | 204.4 | 188.5 |
 
-A lower Isat would take noise out of the feedback's share but leave Mf saturated for longer after
-each charge, so the burst amplitudes would move further.
+The burst moves a 20 fC amplitude by 0.64 % (ff_hot) to 4.90 %
+(ss_hot), against the 1 % of the project's row rate_pileup. A lower Isat would take noise
+out of the feedback's share but leave Mf saturated for longer after each charge, so the burst
+amplitudes would move further.
 
 ## What changed from the 5 V, 0.5 um original
 
