@@ -5,7 +5,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim unit signoff test crossings clean layout rules logic flow
+.PHONY: all setup netlists sim unit signoff test crossings clean layout rules logic flow datasheet
 
 all: setup netlists signoff
 
@@ -56,6 +56,12 @@ logic:
 
 flow:
 	$(PYTHON) benches/flow.py
+
+# the datasheet and its curves from a signoff run folder; MODEL=1 draws the model's ENC line
+RUN      ?= build/signoff/channel
+RUN_NAME ?= the signoff run in $(RUN)
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUN) --run-name "$(RUN_NAME)" $(if $(MODEL),--model)
 
 clean:
 	rm -rf build

@@ -697,8 +697,8 @@ output.
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
-On a chip, t0..t2 come from the trim register's outputs. [Placeholder: the standard cell that drives
-t0..t2 is named with the trim register.] The benches drive each input from the rail through 1 kohm.
+On a chip, t0..t2 come from the trim register (rtl/trim_reg.sv, doc/trim-register.md), whose
+routed block drives each of them with an sg13g2_buf_1 into about 0.19 pF of rtrim gates. The benches drive each input from the rail through 1 kohm.
 
 ## Operating conditions
 
