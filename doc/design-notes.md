@@ -343,3 +343,28 @@ from the level just before it, loses about 1 % for a CR-(RC)^2 of 1 us peaking.
 - Cause: the bench predates the trim search; every other bench picks the code first.
 - Fix: the rate bench picks the trim code as the others do: 1.63 % at ss_hot (scratch run).
 
+## 32. The trim register's power grid did not fit the first die
+- Seen: the flow stopped at the power grid (PDN-0185, insufficient width on TopMetal1).
+- Cause: the platform's rings and TopMetal straps need a core about 55 um wide; the first core was
+  41 x 40 um.
+- Fix: core 60.5 x 59 um, die 96 x 94.5 um; the cells fill 16 % of it.
+
+## 33. Hold buffers on every input of the trim register
+- Seen: the first flow run put four hold delay cells on sdi, strobe and rst_n.
+- Cause: the inputs were timed from sck's rising edge with a minimum delay of 0, where the
+  controller and the channel ahead change them after the falling edge.
+- Fix: input delays given against the falling edge; one delay cell stays on rst_n, for the
+  removal check at the falling-edge sdo stage.
+
+## 34. Slow detailed routing with the register's pins side by side
+- Seen: with the pins constrained to their sides, detailed routing took 41 s instead of 3 s, from
+  Metal3 spacing violations at pins on neighbouring tracks.
+- Fix: pins 2 um apart; routing is back to 3 s with no violation.
+
+## 35. The load on t0..t2 was overestimated
+- Seen: the load estimated from gate area (0.45 pF) was more than twice the measured one.
+- Cause: about 20 fF a unit was assumed; the trim_load bench measures 9.3 to 10.1 fF a unit, so
+  19 units make 0.19 pF.
+- Fix: 0.25 pF in the register's constraints, wire included; the flow then drives t0..t2 with
+  sg13g2_buf_1, whose limit of 0.3 pF leaves a small margin for wire.
+
