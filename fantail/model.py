@@ -315,3 +315,133 @@ def csa_charge_after(q0, t, p):
     # in logarithms, so that a charge of many UT neither overflows nor loses its linear fall
     x = np.logaddexp(0.0, x0 - np.asarray(t, dtype=float) / tau_f + np.log(-np.expm1(-x0)))
     return x * p["cf_f"] * ut
+
+
+# PULSE-HEIGHT SPECTRA AND PILE-UP
+
+# The 5.9 keV line of Fe-55 in argon and its escape peak (the argon K fluorescence of 2.96 keV
+# leaving the gap), through an avalanche of Polya statistics, of which the channel's strip takes
+# a fixed share. The figures are the textbook's (doc/spectra.md).
+SOURCE = {
+    "line_ev": 5900.0,
+    "escape_ev": 5900.0 - 2960.0,
+    "escape_fraction": 0.10,
+    "w_ev": 26.0,
+    "fano": 0.2,
+    "polya_theta": 0.5,
+    "gain": 1100.0,
+    "strip_share": 0.5,
+}
+
+
+def gas_charges(n, rng, source=SOURCE):
+    """Charges (C, positive) on the strip for n absorbed photons.
+
+    Primary electrons: normal with mean E/W and variance F E/W. Each electron's avalanche is a
+    Polya (gamma) variable of shape 1 + theta and mean G, so the sum over n0 electrons is gamma
+    of shape n0 (1 + theta) and scale G / (1 + theta)."""
+    energy = np.where(rng.random(n) < source["escape_fraction"], source["escape_ev"], source["line_ev"])
+    mean = energy / source["w_ev"]
+    n0 = np.maximum(np.rint(rng.normal(mean, np.sqrt(source["fano"] * mean))), 1.0)
+    theta = source["polya_theta"]
+    electrons = rng.gamma(n0 * (1 + theta), source["gain"] / (1 + theta))
+    return electrons * source["strip_share"] * Q_E
+
+
+def poisson_times(rate, n, rng):
+    """Arrival times (s) of n events at a mean rate, exponential gaps."""
+    if not rate > 0:
+        raise ModelError(f"rate must be positive, got {rate!r}")
+    return np.cumsum(rng.exponential(1.0 / rate, n))
+
+
+def piled_fraction(times, resolving):
+    """Fraction of events with another within the resolving time before or after them."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 2:
+        raise ModelError("pile-up needs at least two events")
+    gaps = np.diff(times)
+    close = np.zeros(times.size, dtype=bool)
+    close[1:] |= gaps < resolving
+    close[:-1] |= gaps < resolving
+    return float(np.mean(close))
+
+
+def resolving_time(t, h, frac=0.01):
+    """The time a pulse stays above frac of its peak: a neighbour within it moves the peak by more."""
+    t = np.asarray(t, dtype=float)
+    h = np.asarray(h, dtype=float)
+    above = np.flatnonzero(h >= frac * np.max(h))
+    if above.size == 0 or above[-1] == h.size - 1:
+        raise ModelError("the pulse does not fall back below its threshold within its record")
+    return float(t[above[-1]] - t[above[0]])
+
+
+def train_heights(times, charges, p, enc_e, rng, room_v, window=None):
+    """Measured heights (C, in units of the input charge) of a train of charges at the given times.
+
+    Each height is the largest value of the summed responses within [t_i, t_i + 2 tp] against
+    the idle baseline, plus the ENC as a normal deviate. The charge on Cf decays through Mf
+    (csa_charge_after); a charge that would lift vcsa above its room is cut to what fits, and the
+    pulse is counted as clipped. Returns (heights, clipped flags)."""
+    p = check_params(p)
+    t, h = impulse_response(p)
+    tp, peak = peak_of(t, h)
+    h = h / peak
+    if window is None:
+        window = resolving_time(t, h)
+    q_room = p["cf_f"] * room_v
+    times = np.asarray(times, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    eff = np.empty_like(charges)
+    clipped = np.zeros(charges.size, dtype=bool)
+    q = 0.0
+    last = times[0]
+    for i, (ti, qi) in enumerate(zip(times, charges)):
+        q = float(csa_charge_after(q, ti - last, p))
+        last = ti
+        eff[i] = min(qi, max(q_room - q, 0.0))
+        clipped[i] = eff[i] < qi
+        q += qi
+    dt = t[1] - t[0]
+    grid = np.arange(0.0, 2 * tp, dt / 2)
+    heights = np.empty_like(charges)
+    lo = 0
+    hi = 0
+    for i, ti in enumerate(times):
+        while times[lo] < ti - window:
+            lo += 1
+        while hi < times.size and times[hi] <= ti + 2 * tp:
+            hi += 1
+        at = ti + grid
+        v = np.zeros_like(grid)
+        for j in range(lo, hi):
+            v += eff[j] * np.interp(at - times[j], t, h, left=0.0, right=0.0)
+        heights[i] = np.max(v)
+    heights += rng.normal(0.0, enc_e * Q_E, heights.size)
+    return heights, clipped
+
+
+def line_figures(heights, lo, hi, bins=400):
+    """(position, FWHM) of the highest peak of a height histogram within [lo, hi]: the mean of
+    the heights within its half height, and its width there, interpolated between bins."""
+    counts, edges = np.histogram(heights, bins=bins, range=(lo, hi))
+    if counts.max() == 0:
+        raise ModelError(f"no heights within [{lo:.3g}, {hi:.3g}]")
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    smooth = np.convolve(counts, np.ones(5) / 5, mode="same")
+    k = int(np.argmax(smooth))
+    half = smooth[k] / 2
+    left = k
+    while left > 0 and smooth[left] > half:
+        left -= 1
+    right = k
+    while right < smooth.size - 1 and smooth[right] > half:
+        right += 1
+    if smooth[left] > half or smooth[right] > half:
+        raise ModelError("the line's half height lies outside the histogram")
+    x_left = np.interp(half, [smooth[left], smooth[left + 1]], [centres[left], centres[left + 1]])
+    x_right = np.interp(half, [smooth[right], smooth[right - 1]], [centres[right], centres[right - 1]])
+    heights = np.asarray(heights, dtype=float)
+    inside = heights[(heights >= x_left) & (heights <= x_right)]
+    return float(np.mean(inside)), float(x_right - x_left)
