@@ -130,22 +130,27 @@ def forward_reverse(ids, gds, ut):
 
 
 def csa_blocks(workdir, header, netlist, text, values):
-    """M1, the degenerated sink and the PMOS load alone, each at its terminals' DC levels, with
-    the noise of their drain currents."""
+    """M1 alone at its terminals' DC levels, with the noise of its drain current; and the
+    degenerated sink and the PMOS load on the bias's vbn and vbp, drains held at their levels,
+    with the noise of the current they put into vcsa (the load's less the sink's)."""
     v = lambda n: values[n]
+    guess = {"xb." + n[len("xch.xbias."):]: x for n, x in values.items() if n.startswith("xch.xbias.")}
+    guess.update({"gn": v("xch.vbn"), "gp": v("xch.vbp")})
     body = f"""vdd vdd 0 {{vdd}}
 vg1 g1 0 dc {v('in'):.9g} ac 1
 vd1 d1 0 dc {v('xch.xcsa.f'):.9g}
 hd1 od1 0 vd1 1
 {copy_devices(group_lines(text, 'm1'), 'M1', {'in': 'g1', 'f': 'd1', 'vdd': 'vdd'})}
-vgn gn 0 dc {v('xch.vbn'):.9g} ac 1
-vd2 d2 0 dc {v('xch.xcsa.f'):.9g}
-hd2 od2 0 vd2 1
+vrep rep 0 dc {v('xch.vin_rep'):.9g}
+xb rep bref1 bref2 blo gn bnc gp bpc bps bpcs bns bncs bsf bisat vdd 0 bias
+vd2 d2 0 dc {v('xch.xcsa.f'):.9g} ac 1
 {copy_devices(group_lines(text, 'sink'), 'SINK', {'f': 'd2', 'vbn': 'gn', 'sd': 'sd2', 'vss': '0'})}
-vgp gp 0 dc {v('xch.vbp'):.9g} ac 1
 vd3 d3 0 dc {v('xch.xcsa.pc'):.9g}
-hd3 od3 0 vd3 1
-{copy_devices(load_lines(text), 'LOAD', {'pc': 'd3', 'vbp': 'gp', 'vdd': 'vdd'})}"""
+{copy_devices(load_lines(text), 'LOAD', {'pc': 'd3', 'vbp': 'gp', 'vdd': 'vdd'})}
+* the load's current into vcsa less the sink's out of f
+hd2 od2 0 vd2 1
+hd3 od3 od2 vd3 1
+{tb.nodeset_lines(guess)}"""
     control = f"""op
 print i(vd1) i(vg1) i(vd2) i(vd3)
 ac lin 1 10k 10k
@@ -153,15 +158,12 @@ let gm1 = abs(i(vd1))
 let cgg = abs(imag(i(vg1))) / (2 * pi * 1e4)
 print gm1 cgg
 noise v(od1) vg1 {SWEEP} 1
-noise v(od2) vgn {SWEEP} 1
-noise v(od3) vgp {SWEEP} 1
+noise v(od3) vd2 {SWEEP} 1
 set filetype=ascii
 setplot noise1
 write model_m1_noise.raw
 setplot noise3
-write model_sink_noise.raw
-setplot noise5
-write model_load_noise.raw
+write model_fold_noise.raw
 """
     out = tb.deck(workdir, "model_csa", header, netlist, body, control)
     check(out, "model_csa.log")
@@ -170,7 +172,7 @@ write model_load_noise.raw
         figs = {k: num(k) for k in ("i(vd1)", "i(vg1)", "i(vd2)", "i(vd3)", "gm1", "cgg")}
     except AttributeError:
         raise tb.BenchError("model_csa: a figure of M1's block run is missing") from None
-    raws = {b: tb.read_ascii_raw(os.path.join(workdir, f"model_{b}_noise.raw")) for b in ("m1", "sink", "load")}
+    raws = {b: tb.read_ascii_raw(os.path.join(workdir, f"model_{b}_noise.raw")) for b in ("m1", "fold")}
     return figs, raws
 
 
@@ -184,8 +186,8 @@ def load_lines(text):
     return found
 
 
-SHAPER_BLOCK = """.subckt shaper_block sum1 vin_rep cs out t0 t1 t2 vdd vss
-{copies}xsh sum1 vref1 vref2 v1 v1 v2 v2 t0 t1 t2 vbps vbpcs vbns vbncs vdd vss shaper
+SHAPER_BLOCK = """.subckt shaper_block sum1 vin_rep cs vgf out t0 t1 t2 vdd vss
+{copies}{mp}xsh sum1 vref1 vref2 v1 v1 v2 v2 t0 t1 t2 vbps vbpcs vbns vbncs vdd vss shaper
 xsf v2 out vbsf vdd vss sf_buf
 xbias vin_rep vref1 vref2 vlo vbn vbnc vbp vbpc vbps vbpcs vbns vbncs vbsf visat vdd vss bias
 .ends shaper_block
@@ -195,20 +197,22 @@ BLOCK_NETS = re.compile(r"^(out|xch\.(xsh|xsf|xbias)\..+|xch\.(vref1|vref2|v1|v2
                         r"|vbps|vbpcs|vbns|vbncs|vbsf|visat))$")
 
 
-def shaper_block(workdir, header, netlist, text, values, code, mp_current, cap_size):
-    """The shaper, bias and follower without csa_core: vin_rep and vcsa held at their levels, the
-    copies' DC current into sum1, Cp's copies from sum1 to vcsa's level, the trim code and the
-    load; a loose Cf unit beside it for its capacitance."""
+def shaper_block(workdir, header, netlist, text, values, code, cap_size):
+    """The shaper, bias and follower without csa_core: vin_rep, vcsa and vgf held at their levels,
+    copies of Cp and Mp from sum1 to vcsa's level (Mp's conductance sets A1's noise gain at low
+    frequencies), the trim code and the load; a loose Cf unit beside it for its capacitance."""
     copies = copy_devices([w for w in csa_lines(text) if w[0][0] in "xX"
                            and [x.lower() for x in w[1:3]] in (["sum1", "fb"], ["fb", "sum1"])
                            and w[3].lower() == "cap_cmim"], "CP", {"sum1": "sum1", "fb": "cs"})
+    mp = copy_devices(group_lines(text, "mp"), "MPC", {"sum1": "sum1", "fb": "cs", "vgf": "vgf", "vss": "vss"})
     b0, b1, b2 = tb.bits(code)
     guess = {n: x for n, x in values.items() if BLOCK_NETS.match(n)}
     body = f"""vdd vdd 0 {{vdd}}
 vrep rep 0 dc {values['xch.vin_rep']:.9g}
 vcs cs 0 dc {values['xch.vcsa']:.9g}
-iin 0 s1 dc {mp_current:.6g} ac 1
-xch s1 rep cs out t0 t1 t2 vdd 0 shaper_block
+vgf gf 0 dc {values['xch.xcsa.vgf']:.9g}
+iin 0 s1 dc 0 ac 1
+xch s1 rep cs gf out t0 t1 t2 vdd 0 shaper_block
 vt0 t0s 0 {{vdd*{b0}}}
 rt0 t0s t0 1k
 vt1 t1s 0 {{vdd*{b1}}}
@@ -218,7 +222,7 @@ rt2 t2s t2 1k
 cl out 0 2p
 vcu cu 0 dc 0 ac 1
 xcu cu 0 cap_cmim {cap_size}
-{SHAPER_BLOCK.format(copies=copies)}{tb.nodeset_lines(guess)}"""
+{SHAPER_BLOCK.format(copies=copies, mp=mp)}{tb.nodeset_lines(guess)}"""
     control = f"""op
 ac {SWEEP}
 wrdata model_shaper_ac.dat v(xch.v1) v(xch.v2) v(out) i(vcu)
@@ -263,10 +267,8 @@ def parameters(workdir, header, netlist, code):
     # Mf and its copies
     mf = [forward_reverse(i, g, ut) for i, g in devs["mf"]]
     mp = [forward_reverse(i, g, ut) for i, g in devs["mp"]]
-    mp_into_sum1 = sum(abs(i) for i, _ in devs["mp"])
 
-    f_sh, z1, z2, zo, icu, raw_sh = shaper_block(workdir, header, netlist, text, values, code,
-                                                 mp_into_sum1, cap_size)
+    f_sh, z1, z2, zo, icu, raw_sh = shaper_block(workdir, header, netlist, text, values, code, cap_size)
     k = int(np.argmin(np.abs(f_sh - 1e5)))
     c_unit = abs(np.imag(icu[k])) / (2 * np.pi * f_sh[k])
     # A1 and A2 invert
@@ -304,18 +306,24 @@ def parameters(workdir, header, netlist, code):
         "ig_a": abs(figs["i(vg1)"]),
         "ileak_a": noise.ILEAK_A,
     }
-    spectra = {
-        "sink": ("fold", f, raws["sink"]["onoise_spectrum"] ** 2),
-        "load": ("fold", raws["load"]["frequency"], raws["load"]["onoise_spectrum"] ** 2),
-    }
-    # the shaper block's sources, each referred to a current into sum1 through the block's own gain
+    # the sink, the load and the bias's noise through vbn and vbp, each as a current at the fold
+    fold = raws["fold"]
+    names = [("sink", re.compile(r"^n\.xsink_")), ("load", re.compile(r"^n\.xload_")),
+             ("bias_csa", re.compile(r"^n\.xb\."))]
+    spectra = {g: ("fold", fold["frequency"], s) for g, s in model.group_spectra(fold, names).items()
+               if g != "rest"}
+    # the shaper block's sources at its output, scaled to a current into sum1 by the block's
+    # transimpedance at low frequencies
     fs = raw_sh["frequency"]
-    z2_out = (raw_sh["onoise_spectrum"] / raw_sh["inoise_spectrum"]) ** 2
-    groups = [(g, re.compile(rx)) for g, rx in noise.groups_for(text) if g in ("a1", "a2", "shaper_r", "bias")]
+    z_low = float(raw_sh["onoise_spectrum"][0] / raw_sh["inoise_spectrum"][0])
+    # the copies of Mp are the model's own term
+    groups = [("copies", re.compile(r"^n\.xch\.xmpc_"))]
+    groups += [(g, re.compile(rx)) for g, rx in noise.groups_for(text) if g in ("a1", "a2", "shaper_r", "bias")]
     for g, s in model.group_spectra(raw_sh, groups).items():
-        spectra[g if g != "rest" else "follower"] = ("sum1", fs, s / z2_out)
+        if g != "copies":
+            spectra[g if g != "rest" else "follower"] = ("out", fs, s / z_low ** 2)
     extras = {
-        "r1_ohm": r1, "g2": g2, "follower": follower, "c_unit_f": c_unit, "cgg_f": figs["cgg"],
+        "r1_ohm": r1, "g2": g2, "shaper_ohm": z_low, "follower": follower, "c_unit_f": c_unit, "cgg_f": figs["cgg"],
         "n_copies": cp_units / cf_units, "id1_a": abs(figs["i(vd1)"]), "isink_a": abs(figs["i(vd2)"]),
         "vcsa_room_v": values["xch.xcsa.pc"] - values["xch.vcsa"] - 4 * ut,
         "mf_forward_a": sum(fw for fw, _ in mf), "mf_reverse_a": sum(ir for _, ir in mf),

@@ -30,8 +30,9 @@ PARAMS = {
 }
 
 # where a measured noise spectrum enters: a drain current at the folding node (referred to M1's
-# gate through gm1) or a current into sum1 (referred to the input through the pole-zero copies)
-PLACES = ("fold", "sum1")
+# gate through gm1), a current into sum1 (referred to the input through the pole-zero copies), or
+# the output, scaled to a current into sum1 by the shaper's transimpedance at low frequencies
+PLACES = ("fold", "sum1", "out")
 
 # series and parallel terms, in the order the model prints them
 TERMS = ("m1_channel", "m1_flicker", "m1_gate", "leak", "mf", "mp")
@@ -107,15 +108,18 @@ def shaper_taus(p):
     return [p["tau1_s"], math.sqrt(p["tau2tau3_s2"]), p["tau23_s"] / 2]
 
 
-def impulse_response(p, dt=None, n=1 << 17):
-    """(t, h): the output for a unit charge (a current impulse), by the inverse transform."""
+def impulse_response(p, dt=None, n=1 << 17, path="input"):
+    """(t, h): the output for a unit charge, by the inverse transform: at the input (path
+    "input", through the CSA and its copies) or straight into sum1 (path "sum1")."""
     taus = shaper_taus(p)
     if dt is None:
         dt = min(taus) / 50.0
     if n * dt < 20.0 * max(taus):
         raise ModelError(f"impulse response record of {n * dt:.3g} s is shorter than 20 time constants")
     f = np.fft.rfftfreq(n, dt)
-    h = np.fft.irfft(response(f, p), n) / dt
+    s = 2j * np.pi * f
+    shape = response(f, p) if path == "input" else shaper(s, p)
+    h = np.fft.irfft(shape, n) / dt
     return np.arange(n) * dt, h
 
 
@@ -169,7 +173,8 @@ def enc_terms(params, spectra=None):
             + the measured spectra, folding-node currents as series and sum1 currents as parallel,
 
     with every weighting integral W taken numerically over |csa(s) shaper(s)|^2 and the peak
-    of the same response for a unit charge. A series voltage en at M1's gate is an input current
+    of the same response for a unit charge. An output spectrum keeps its own shape: the shaper's
+    amplifiers add noise above the band where the shaper's three poles describe them. A series voltage en at M1's gate is an input current
     en (s (Ct + Cf) + gf); Mf's forward and reverse currents If and Ir make 2 q (If + Ir) =
     4 k T gf + 2 q I_Mf; the copies' current noise enters sum1 and counts 1/N^2 at the input,
     N = csa(s) at high frequency."""
@@ -198,6 +203,9 @@ def enc_terms(params, spectra=None):
         if place not in PLACES:
             raise ModelError(f"spectrum {name}: place {place!r} is not one of {PLACES}")
         f_s, s = check_spectrum(name, f_s, s)
+        if place == "out":
+            terms[name] = math.sqrt(integrate_psd(f_s, s)) / peak / Q_E
+            continue
         density = on_grid(f, f_s, s)
         if place == "fold":
             s_in = density / p["gm1_s"] ** 2 * series_to_input
@@ -377,49 +385,83 @@ def resolving_time(t, h, frac=0.01):
     return float(t[above[-1]] - t[above[0]])
 
 
-def train_heights(times, charges, p, enc_e, rng, room_v, window=None):
-    """Measured heights (C, in units of the input charge) of a train of charges at the given times.
+class Train:
+    """A train of charges through the channel, its output in units of the input charge.
 
-    Each height is the largest value of the summed responses within [t_i, t_i + 2 tp] against
-    the idle baseline, plus the ENC as a normal deviate. The charge on Cf decays through Mf
-    (csa_charge_after); a charge that would lift vcsa above its room is cut to what fits, and the
-    pulse is counted as clipped. Returns (heights, clipped flags)."""
-    p = check_params(p)
-    t, h = impulse_response(p)
-    tp, peak = peak_of(t, h)
-    h = h / peak
-    if window is None:
-        window = resolving_time(t, h)
-    q_room = p["cf_f"] * room_v
-    times = np.asarray(times, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    eff = np.empty_like(charges)
-    clipped = np.zeros(charges.size, dtype=bool)
-    q = 0.0
-    last = times[0]
-    for i, (ti, qi) in enumerate(zip(times, charges)):
-        q = float(csa_charge_after(q, ti - last, p))
-        last = ti
-        eff[i] = min(qi, max(q_room - q, 0.0))
-        clipped[i] = eff[i] < qi
-        q += qi
-    dt = t[1] - t[0]
-    grid = np.arange(0.0, 2 * tp, dt / 2)
-    heights = np.empty_like(charges)
-    lo = 0
-    hi = 0
-    for i, ti in enumerate(times):
-        while times[lo] < ti - window:
-            lo += 1
-        while hi < times.size and times[hi] <= ti + 2 * tp:
-            hi += 1
-        at = ti + grid
-        v = np.zeros_like(grid)
-        for j in range(lo, hi):
-            v += eff[j] * np.interp(at - times[j], t, h, left=0.0, right=0.0)
-        heights[i] = np.max(v)
-    heights += rng.normal(0.0, enc_e * Q_E, heights.size)
-    return heights, clipped
+    The linear part is each charge's own response (the CSA, its copies and the shaper as in
+    enc_terms). On top of it, Mf and the copies leave their small-signal range under a large
+    charge: with x = (vcsa - idle) / UT the copies put into sum1, beyond N times the input
+    current, U (1 - exp(-x)) with U = (gp - N gf) UT, where the linear part has U x. Their
+    difference, with x from the charge on Cf (csa_charge_after) and from the linear decay, goes
+    through the shaper alone: a charge that outruns Isat stretches the copies' mismatch current
+    over Q / Isat, a slow tail under the next pulses. A charge that would lift vcsa above its room
+    counts only as far as it fits, and its pulse is flagged as clipped."""
+
+    def __init__(self, times, charges, p, room_v):
+        p = check_params(p)
+        self.p = p
+        self.times = np.asarray(times, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+        if self.times.shape != charges.shape or self.times.size == 0 or np.any(np.diff(self.times) < 0):
+            raise ModelError("a train needs as many charges as times, the times in order")
+        self.t, h = impulse_response(p)
+        self.tp, peak = peak_of(self.t, h)
+        self.h = h / peak
+        self.h_sum1 = impulse_response(p, path="sum1")[1] / peak
+        self.dt = self.t[1] - self.t[0]
+        self.window = resolving_time(self.t, self.h)
+        ut = K_B * p["temp_k"] / Q_E
+        self.cf_ut = p["cf_f"] * ut
+        self.tau_f = p["cf_f"] / p["gf_s"]
+        self.u = (p["gp_s"] - p["cp_f"] / p["cf_f"] * p["gf_s"]) * ut
+        self.history = max(self.window, 20 * self.tau_f)
+        q_room = p["cf_f"] * room_v
+        self.eff = np.empty_like(charges)
+        self.q_after = np.empty_like(charges)
+        q, last = 0.0, self.times[0]
+        for i, (ti, qi) in enumerate(zip(self.times, charges)):
+            q = float(csa_charge_after(q, ti - last, p))
+            last = ti
+            self.eff[i] = min(qi, max(q_room - q, 0.0))
+            q += qi
+            self.q_after[i] = q
+        self.clipped = self.eff < charges
+
+    def _span(self, lo, hi):
+        return np.searchsorted(self.times, lo, "left"), np.searchsorted(self.times, hi, "right")
+
+    def output(self, at):
+        """The output (C, input-charge units, idle baseline 0) at the increasing times AT."""
+        at = np.asarray(at, dtype=float)
+        out = np.zeros_like(at)
+        a, b = self._span(at[0] - self.window, at[-1])
+        for j in range(a, b):
+            out += self.eff[j] * np.interp(at - self.times[j], self.t, self.h, left=0.0, right=0.0)
+        if self.u == 0.0:
+            return out
+        # the copies' mismatch current, on the response's own grid from a window before AT
+        tau = np.arange(at[0] - self.window, at[-1] + self.dt, self.dt)
+        a, b = self._span(tau[0] - self.history, tau[-1])
+        if a == b:
+            return out
+        last = np.searchsorted(self.times, tau, "right") - 1
+        held = last >= 0
+        x_nl = np.zeros_like(tau)
+        x_nl[held] = csa_charge_after(self.q_after[last[held]], tau[held] - self.times[last[held]],
+                                      self.p) / self.cf_ut
+        x_lin = np.zeros_like(tau)
+        for j in range(a, b):
+            since = tau - self.times[j]
+            x_lin += np.where(since >= 0, self.eff[j] / self.cf_ut * np.exp(-np.maximum(since, 0) / self.tau_f), 0.0)
+        extra = self.u * (-np.expm1(-x_nl) - x_lin)
+        tail = np.convolve(extra, self.h_sum1[:int(self.window / self.dt) + 1])[:tau.size] * self.dt
+        return out + np.interp(at, tau, tail)
+
+    def heights(self, enc_e, rng):
+        """Each pulse's largest output within [t_i, t_i + 2 tp], plus the ENC as a normal deviate."""
+        grid = np.arange(0.0, 2 * self.tp, self.dt)
+        heights = np.array([np.max(self.output(ti + grid)) for ti in self.times])
+        return heights + rng.normal(0.0, enc_e * Q_E, heights.size)
 
 
 def line_figures(heights, lo, hi, bins=400):

@@ -85,19 +85,36 @@ def test_lone_pulses_keep_their_height():
     p = ideal()
     times = np.arange(5) * 1e-3
     charges = np.array([2, 40, 10, 20, 5]) * 1e-15
-    heights, clipped = model.train_heights(times, charges, p, 0.0, rng, room_v=1.0)
-    assert not clipped.any()
+    train = model.Train(times, charges, p, room_v=1.0)
+    heights = train.heights(0.0, rng)
+    assert not train.clipped.any()
     assert heights == pytest.approx(charges, rel=1e-3)
 
 
 def test_charge_beyond_the_room_is_cut():
-    rng = np.random.default_rng(3)
     p = ideal()
     # 0.1 V of room on 0.2 pF holds 20 fC; the second charge arrives while the first is still on Cf
     times = np.array([0.0, 0.2e-6])
     charges = np.array([15e-15, 15e-15])
-    heights, clipped = model.train_heights(times, charges, p, 0.0, rng, room_v=0.1)
-    assert list(clipped) == [False, True]
+    assert list(model.Train(times, charges, p, room_v=0.1).clipped) == [False, True]
+
+
+def test_copies_tail_follows_their_mismatch():
+    # copies that carry more than N times Mf's reverse current: a small charge leaves their
+    # mismatch as a tail of the CSA's decay (tau_f), a charge that outruns Isat stretches it over
+    # Q / Isat, so that it still stands 6 us later; matched copies leave neither
+    at = np.array([6e-6])
+    gf = 7e-9 / 0.025852
+    matched = ideal(gf_s=gf, gp_s=5 * gf)
+    strong = ideal(gf_s=gf, gp_s=5.2 * gf)
+
+    def tail(charge):
+        times, charges = np.array([0.0]), np.array([charge])
+        return (model.Train(times, charges, strong, 1.0).output(at)[0]
+                - model.Train(times, charges, matched, 1.0).output(at)[0]) / charge
+
+    assert tail(40e-15) > 0.005
+    assert abs(tail(0.04e-15)) < 0.1 * tail(40e-15)
 
 
 def test_cf_discharges_linearly_then_exponentially():
@@ -175,3 +192,14 @@ def test_forward_reverse_either_orientation():
     assert forward_reverse(i_fwd - i_rev, i_rev / ut, ut) == pytest.approx((i_fwd, i_rev))
     # listed drain at the lower terminal: the current is negative, gds is If / UT
     assert forward_reverse(i_rev - i_fwd, i_fwd / ut, ut) == pytest.approx((i_fwd, i_rev))
+
+
+def test_output_spectrum_counts_as_measured():
+    # an output density flat over a band counts sqrt(S B) over the unit charge's peak, whatever
+    # the shaper's poles do there
+    p = ideal()
+    peak, _ = model.unit_peak(model.check_params(p))
+    f = np.linspace(1e6, 1e8, 200)
+    s = np.full_like(f, 1e-24)
+    got = model.enc_terms(p, {"a2": ("out", f, s)})["a2"]
+    assert got == pytest.approx(math.sqrt(1e-24 * (1e8 - 1e6)) / peak / Q_E, rel=1e-6)

@@ -7,8 +7,9 @@ import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
+from benches.rate import BURST_20FC, STEPS  # noqa: E402
 from fantail import model  # noqa: E402
-from fantail.measure import Q_E  # noqa: E402
+from fantail.measure import Q_E, train_amplitudes  # noqa: E402
 
 RATE = 1e5
 COUNTS = 100000
@@ -39,14 +40,27 @@ def record(data, rate, counts, seed):
     times = model.poisson_times(rate, counts, rng)
     room = data["extras"]["vcsa_room_v"]
     enc = data["enc_model_e"]
-    heights, clipped = model.train_heights(times, charges, p, enc, rng, room)
-    lone = charges + rng.normal(0.0, enc * Q_E, counts)
-    t, h = model.impulse_response(p)
-    tp, peak = model.peak_of(t, h)
-    resolving = model.resolving_time(t, h)
-    area = float(np.sum(h) * (t[1] - t[0]) / peak)
-    return dict(heights=heights, lone=lone, clipped=clipped, times=times, resolving=resolving,
+    train = model.Train(times, charges, p, room)
+    heights = train.heights(enc, rng)
+    # the same charges 1 ms apart: the channel's own response to each, without pile-up
+    lone = model.Train(np.arange(counts) * 1e-3, charges, p, room).heights(enc, rng)
+    area = float(np.sum(train.h) * train.dt)
+    return dict(heights=heights, lone=lone, clipped=train.clipped, times=times, resolving=train.window,
                 area=area, mean_charge=float(np.mean(charges)))
+
+
+# the rate bench's burst: a lone 20 fC charge, 40 fC, then four of 20 fC 5 us apart
+BURST_FC = (20, 40, 20, 20, 20, 20)
+
+
+def rate_case(data):
+    """The rate bench's figure on the model: the largest change of a 20 fC amplitude in the
+    burst against the lone one, each measured against its own baseline as that bench does."""
+    p = model.check_params(data["params"])
+    train = model.Train(STEPS, np.array(BURST_FC) * 1e-15, p, data["extras"]["vcsa_room_v"])
+    t = np.arange(0.0, 44e-6, 10e-9)
+    amp, _ = train_amplitudes(t, train.output(t), STEPS, window=3e-6)
+    return max(abs(amp[i] / amp[0] - 1.0) * 100.0 for i in BURST_20FC)
 
 
 def figures(rec, rate):
@@ -116,6 +130,7 @@ def main(argv):
             data = load(run_dir, corner)
             rec = record(data, RATE, COUNTS, SEED)
             fig = figures(rec, RATE)
+            fig["rate_bench_pct"] = rate_case(data)
         except model.ModelError as exc:
             print(f"spectra {corner}: {exc}", file=sys.stderr)
             failed += 1
@@ -130,10 +145,11 @@ def main(argv):
             rows = []
             for rate in RATES:
                 rows.append((rate, figures(record(data, rate, SWEEP_COUNTS, SEED), rate)))
-            print("\n| rate (1/s) | " + " | ".join(names) + " |")
-            print("|---" * (len(names) + 1) + "|")
+            sweep = [n for n in names if n in rows[0][1]]
+            print("\n| rate (1/s) | " + " | ".join(sweep) + " |")
+            print("|---" * (len(sweep) + 1) + "|")
             for rate, f in rows:
-                print(f"| {rate:.0e} | " + " | ".join(f"{f[n]:.2f}" for n in names) + " |")
+                print(f"| {rate:.0e} | " + " | ".join(f"{f[n]:.2f}" for n in sweep) + " |")
             print()
             plot_rates(rows, os.path.join(ROOT, "doc", "pileup-tt.png"))
     return 1 if failed else 0
