@@ -339,6 +339,7 @@ def main():
         else:
             code, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=noise.ILEAK)
         parts, gain, _ = noise.run_case("cd40", header, netlist, "40p", workdir, code)
+        shares = noise.grouped(workdir, "cd40", gain, open(netlist).read())
         params, spectra, extras = parameters(workdir, header, netlist, code)
         terms = model.enc_terms(params, spectra)
         peak, tpeak = model.unit_peak(model.check_params(params))
@@ -353,6 +354,8 @@ def main():
     for name, e in terms.items():
         if name != "total":
             print(f"model_{name}_e = {e:.1f}")
+    for name, e in shares.items():
+        print(f"transistor_{name}_e = {e:.1f}")
     print(f"model_tpeak_us = {tpeak * 1e6:.4f}")
     print(f"gain_mv_fc = {gain * 1e-12:.4f}")
     for name, value in sorted(params.items()):
@@ -362,7 +365,7 @@ def main():
     with open(os.path.join(workdir, "model.json"), "w") as fh:
         json.dump({"params": params, "extras": extras, "gain_v_per_c": gain, "trim_code": code,
                    "enc_model_e": terms["total"], "enc_transistor_e": parts["enc_e"],
-                   "terms": terms}, fh, indent=1)
+                   "terms": terms, "transistor_shares": shares}, fh, indent=1)
     return 0
 
 

@@ -106,9 +106,11 @@ def plot_rates(rows, path):
     import matplotlib.pyplot as plt
     rates = [r for r, _ in rows]
     fig, ax = plt.subplots(figsize=(6.0, 3.4), dpi=100)
-    ax.semilogx(rates, [f["piled_up_pct"] for _, f in rows], "o-", label="piled up (%)")
-    ax.semilogx(rates, [f["line_shift_pct"] for _, f in rows], "s-", label="5.9 keV line shift (%)")
-    ax.semilogx(rates, [f["fwhm_pct"] for _, f in rows], "^-", label="5.9 keV line FWHM (%)")
+    ax.loglog(rates, [f["piled_up_pct"] for _, f in rows], "o-", label="piled up")
+    ax.loglog(rates, [f["fwhm_pct"] for _, f in rows], "^-", label="5.9 keV line FWHM")
+    ax.loglog(rates, [max(f["clipped_pct"], 1e-3) for _, f in rows], "s-", label="clipped at vcsa's room")
+    ax.set_ylim(1e-2, 200)
+    ax.set_ylabel("% of counts, % of the line")
     ax.set_xlabel("count rate on the strip (1/s)")
     ax.grid(True, which="both", alpha=0.3)
     ax.set_title("Pile-up against rate, tt (model)", fontsize=10)
