@@ -325,7 +325,8 @@ def parameters(workdir, header, netlist, code):
     extras = {
         "r1_ohm": r1, "g2": g2, "shaper_ohm": z_low, "follower": follower, "c_unit_f": c_unit, "cgg_f": figs["cgg"],
         "n_copies": cp_units / cf_units, "id1_a": abs(figs["i(vd1)"]), "isink_a": abs(figs["i(vd2)"]),
-        "vcsa_room_v": values["xch.xcsa.pc"] - values["xch.vcsa"] - 4 * ut,
+        # MP2 runs in weak inversion, where two UT keep it in saturation
+        "vcsa_room_v": values["xch.xcsa.pc"] - values["xch.vcsa"] - 2 * ut,
         "mf_forward_a": sum(fw for fw, _ in mf), "mf_reverse_a": sum(ir for _, ir in mf),
     }
     return params, spectra, extras
@@ -344,7 +345,7 @@ def main():
         terms = model.enc_terms(params, spectra)
         peak, tpeak = model.unit_peak(model.check_params(params))
         err = model.rel_error_pct(terms["total"], parts["enc_e"])
-    except (MeasureError, RuntimeError, OSError, KeyError) as exc:
+    except (MeasureError, RuntimeError, OSError, KeyError, ValueError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1
     print(f"enc_model_e = {terms['total']:.1f}")

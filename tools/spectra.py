@@ -133,7 +133,7 @@ def main(argv):
             rec = record(data, RATE, COUNTS, SEED)
             fig = figures(rec, RATE)
             fig["rate_bench_pct"] = rate_case(data)
-        except model.ModelError as exc:
+        except (model.ModelError, OSError, KeyError, ValueError) as exc:
             print(f"spectra {corner}: {exc}", file=sys.stderr)
             failed += 1
             continue
