@@ -41,8 +41,9 @@ Each charge goes through `Train` (fantail/model.py) at the corner's parameters.
   response has it as a tail of tau_f. A charge that outruns Isat stretches it over Q/Isat, which
   is the slow tail that the rate bench shows.
 - A charge that would lift vcsa above its room counts only as far as it fits, and its pulse is
-  counted as clipped. The room is v(pc) - v(vcsa) - 4 UT from the channel's working point, an
-  estimate of where MP2 leaves saturation.
+  counted as clipped. The room is v(pc) - v(vcsa) - 2 UT from the channel's working point, an
+  estimate of where MP2, in weak inversion, leaves saturation: 0.21 V at ff_hot, 0.29 to 0.40 V
+  at the other corners.
 - A pulse's height is the largest output within twice the peaking time after it, against the idle
   baseline, plus the corner's model ENC as a normal deviate. There is no baseline restorer, so the
   mean current of the train shifts the baseline through the copies and A1's R1.
@@ -59,17 +60,19 @@ of 20 fC 5 us apart) on the model and measures it as that bench does.
 
 | corner | resolving time (us) | piled up (%) | 1 - exp(-2 r T) (%) | line (fC) | line shift (%) | FWHM lone (%) | FWHM at 10^5/s (%) | clipped (%) | baseline shift (fC) | rate bench case (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.74 | 52.6 | 52.7 | 19.55 | +0.82 | 14.6 | 15.1 | 1.96 | 3.07 | 1.05 |
-| ss_cold | 3.62 | 51.5 | 51.5 | 19.88 | +0.57 | 14.6 | 15.1 | 0.46 | 3.00 | 0.08 |
-| ss_hot | 3.72 | 52.4 | 52.4 | 19.90 | +0.55 | 14.7 | 15.3 | 1.19 | 3.09 | 0.07 |
-| ff_cold | 3.89 | 54.1 | 54.1 | 18.68 | +1.34 | 14.3 | 15.4 | 4.69 | 3.03 | 2.82 |
-| ff_hot | 3.94 | 54.5 | 54.5 | 19.10 | +1.37 | 14.4 | 16.1 | 19.8 | 3.10 | 2.99 |
+| tt | 3.74 | 52.6 | 52.7 | 19.55 | +0.84 | 14.6 | 15.1 | 0.67 | 3.07 | 1.05 |
+| ss_cold | 3.62 | 51.5 | 51.5 | 19.88 | +0.57 | 14.6 | 15.1 | 0.20 | 3.00 | 0.08 |
+| ss_hot | 3.72 | 52.4 | 52.4 | 19.90 | +0.56 | 14.7 | 15.3 | 0.28 | 3.09 | 0.07 |
+| ff_cold | 3.89 | 54.1 | 54.1 | 18.68 | +1.38 | 14.3 | 15.4 | 2.21 | 3.03 | 2.82 |
+| ff_hot | 3.94 | 54.5 | 54.5 | 19.10 | +1.06 | 14.4 | 15.3 | 6.41 | 3.10 | 2.91 |
 
 ![Fe-55 spectrum at tt, lone and at 1e5 counts/s](spectra-tt.png)
 
 At 10^5 counts/s half of the pulses have a neighbour within the resolving time, yet the line moves
 by less than 1.4 % and widens from 14.6 to 15.1 % FWHM at tt: the mean gap is 10 us, and a neighbour
-more than a peaking time away adds only its tail. The baseline carries 3.1 fC on average (about
+more than a peaking time away adds only its tail. The copies' saturation tail accounts for 0.3 to
+0.4 points of the shift (a run of 2 10^4 counts with it left out gave 0.43 % at tt and 0.86 % at
+ff_hot against 0.72 % and 1.28 % with it); the rest is the linear tails. The baseline carries 3.1 fC on average (about
 23 mV at the output at tt), since the channel passes the train's mean current; most pulses see
 much less, because the tails fall within a few microseconds. The continuum above the line holds the
 pulses whose next charge came within two peaking times, which the height measurement then reads on
@@ -81,10 +84,10 @@ top of its own tail.
 |---|---|---|---|---|---|---|
 | 1e3 | 0.84 | 0.74 | +0.05 | 14.6 | 0.00 | 0.03 |
 | 3e3 | 2.41 | 2.22 | +0.07 | 14.7 | 0.00 | 0.09 |
-| 1e4 | 7.03 | 7.20 | +0.10 | 14.8 | 0.01 | 0.31 |
-| 3e4 | 19.6 | 20.1 | +0.29 | 14.8 | 0.10 | 0.92 |
-| 1e5 | 52.7 | 52.7 | +0.76 | 15.1 | 2.12 | 3.07 |
-| 3e5 | 89.6 | 89.4 | line lost | 88 | 84.4 | 9.21 |
+| 1e4 | 7.03 | 7.20 | +0.10 | 14.8 | 0.00 | 0.31 |
+| 3e4 | 19.6 | 20.1 | +0.28 | 14.8 | 0.01 | 0.92 |
+| 1e5 | 52.7 | 52.7 | +0.77 | 15.0 | 0.69 | 3.07 |
+| 3e5 | 89.6 | 89.4 | line lost | 88 | 80.8 | 9.21 |
 | 1e6 | 99.95 | 99.94 | line lost | 89 | 99.98 | 30.7 |
 
 ![Pile-up against rate at tt](pileup-tt.png)
@@ -96,14 +99,27 @@ The piled-up fraction follows 1 - exp(-2 r T) within the statistics of 2 10^4 co
 - The channel loses its line between 10^5 and 3 10^5 counts/s (model, tt). At 3 10^5/s the mean
   signal current (5.6 nA for a mean charge of 18.6 fC) nears what Mf can discharge above its DC
   current (Isat less Mf's DC current, 6.0 nA at tt), the charge on Cf walks up to vcsa's room, and
-  84 % of the pulses are clipped. The rate limit is Isat's, as the review of Mf's sizing expected.
-- At ff_hot 19.8 % of the pulses are clipped at 10^5/s. vcsa's room there is 0.146 V by our
-  estimate, 27 fC on Cf, so two charges of the line stacked within a few microseconds exceed it.
-  The estimate of the room (4 UT for MP2) is ours and not checked against a transistor run; the
-  stab bench's A0 at the 40 fC peak at ff_hot (54.8 dB) shows that the room there is short.
-- The rate bench's case on the model agrees at tt (1.05 % against 1.43 % on transistors) but not at
-  the slow corners (0.08 % and 0.07 % against 3.70 % at ss_cold and 4.90 % at ss_hot). At ss the
-  copies match Mf closely (gp - N gf is 0.3 nA of current at ss_hot against 2 nA at tt), so the
-  model's tail is small. The transistors' tail there comes from what the model leaves out, most
-  likely A0's gain falling as the burst lifts vcsa (the stab bench's A0 at the 40 fC peak is
-  76.2 dB at ss_hot).
+  81 % of the pulses are clipped. The rate limit is Isat's.
+- At ff_hot 6.4 % of the pulses are clipped at 10^5/s: vcsa's room there is 0.21 V, 38 fC on Cf,
+  which two charges of the line within a few microseconds fill. The first record took the room
+  as v(pc) - v(vcsa) - 4 UT, 0.146 V at ff_hot, and clipped 19.8 % there. The rate bench at ff_hot
+  lifted vcsa 0.188 V above idle with its 20 fC amplitudes within 0.64 %, which that estimate
+  could not hold, so the model now takes 2 UT. The room is still an estimate, not a transistor
+  figure.
+- The copies' saturation tail does not follow the transistors. The rate bench's case on the model
+  and on transistors, each at its own run:
+
+| corner | model (%) | transistors, rate bench (%) | transistor run |
+|---|---|---|---|
+| tt | 1.05 | 1.43 | this stage's rate bench (signoff/pending) |
+| ss_cold | 0.08 | 3.70 | this stage's rate bench (signoff/pending) |
+| ss_hot | 0.07 | 4.90 | this stage's rate bench (signoff/pending) |
+| ff_cold | 2.82 | 0.76 | `signoff sim signoff/channel.toml rate --corner ff_cold --samples 0` |
+| ff_hot | 2.91 | 0.64 | `signoff sim signoff/channel.toml rate --corner ff_hot --samples 0` |
+
+  The model's tail scales with gp - N gf, the copies' reverse current beyond N times Mf's: about
+  0.3 nA at ss_hot, 2 nA at tt and 5 nA at ff_hot. The transistors show the opposite order, so
+  their tail comes from what the model leaves out, most likely A0's gain falling as the burst
+  lifts vcsa (the stab bench's A0 at the 40 fC peak is 76.2 dB at ss_hot) and the copies' own
+  voltages, which the model takes as Mf's. The model's pile-up figures beyond linear superposition
+  are therefore not validated; at 10^5/s they move the line by less than half a point.
