@@ -5,7 +5,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sim unit signoff test crossings clean layout rules logic flow datasheet
+.PHONY: all setup netlists sim unit signoff test crossings clean layout rules logic flow datasheet spectra
 
 all: setup netlists signoff
 
@@ -19,7 +19,7 @@ build/cells/%.spice: cells/%.sch tools/netlist.sh
 
 # one bench at one corner while designing
 sim: netlists
-	@if [ -z "$(BENCH)" ]; then echo "make sim: give BENCH=pulse|linearity|trim|noise|stab|startup|power|rate|dc" >&2; exit 2; fi
+	@if [ -z "$(BENCH)" ]; then echo "make sim: give BENCH=pulse|linearity|trim|noise|model|stab|startup|power|rate|dc" >&2; exit 2; fi
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
 # the crossings of supply, temperature and passives outside CI; results in doc/crossings.md
@@ -56,6 +56,11 @@ logic:
 
 flow:
 	$(PYTHON) benches/flow.py
+
+# the model's long records: pulse-height spectra and pile-up at five corners; results in doc/spectra.md
+spectra: netlists layout
+	@set -e; for c in tt ss_cold ss_hot ff_cold ff_hot; do signoff sim signoff/channel.toml model --corner $$c --samples 0 --out build/spectra/$$c; done
+	$(PYTHON) tools/spectra.py build/spectra
 
 # the datasheet and its curves from a signoff run folder; MODEL=1 draws the model's ENC line
 RUN      ?= build/signoff/channel
