@@ -332,6 +332,9 @@ def parameters(workdir, header, netlist, code):
     return params, spectra, extras
 
 
+CD_LINE_PF = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0)
+
+
 def main():
     try:
         workdir, header, netlist = tb.env()
@@ -364,6 +367,12 @@ def main():
         print(f"param_{name} = {value:.6g}")
     for name, value in sorted(extras.items()):
         print(f"block_{name} = {value:.6g}")
+    # ENC against the strip's capacitance, the bench's 40 pF swapped for each
+    with open(os.path.join(workdir, "enc_cd.csv"), "w") as fh:
+        fh.write("cd_pf,enc_e\n")
+        for cd_pf in CD_LINE_PF:
+            varied = dict(params, ct_f=params["ct_f"] + (cd_pf - 40.0) * 1e-12)
+            fh.write(f"{cd_pf:g},{model.enc_terms(varied, spectra)['total']:.1f}\n")
     with open(os.path.join(workdir, "model.json"), "w") as fh:
         json.dump({"params": params, "extras": extras, "gain_v_per_c": gain, "trim_code": code,
                    "enc_model_e": terms["total"], "enc_transistor_e": parts["enc_e"],

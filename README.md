@@ -7,7 +7,9 @@ charge, into 2 pF. The target is at most 1000 electrons rms ENC at 40 pF.
 
 Every block is transistors, csa_core is drawn in Magic and every channel row runs on its extracted
 netlist, and the corners and mismatch runs are closed except the rows listed in `signoff/pending`.
-The noise model, the trim register with its flow, and the datasheet are still to come.
+A Python noise model checks the transistors' ENC (doc/model.md) and makes spectra and pile-up
+(doc/spectra.md); the 3-bit trim register is RTL with its benches and an OpenROAD flow
+(doc/trim-register.md); the datasheet is doc/datasheet.md.
 
 ## Block diagram
 

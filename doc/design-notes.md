@@ -249,8 +249,9 @@ deck that showed it. Runs under build/ are not committed; the benches reproduce 
   ff, and 3 % earlier at -20 C (trim bench).
 - Cause: a step between codes 3 and 4 also changes the number of closed switches, so the ladder
   is not a line. The drift is mostly the amplifiers' speed; rppd's 170 ppm/K explains about 1 %.
-- Fix: every bench searches all eight codes at 27 C (benches/tb.py). Both ends of the ladder
-  sit about 1 % below 1.0 us at 27 C, so that ss_hot and ff_hot land at 1.04 us.
+- Fix: every bench finds the nearest of the eight codes at 27 C (benches/tb.py). In the CI run of
+  commit 1ed0e95 the ss ladder starts at 0.968 us (code 0) and the ff ladder ends at 0.967 us
+  (code 7); the chosen codes land at 1.054 us at ss_hot and 0.998 us at ff_hot.
 
 ## 28. Mismatch samples at ss_cold without a DC solution
 - Seen: in the linearity bench's 30 samples at ss_cold, several transients fell back to a transient
@@ -367,4 +368,18 @@ from the level just before it, loses about 1 % for a CR-(RC)^2 of 1 us peaking.
   19 units make 0.19 pF.
 - Fix: 0.25 pF in the register's constraints, wire included; the flow then drives t0..t2 with
   sg13g2_buf_1, whose limit of 0.3 pF leaves a small margin for wire.
+
+## 36. The model's shaper fit found no two real poles
+- Seen: the model bench's first run stopped with "second-order fit: no two real poles".
+- Cause: the T and A2 give a slightly complex pair (tau2 + tau3 = 0.763 us against
+  2 sqrt(tau2 tau3) = 0.951 us at tt), and an unweighted fit let the high frequencies dominate.
+- Fix: a weighted fit, and the model keeps the sum and the product of the time constants.
+
+## 37. The model's shaper and bias terms came out low
+- Seen: at tt, A1 54 e against 89 e on transistors, A2 99 against 135 e, the bias 84 against 168 e.
+- Cause: the shaper block had no DC path at sum1 (the Mp copies' 1.2 uS make A1's noise gain
+  1.73), A2's noise above 10 MHz was lost by referring it through the three poles, and the bias's
+  path through vbn and vbp into csa_core was missing.
+- Fix: Mp copies in the shaper block, shaper sources counted at the output, the sink and load run
+  on the bias's own lines. enc_err_pct went from 2.67 to 0.59 % at tt and 4.48 to 2.06 % at ff_cold.
 

@@ -111,14 +111,14 @@ The piled-up fraction follows 1 - exp(-2 r T) within the statistics of 2 10^4 co
 
 | corner | model (%) | transistors, rate bench (%) | transistor run |
 |---|---|---|---|
-| tt | 1.05 | 1.43 | this stage's rate bench (signoff/pending) |
-| ss_cold | 0.08 | 3.70 | this stage's rate bench (signoff/pending) |
-| ss_hot | 0.07 | 4.90 | this stage's rate bench (signoff/pending) |
-| ff_cold | 2.82 | 0.76 | `signoff sim signoff/channel.toml rate --corner ff_cold --samples 0` |
-| ff_hot | 2.91 | 0.64 | `signoff sim signoff/channel.toml rate --corner ff_hot --samples 0` |
+| tt | 1.05 | 1.43 (reset code, which tt's trim chooses) | the CI run of commit d6a972d |
+| ss_cold | 0.08 | 3.70 at the reset code, 1.06 trimmed | an earlier full run; the CI run of commit d6a972d |
+| ss_hot | 0.07 | 4.90 at the reset code, 1.63 trimmed | an earlier full run; the CI run of commit d6a972d |
+| ff_cold | 2.82 | 0.76 at the reset code, 1.24 trimmed | `signoff sim ... rate --corner ff_cold`; the CI run of commit d6a972d |
+| ff_hot | 2.91 | 0.64 at the reset code, 1.44 trimmed | `signoff sim ... rate --corner ff_hot`; the CI run of commit d6a972d |
 
   The model's tail scales with gp - N gf, the copies' reverse current beyond N times Mf's: about
-  0.3 nA at ss_hot, 2 nA at tt and 5 nA at ff_hot. The transistors show the opposite order, so
+  0.3 nA at ss_hot, 2 nA at tt and 5 nA at ff_hot. At the reset code the transistors show the opposite order, so
   their tail comes from what the model leaves out, most likely A0's gain falling as the burst
   lifts vcsa (the stab bench's A0 at the 40 fC peak is 76.2 dB at ss_hot) and the copies' own
   voltages, which the model takes as Mf's. The model's pile-up figures beyond linear superposition
