@@ -2,7 +2,7 @@ Design review
 =============
 
 The faults found in the channel's plan (DR1 to DR9), in the first circuit (DR10 to DR19), in the
-revised direction (DR20 to DR24) and in a second reading of the plan (R2-1), each with its failing
+revised direction (DR20 to DR24) in a second reading of the plan (R2-1), and in the trim register and the model (R3-1 to R3-3), each with its failing
 case, its severity, what the design does about it, and the run that shows where it stands.
 Severity: *blocking* where a binding row fails, *major* where a row's margin or a bench's validity
 depends on it, *minor* otherwise. "Final run" is the one `signoff run` of each configuration
@@ -141,5 +141,20 @@ are schematic.
    * - R2-1
      - 1e5 counts/s: Mf must carry leakage, gate and signal current or vcsa climbs
      - major
-     - Isat 8 nA a copy at tt; the project's row rate_pileup on a burst
-     - rate bench at five corners, final run
+     - Isat 5.1 to 9.9 nA over the corners (the project's row isat, 5 to 15 nA); the project's row rate_pileup on a burst, 1.06 to 1.63 % and open: the 1 us CR-(RC)^2 tail 5 us after a 40 fC pulse
+     - rate and model benches at five corners, final run
+   * - R3-1
+     - the trim register drives 19 rtrim gates per bit (0.19 pF); a loose estimate of 0.45 pF picked a larger buffer, and a t0..t2 edge must not move the shaper while a code is shifted in
+     - minor
+     - a code register loaded on strobe apart from the shift register; 0.25 pF in the constraints from the trim_load bench; sg13g2_buf_1 drives each bit
+     - logic bench (failures, x_after_reset); flow bench (setup, hold, DRC); trim_load deck
+   * - R3-2
+     - a model fed with design values would pass model_enc whatever the circuit does, and one Mfr copy where four are meant moves Isat by four
+     - major
+     - every model parameter comes from block runs of the corner's netlist; the project's row isat holds Mf's saturation current, and the fault mfr_one_copy fails it
+     - model bench at five corners (model_enc, isat), faults check, final run
+   * - R3-3
+     - the parallel-noise formula of the ENC budget is low by n when its time constant is read as a stage's
+     - minor
+     - the model integrates |H|^2 numerically; the closed form is a unit test
+     - tests/test_model.py; listed in signoff/pending

@@ -80,7 +80,7 @@ space below its rule. The list of what is open, with reasons, is `signoff/pendin
 ## Commands
 
 The project needs the machine's `signoff` command (the sign-off: `signoff help`), ngspice, xschem,
-Magic, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only the line `SIGNOFF
+Magic, KLayout and its Python module, Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only the line `SIGNOFF
 PASS` at the end of a `signoff run` is a sign-off; `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
@@ -88,7 +88,10 @@ is on the pending list.
     make test     # set-up, the measurement code's tests, the layout rule script, and every signoff run
 
 While designing: `make sim BENCH=pulse CORNER=tt` runs one bench at one corner. Benches: pulse,
-linearity, trim, noise, rate, dc (command benches), stab, startup, power (decks). `make rules`
+linearity, trim, noise, model, rate, dc, logic, flow (command benches), stab, startup, power,
+trim_load (decks). `make logic` and `make flow` run the trim register's benches and flow alone;
+`make spectra` writes the model's long records; `make datasheet RUN=build/signoff/channel MODEL=1`
+draws the datasheet from a whole `signoff run`. `make rules`
 measures LU.b and the wide-metal spacing rule on the drawn csa_core; `make crossings` runs each
 block's shortest bench at the crossings outside CI. `python3 benches/m1char.py tt ff_hot` is M1's
 characterisation sweep. CI (`.ci/run`) installs what the project uses and calls `make test`.
@@ -102,9 +105,14 @@ characterisation sweep. CI (`.ci/run`) installs what the project uses and calls 
 - fantail/: the measurement code (measure.py: peak, peaking time, tail, pulse-train amplitudes,
   linear fit and INL, ENC from .noise and its grouping, settling time, loop gain and phase margin;
   opcheck.py: the operating-point check against the DC table), tested in tests/
-- tools/: netlisting, set-up, the layout rule script and plot, the noise budget's generator
+- fantail/model.py: the noise model (ENC terms from block runs) with its spectra and pile-up
+- rtl/, tb/, flow/: the trim register, its Icarus benches, and its OpenROAD flow script and config
+- tools/: netlisting, set-up, the layout rule script and plot, the noise budget's generator, the
+  spectra record (`make spectra`) and the datasheet's generator (`make datasheet`)
 - signoff/: channel.toml and csa_core.toml (the configurations), their locked limits' copies, and
   pending (what is not met or not built, with reasons); crossings/ holds the configuration that
   `make crossings` runs outside CI
-- tests/faults/: the planted faults' patches
-- doc/: design notes, the review table, DC levels, noise budget, crossings, M1's sweep, layout plot
+- tests/faults/: the planted faults' patches (c1_unit_short, mfr_one_copy, layout_cf_plate,
+  logic_shift_order)
+- doc/: the datasheet, design notes, the review table, DC levels, noise budget, the model, spectra,
+  the trim register, crossings, M1's sweep, layout plots
