@@ -44,11 +44,13 @@ doc/m1-characterisation.md; the crossings of supply, temperature and passives: d
 
 ## Results
 
-All figures come from `signoff sim signoff/channel.toml BENCH --corner CORNER` runs of this stage,
-one bench at one corner, with csa_core's extracted netlist (Magic, capacitance only) and the other
-blocks' schematics; the final CI run's `signoff run` repeats them (its log prints the same rows).
+All figures come from the CI run of commit 604e0ae (`bash .ci/run` in a clean clone, empty HOME,
+2536 s on 8 cores with a low-priority release run beside it), with csa_core's extracted netlist
+(Magic, capacitance only) and the other blocks' schematics; the model rows are the Python model
+against those transistors, the logic rows RTL and gate level in Icarus and the routed OpenROAD
+block. Both configurations end SIGNOFF OPEN: everything that fails is in `signoff/pending`.
 "tt" is 1.2 V, 27 C; ss_cold 1.08 V, -20 C; ss_hot 1.08 V, 85 C; ff_cold 1.32 V, -20 C; ff_hot
-1.32 V, 85 C. Model and logic rows are not built yet.
+1.32 V, 85 C.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
@@ -66,16 +68,28 @@ blocks' schematics; the final CI run's `signoff run` repeats them (its log print
 | enc_nodegen (project: degeneration shorted) | recorded | 1230.7 | 1110.6 | 1339.4 | 1154.2 | 1355.3 | met |
 | csa_a0 (project: A0 at idle) | >= 80 dB | 85.5 | 87.4 | 79.4 | 88.6 | 82.3 | pending (ss_hot) |
 | csa_a0_swing (project: A0 at the 40 fC peak) | >= 80 dB | 80.9 | 87.1 | 76.2 | 81.9 | 54.8 | pending (ss_hot, ff_hot) |
-| rate_pileup (project, review case R2-1) | <= 1 % | 1.43 | 3.70 | 4.90 | 0.76 | 0.64 | pending |
+| rate_pileup (project, review case R2-1) | <= 1 % | 1.43 | 1.06 | 1.63 | 1.24 | 1.44 | pending |
 | enc_stretch, enc_slope (stretch) | 700 e, 15 e/pF | 926.7, 13.1 | 818.4, 11.3 | 1039.4, 15.1 | 843.8, 11.5 | 1049.1, 14.9 | printed |
-| csa_core: drc, lvs, csa_pm (extracted, signoff/csa_core.toml) | 0, match, >= 45 deg | - | - | - | - | - | met |
+| csa_core: drc, lvs (signoff/csa_core.toml) | 0, match | - | - | - | - | - | met |
+| csa_pm in signoff/csa_core.toml | >= 45 deg | - | - | - | - | - | pending: its bench needs the undrawn leaves |
+| model_enc (model against transistors) | <= 15 % | 0.59 | 1.64 | 0.59 | 2.06 | 0.42 | met |
+| isat (project: Mf saturation current) | 5..15 nA | 6.37 | 5.11 | 6.51 | 6.77 | 9.86 | met |
+| logic_bench, logic_reset (trim register) | 0, 0 | 0, 0 | - | - | - | - | met |
+| flow_setup, flow_hold, flow_drc (slow and fast, 5 % derate) | >= 0, >= 0, 0 | 4.885 ns, 0.132 ns, 0 | - | - | - | - | met |
 
 Other figures: the channel takes 1.51 mA at tt; the startup bench's settling to 1 % of the output
 baseline and the sink's degeneration drop is 2.8 ms at tt and 4.3 ms at ss_cold after a 1 us ramp;
 the untrimmed peaking time (code 4) is 1.015 us at tt, 1.213 us at ss_cold, 1.261 us at ss_hot,
 0.811 us at ff_cold, 0.861 us at ff_hot. csa_core's layout is 182.4 x 205.5 um (37409 um2) with
 1654 fF of extracted wiring; `make rules` finds LU.b's worst at 10.7 um (limit 20) and no wide-metal
-space below its rule. The list of what is open, with reasons, is `signoff/pending`, which CI prints.
+space below its rule. The list of what is open, with reasons, is `signoff/pending`, which CI prints. The faults check
+passed all four planted faults (c1_unit_short on function, mfr_one_copy on isat, logic_shift_order
+on logic_bench, layout_cf_plate on lvs). CI took 2536 s, over its 30-minute aim; the 60 mismatch
+runs and the model bench at five corners dominate.
+
+`signoff run signoff/channel.toml --release` was started once, on commit 604e0ae at low priority
+beside that CI run, and had not finished when this stage ended, so its verdict is not recorded; it
+cannot pass while enc, csa_a0, csa_a0_swing and rate_pileup stand in `signoff/pending`.
 
 ## Commands
 
