@@ -16,9 +16,9 @@ TRAIN = ("0 0 2u 0 2.005u -20m 12u -20m 12.005u -22m 22u -22m 22.005u -27m 32u -
 def main():
     try:
         workdir, header, netlist = tb.env()
-        code, _ = tb.pick_code(workdir, header, netlist, ileak="1n")
+        code, _, dc27 = tb.pick_code(workdir, header, netlist, ileak="1n")
         tb.run(workdir, "linearity", header, netlist, tb.fixture(TRAIN, code, ileak="1n"),
-               "save v(out) v(st2)\ntran 10n 56u\nwrdata linearity.dat v(out) v(st2)\n")
+               "save v(out) v(st2)\ntran 10n 56u\nwrdata linearity.dat v(out) v(st2)\n", guess=dc27)
         t, (vout, vstep) = read_wrdata(os.path.join(workdir, "linearity.dat"), 2)
         t_steps = []
         for ts in STEP_TIMES:

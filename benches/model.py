@@ -205,7 +205,6 @@ def shaper_block(workdir, header, netlist, text, values, code, cap_size):
                            and [x.lower() for x in w[1:3]] in (["sum1", "fb"], ["fb", "sum1"])
                            and w[3].lower() == "cap_cmim"], "CP", {"sum1": "sum1", "fb": "cs"})
     mp = copy_devices(group_lines(text, "mp"), "MPC", {"sum1": "sum1", "fb": "cs", "vgf": "vgf", "vss": "vss"})
-    b0, b1, b2 = tb.bits(code)
     guess = {n: x for n, x in values.items() if BLOCK_NETS.match(n)}
     body = f"""vdd vdd 0 {{vdd}}
 vrep rep 0 dc {values['xch.vin_rep']:.9g}
@@ -213,13 +212,7 @@ vcs cs 0 dc {values['xch.vcsa']:.9g}
 vgf gf 0 dc {values['xch.xcsa.vgf']:.9g}
 iin 0 s1 dc 0 ac 1
 xch s1 rep cs gf out t0 t1 t2 vdd 0 shaper_block
-vt0 t0s 0 {{vdd*{b0}}}
-rt0 t0s t0 1k
-vt1 t1s 0 {{vdd*{b1}}}
-rt1 t1s t1 1k
-vt2 t2s 0 {{vdd*{b2}}}
-rt2 t2s t2 1k
-cl out 0 2p
+{tb.trim_sources(code)}cl out 0 2p
 vcu cu 0 dc 0 ac 1
 xcu cu 0 cap_cmim {cap_size}
 {SHAPER_BLOCK.format(copies=copies, mp=mp)}{tb.nodeset_lines(guess)}"""
@@ -341,7 +334,7 @@ def main():
         if TRIM == "reset":
             code = tb.RESET_CODE
         else:
-            code, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=noise.ILEAK)
+            code, _, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=noise.ILEAK)
         parts, gain, _ = noise.run_case("cd40", header, netlist, "40p", workdir, code)
         shares = noise.grouped(workdir, "cd40", gain, open(netlist).read())
         params, spectra, extras = parameters(workdir, header, netlist, code)

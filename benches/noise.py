@@ -116,17 +116,17 @@ def run_case(tag, header, netlist_path, cd, workdir, code, degen=True):
     """ENC parts, gain (V/C) and sink current (uA) of one case."""
     body = tb.fixture(tb.SEARCH_STEP, code, cd=cd, ileak=ILEAK)
     sink = sink_current(open(netlist_path).read())
-    tb.run(workdir, tag, header, netlist_path, body, degen=degen, control=f"""save v(out) v(st2)
-tran 5n 6u
-wrdata {tag}_tran.dat v(out) v(st2)
-""")
     # The noise and AC runs start from the DC solution that an op run of their own finds and
     # checks (tb.solve_op): their plots hold no node voltages to check, and at ss_cold a later
     # analysis in the same ngspice run, or a small change to the deck, can make ngspice's homotopy
     # fall back (design note 30). Each runs in a deck of its own, so that ngspice names its plots
-    # noise1, noise2.
+    # noise1, noise2. The transient starts from the same solution (tb.run's guess).
     values, out = tb.solve_op(workdir, tag, header, netlist_path, body, degen=degen,
                               extra=f'let isink = {sink}\necho "sink_ua = $&isink"\n')
+    tb.run(workdir, tag, header, netlist_path, body, degen=degen, guess=values, control=f"""save v(out) v(st2)
+tran 5n 6u
+wrdata {tag}_tran.dat v(out) v(st2)
+""")
     tb.run_from_op(workdir, tag + "_noise", header, netlist_path, body, f"""noise v(out) vstep dec 20 1 100meg 1
 setplot noise1
 wrdata {tag}_noise.dat onoise_spectrum
@@ -171,7 +171,7 @@ def grouped(workdir, tag, gain, netlist):
 def main():
     try:
         workdir, header, netlist = tb.env()
-        code, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=ILEAK)
+        code, _, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=ILEAK)
         p40, g40, i40 = run_case("cd40", header, netlist, "40p", workdir, code)
         groups = grouped(workdir, "cd40", g40, open(netlist).read())
         p20, _, _ = run_case("cd20", header, netlist, "20p", workdir, code)

@@ -10,9 +10,9 @@ def main():
     try:
         workdir, header, netlist = tb.env()
         ileak = os.environ.get("SIGNOFF_ILEAK", "0")
-        code, _ = tb.pick_code(workdir, header, netlist, ileak=ileak)
+        code, _, dc27 = tb.pick_code(workdir, header, netlist, ileak=ileak)
         tb.run(workdir, "pulse", header, netlist, tb.fixture(tb.SEARCH_STEP, code, ileak=ileak),
-               "save v(out) v(st2)\ntran 5n 9u\nwrdata pulse.dat v(out) v(st2)\n")
+               "save v(out) v(st2)\ntran 5n 9u\nwrdata pulse.dat v(out) v(st2)\n", guess=dc27)
         t, (vout, vst) = read_wrdata(os.path.join(workdir, "pulse.dat"), 2)
         fig = pulse_figures(t, vout, step_time(t, vst))
     except (MeasureError, tb.BenchError, OSError) as exc:

@@ -17,9 +17,10 @@ BURST_20FC = [2, 3, 4, 5]  # indices of the burst's 20 fC pulses
 def main():
     try:
         workdir, header, netlist = tb.env()
-        code, _ = tb.pick_code(workdir, header, netlist, ileak="1n")
+        code, _, dc27 = tb.pick_code(workdir, header, netlist, ileak="1n")
         tb.run(workdir, "rate", header, netlist, tb.fixture(STEP, code),
-               "save v(out) v(st2) v(xch.vcsa)\ntran 10n 44u\nwrdata rate.dat v(out) v(st2) v(xch.vcsa)\n")
+               "save v(out) v(st2) v(xch.vcsa)\ntran 10n 44u\nwrdata rate.dat v(out) v(st2) v(xch.vcsa)\n",
+               guess=dc27)
         t, (vout, vstep, vcsa) = read_wrdata(os.path.join(workdir, "rate.dat"), 3)
         ts = []
         for s in STEPS:

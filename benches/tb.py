@@ -38,9 +38,21 @@ def bits(code):
 NODESET = ".nodeset v(in)={vdd-0.6}"
 
 
+def trim_sources(code):
+    """The trim code's three sources, each driving its pin through 1 kohm (doc/trim-register.md:
+    a static code, so the resistance sets only how fast a pin settles)."""
+    b0, b1, b2 = bits(code)
+    return f"""vt0 t0s 0 {{vdd*{b0}}}
+rt0 t0s t0 1k
+vt1 t1s 0 {{vdd*{b1}}}
+rt1 t1s t1 1k
+vt2 t2s 0 {{vdd*{b2}}}
+rt2 t2s t2 1k
+"""
+
+
 def fixture(step, code=RESET_CODE, cd="40p", ileak="1n"):
     """The channel with its strip, test charge (step: a PWL list of 'time value' pairs), trim and load."""
-    b0, b1, b2 = bits(code)
     return f"""vdd vdd 0 {{vdd}}
 {NODESET}
 cd in 0 {cd}
@@ -50,13 +62,7 @@ rst st st2 50
 ctest st2 in 1p
 iac in 0 dc 0 ac 0
 xch in out t0 t1 t2 vdd 0 channel
-vt0 t0s 0 {{vdd*{b0}}}
-rt0 t0s t0 1k
-vt1 t1s 0 {{vdd*{b1}}}
-rt1 t1s t1 1k
-vt2 t2s 0 {{vdd*{b2}}}
-rt2 t2s t2 1k
-cl out 0 2p
+{trim_sources(code)}cl out 0 2p
 """
 
 
@@ -164,21 +170,32 @@ def solve_op(workdir, name, header, netlist, body, temp27=False, degen=True, ext
     return node_values(read_ascii_raw(os.path.join(workdir, f"{op_name}.raw"))), out
 
 
+# nodes that the trim code drives: a solution found at one code gives them no guess at another
+TRIM_NODE = re.compile(r"^(t[012]s?|.+\.t[012]b?)$")
+
+
 def from_solution(body, values, tran):
-    """BODY started from a DC solution: every node's level as its nodeset and, for a transient
-    (whose initial solution ngspice finds without the nodeset), csa_core's and the bias's levels
-    as .ic, held through the initial solution and released at t = 0."""
-    text = body.replace(NODESET + "\n", "") + nodeset_lines(values)
+    """BODY started from a DC solution: every node's level as its nodeset (the nodes that the trim
+    code drives left out) and, for a transient (whose initial solution ngspice finds without the
+    nodeset), csa_core's and the bias's levels as .ic, held through the initial solution and
+    released at t = 0."""
+    guess = {n: v for n, v in values.items() if not TRIM_NODE.match(n)}
+    text = body.replace(NODESET + "\n", "") + nodeset_lines(guess)
     if tran:
         text += "".join(f".ic v({n})={v:.9g}\n" for n, v in values.items() if HELD.match(n))
     return text
 
 
-def run(workdir, name, header, netlist, body, control, temp27=False, degen=True):
+def run(workdir, name, header, netlist, body, control, temp27=False, degen=True, guess=None):
     """Runs a deck and returns its output; fails on any error, on a fallback to a transient
-    operating point and on a DC level off the DC table. A deck whose initial solution fell back
-    is run once more from the channel's DC solution (solve_op)."""
-    out = deck(workdir, name, header, netlist, body, with_probes(control), temp27)
+    operating point and on a DC level off the DC table.
+
+    GUESS, a DC solution of the same channel (at another trim code or temperature), gives every
+    node a nodeset: Newton then converges in a few steps where ngspice's homotopy takes seconds
+    at every analysis. Either way the solution is the circuit's own and is checked. A deck whose
+    initial solution fell back is run once more from the channel's DC solution (solve_op)."""
+    out = deck(workdir, name, header, netlist,
+               body if guess is None else from_solution(body, guess, False), with_probes(control), temp27)
     if opcheck.FALLBACK.search(out):
         values, _ = solve_op(workdir, name, header, netlist, body, temp27, degen)
         out = deck(workdir, name, header, netlist, from_solution(body, values, "tran" in control),
@@ -235,9 +252,10 @@ SEARCH_STEP = "0 0 2u 0 2.005u -20m"
 SWEEP_STEP = "0 0 0.8u 0 0.805u -20m"
 
 
-def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search", degen=True):
+def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search", degen=True, guess=None):
     """Peaking times (s) at 27 C for each code of CODES, one 20 fC charge each, in one deck whose
-    trim sources are altered between runs (the netlist is not re-read)."""
+    trim sources are altered between runs (the netlist is not re-read). GUESS is the channel's
+    DC solution at 27 C (solve_op), which every run's initial solution starts from (run)."""
     control = "save v(out) v(st2) v(vdd)\nop\nset vddv = $&v(vdd)\n"
     for code in codes:
         b0, b1, b2 = bits(code)
@@ -245,7 +263,7 @@ def sweep_27c(workdir, header, netlist, codes, cd="40p", ileak="1n", tag="search
             control += f"let x = {b}*$vddv\nset x{k} = $&x\nalter vt{k} dc = $x{k}\n"
         control += f"tran 10n 3.5u\nwrdata {tag}_code{code}.dat v(out) v(st2)\n"
     run(workdir, tag, header, netlist, fixture(SWEEP_STEP, RESET_CODE, cd, ileak), control, temp27=True,
-        degen=degen)
+        degen=degen, guess=guess)
     try:
         return {code: tpeak_of(workdir, f"{tag}_code{code}.dat") for code in codes}
     except MeasureError as exc:
@@ -284,16 +302,27 @@ def local_search(measure, start):
     return nearest_code(tp), tp
 
 
+def solve_27c(workdir, header, netlist, cd="40p", ileak="1n", tag="dc27", degen=True):
+    """The channel's DC solution at 27 C, at the reset code (solve_op)."""
+    values, _ = solve_op(workdir, tag, header, netlist, fixture(SWEEP_STEP, RESET_CODE, cd, ileak),
+                         temp27=True, degen=degen)
+    return values
+
+
 def pick_code(workdir, header, netlist, cd="40p", ileak="1n"):
-    """The code whose peaking time at 27 C lies nearest 1.0 us, over all eight codes.
+    """(code, {code: peaking time}, the DC solution at 27 C): the code whose peaking time at 27 C
+    lies nearest 1.0 us, over all eight codes.
 
     A straight line through two codes misses at the ladder's ends, where a step also changes the
     number of closed switches: at ss it chose one code high. The walk measures three or four
-    codes where the sweep of all eight took 90 s of each run."""
+    codes where the sweep of all eight took 90 s of each run. Every run starts from one DC
+    solution, which the caller may pass on as a guess at the corner's own temperature."""
     process = os.environ.get("SIGNOFF_PROCESS", "").split("_")[0]
     decks = iter(range(8))
+    values = solve_27c(workdir, header, netlist, cd, ileak)
 
     def measure(codes):
-        return sweep_27c(workdir, header, netlist, codes, cd, ileak, tag=f"search{next(decks)}")
+        return sweep_27c(workdir, header, netlist, codes, cd, ileak, tag=f"search{next(decks)}", guess=values)
 
-    return local_search(measure, START_CODE.get(process, RESET_CODE))
+    code, tp = local_search(measure, START_CODE.get(process, RESET_CODE))
+    return code, tp, values

@@ -9,12 +9,13 @@ from fantail.measure import MeasureError  # noqa: E402
 def main():
     try:
         workdir, header, netlist = tb.env()
-        tp27 = tb.sweep_27c(workdir, header, netlist, range(8), tag="sweep")
+        dc27 = tb.solve_27c(workdir, header, netlist)
+        tp27 = tb.sweep_27c(workdir, header, netlist, range(8), tag="sweep", guess=dc27)
         code = tb.nearest_code(tp27)
         tp = {}
         for tag, c in (("trimmed", code), ("untrimmed", tb.RESET_CODE)):
             tb.run(workdir, tag, header, netlist, tb.fixture(tb.SEARCH_STEP, c),
-                   f"save v(out) v(st2)\ntran 10n 5u\nwrdata {tag}.dat v(out) v(st2)\n")
+                   f"save v(out) v(st2)\ntran 10n 5u\nwrdata {tag}.dat v(out) v(st2)\n", guess=dc27)
             tp[tag] = tb.tpeak_of(workdir, tag + ".dat")
     except (MeasureError, tb.BenchError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)

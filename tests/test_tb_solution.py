@@ -33,3 +33,22 @@ def test_nodeset_lines_keep_every_node():
     lines = tb.nodeset_lines(values, per_line=12).splitlines()
     assert len(lines) == 3 and all(l.startswith(".nodeset ") for l in lines)
     assert sum(len(l.split()) - 1 for l in lines) == 30
+
+
+def test_a_solution_gives_no_guess_to_the_nodes_that_the_trim_code_drives():
+    body = "vdd vdd 0 {vdd}\n" + tb.NODESET + "\n"
+    values = {"in": 0.47, "t0": 0.0, "t2s": 1.08, "xch.xsh.xr1c.t0b": 1.08, "xch.xsh.xr1c.n2": 0.3,
+              "xch.xsh.t1": 0.0, "xch.vcsa": 0.52}
+    text = tb.from_solution(body, values, tran=False)
+    assert ".nodeset v(in)=0.47 v(xch.xsh.xr1c.n2)=0.3 v(xch.vcsa)=0.52\n" in text
+    for node in ("t0", "t2s", "xch.xsh.xr1c.t0b", "xch.xsh.t1"):
+        assert f"v({node})=" not in text
+
+
+def test_trim_sources_drive_each_bit_of_the_code():
+    for code, levels in ((1, ("1", "0", "0")), (6, ("0", "1", "1"))):
+        text = tb.trim_sources(code)
+        for k, b in enumerate(levels):
+            assert f"vt{k} t{k}s 0 {{vdd*{b}}}\n" in text and f"rt{k} t{k}s t{k} 1k\n" in text
+    with pytest.raises(tb.BenchError):
+        tb.trim_sources(8)
