@@ -305,9 +305,19 @@ rate_pileup (project row, at most 1 %; rate bench):
 1. Isat 1.44 times larger (MDSAT 9 fingers where 13 were): ss_hot 4.90 to 5.25 %. Not applied.
 2. The bench ran at the reset code, which at the ss process peaks at 1.26 us: run at the trimmed
    code (as every other bench), ss_hot 4.90 to 1.63 % (scratch run). Applied (note 31).
-What is left is the shaper's own tail: the lone 20 fC pulse still stands at 0.92 % of its peak
-5 us after the charge and 0.44 % 1 us later, so a 20 fC pulse 5 us after a 40 fC one, measured
-from the level just before it, loses about 1 % for a CR-(RC)^2 of 1 us peaking.
+3. R1 six units where five were (the CR's time constant 20 % longer, g1 unchanged), scratch rate run
+   at tt: 1.43 (CI run of 604e0ae) to 1.41 %. Not applied.
+The lone 20 fC pulse stands at 0.92 % of its peak 5 us after the charge and 0.44 % 1 us later. An
+ideal CR-(RC)^2 of 1.0 us peaking on this bench's train and baseline (tools/pileup_ideal.py, a
+step input) gives 1.88 % with equal real time constants, and more at other ratios (2.01 % at
+tau_d.w0 0.75, 2.28 % at 1.5). With a complex pair as the shaper has (Q 0.62, note 36) the ideal
+shape gives 0.53 % at tau_d.w0 = 1 and 0.12 % at 1.2, for about 4 % more white series noise. The transistors stay at
+1.4 % at tt: in attempt 3 the four burst pulses were 165.2, 166.5, 166.8 and 166.8 mV against the
+lone 167.6 mV while vcsa climbed from 644 to 828 mV. The CSA takes 40 fC / Isat, 6.7 us at 6 nA,
+to clear the 40 fC charge, longer than the 5 us gap, so Mf and its pole-zero copies are still
+saturated when the next charge comes: the rest of the shift is the CSA's, not the shaper's tail.
+Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise that it carries
+(attempt 1). The row stays open with its best figure, 1.06 to 1.63 % (CI run of 604e0ae).
 
 ## 29. The final CI run: DC solutions still missing at ss_cold
 - Seen: the final CI run (`bash .ci/run` in a fresh clone, 44 min 50 s) ended SIGNOFF FAIL: the
@@ -383,3 +393,19 @@ from the level just before it, loses about 1 % for a CR-(RC)^2 of 1 us peaking.
 - Fix: Mp copies in the shaper block, shaper sources counted at the output, the sink and load run
   on the bias's own lines. enc_err_pct went from 2.67 to 0.59 % at tt and 4.48 to 2.06 % at ff_cold.
 
+
+## 38. CI took 2536 s against its 30-minute aim
+- Seen: the CI run of 604e0ae took 2536 s on 8 cores. The trim search took 35 to 50 s of every
+  run at ss_cold, and ran in about 95 runs (pulse, noise, linearity with its 60 mismatch samples,
+  trim, model, rate).
+- Cause: every analysis found its own DC solution through ngspice's homotopy, about 6 s at ss_cold,
+  and a search at three codes made four of them. A nodeset from a solution at another code did not
+  help at first: it also set the trim-driven nodes (t0..t2 and the switches' inverted bits) to the
+  old code, and Newton fell back to gmin stepping.
+- Fix: each bench solves the channel once at 27 C (tb.solve_27c). Its search runs and its main run
+  take every node's level from that solution as a nodeset, with the trim-driven nodes left out
+  (tb.TRIM_NODE). The op then takes 0.1 to 0.3 s where it took 6 s, and each search code takes 4 s
+  where it took 9 to 15 s. Scratch runs at ss_cold gave the same figures as the CI run
+  (linearity: gain 7.0374 mV/fC both times, lin40 0.1421 against 0.1426 %; noise: 818.4 e both
+  times) in 71 s and 134 s. Each solution is still the circuit's own: Newton converges from the
+  guess with no fallback, and every run is checked against the DC table.
