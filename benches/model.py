@@ -100,9 +100,9 @@ def capacitors(text):
 # BLOCK RUNS
 
 
-def channel_op(workdir, header, netlist, text, code):
+def channel_op(workdir, header, netlist, text, code, guess=None):
     """The channel's DC solution at Cd 40 pF and 1 nA, with Mf's and the copies' currents and
-    conductances."""
+    conductances (GUESS: tb.solve_op)."""
     extra = ""
     for group in ("mf", "mp"):
         for k, words in enumerate(group_lines(text, group)):
@@ -110,7 +110,7 @@ def channel_op(workdir, header, netlist, text, code):
             extra += (f"let {group}{k}_i = {dev}[ids]\nlet {group}{k}_g = {dev}[gds]\n"
                       f'echo "fbdev {group} $&{group}{k}_i $&{group}{k}_g"\n')
     body = tb.fixture(tb.SEARCH_STEP, code, cd="40p", ileak=noise.ILEAK)
-    values, out = tb.solve_op(workdir, "model_channel", header, netlist, body, extra=extra)
+    values, out = tb.solve_op(workdir, "model_channel", header, netlist, body, extra=extra, guess=guess)
     devs = {"mf": [], "mp": []}
     for group, ids, gds in re.findall(r"^fbdev (mf|mp) (\S+) (\S+)", out, re.M):
         devs[group].append((float(ids), float(gds)))
@@ -249,11 +249,11 @@ def band(f, lo, hi):
 # THE MODEL'S PARAMETERS
 
 
-def parameters(workdir, header, netlist, code):
+def parameters(workdir, header, netlist, code, guess=None):
     text = open(netlist).read()
     temp_k = corner_temp(header)
     ut = model.K_B * temp_k / model.Q_E
-    values, devs = channel_op(workdir, header, netlist, text, code)
+    values, devs = channel_op(workdir, header, netlist, text, code, guess)
     figs, raws = csa_blocks(workdir, header, netlist, text, values)
     cf_units, cp_units, cap_size, c_in, c_fb = capacitors(text)
 
@@ -332,12 +332,12 @@ def main():
     try:
         workdir, header, netlist = tb.env()
         if TRIM == "reset":
-            code = tb.RESET_CODE
+            code, dc27 = tb.RESET_CODE, None
         else:
-            code, _, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=noise.ILEAK)
-        parts, gain, _ = noise.run_case("cd40", header, netlist, "40p", workdir, code)
+            code, _, dc27 = tb.pick_code(workdir, header, netlist, cd="40p", ileak=noise.ILEAK)
+        parts, gain, _ = noise.run_case("cd40", header, netlist, "40p", workdir, code, guess=dc27)
         shares = noise.grouped(workdir, "cd40", gain, open(netlist).read())
-        params, spectra, extras = parameters(workdir, header, netlist, code)
+        params, spectra, extras = parameters(workdir, header, netlist, code, dc27)
         terms = model.enc_terms(params, spectra)
         peak, tpeak = model.unit_peak(model.check_params(params))
         err = model.rel_error_pct(terms["total"], parts["enc_e"])

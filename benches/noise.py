@@ -112,8 +112,9 @@ def short_degeneration(netlist, replica_scale=1.0):
     return "\n".join(out) + "\n"
 
 
-def run_case(tag, header, netlist_path, cd, workdir, code, degen=True):
-    """ENC parts, gain (V/C) and sink current (uA) of one case."""
+def run_case(tag, header, netlist_path, cd, workdir, code, degen=True, guess=None):
+    """ENC parts, gain (V/C) and sink current (uA) of one case; GUESS is a DC solution of the same
+    netlist (tb.solve_op)."""
     body = tb.fixture(tb.SEARCH_STEP, code, cd=cd, ileak=ILEAK)
     sink = sink_current(open(netlist_path).read())
     # The noise and AC runs start from the DC solution that an op run of their own finds and
@@ -121,7 +122,7 @@ def run_case(tag, header, netlist_path, cd, workdir, code, degen=True):
     # analysis in the same ngspice run, or a small change to the deck, can make ngspice's homotopy
     # fall back (design note 30). Each runs in a deck of its own, so that ngspice names its plots
     # noise1, noise2. The transient starts from the same solution (tb.run's guess).
-    values, out = tb.solve_op(workdir, tag, header, netlist_path, body, degen=degen,
+    values, out = tb.solve_op(workdir, tag, header, netlist_path, body, degen=degen, guess=guess,
                               extra=f'let isink = {sink}\necho "sink_ua = $&isink"\n')
     tb.run(workdir, tag, header, netlist_path, body, degen=degen, guess=values, control=f"""save v(out) v(st2)
 tran 5n 6u
@@ -171,10 +172,10 @@ def grouped(workdir, tag, gain, netlist):
 def main():
     try:
         workdir, header, netlist = tb.env()
-        code, _, _ = tb.pick_code(workdir, header, netlist, cd="40p", ileak=ILEAK)
-        p40, g40, i40 = run_case("cd40", header, netlist, "40p", workdir, code)
+        code, _, dc27 = tb.pick_code(workdir, header, netlist, cd="40p", ileak=ILEAK)
+        p40, g40, i40 = run_case("cd40", header, netlist, "40p", workdir, code, guess=dc27)
         groups = grouped(workdir, "cd40", g40, open(netlist).read())
-        p20, _, _ = run_case("cd20", header, netlist, "20p", workdir, code)
+        p20, _, _ = run_case("cd20", header, netlist, "20p", workdir, code, guess=dc27)
     except (MeasureError, RuntimeError, OSError) as exc:  # tb.BenchError is a RuntimeError
         print(f"noise: {exc}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ vt2 t2s 0 pwl(0 0 {tramp} {vdd})
 rt2 t2s t2 1k
 cl out 0 2p
 * the record runs 8 ms past the ramp so that the filtered bias lines settle inside it
-.tran 0.5u {tramp+8m} uic
+.tran 2u {tramp+8m} uic
 .csparam tsample={tramp+200u}
 .control
 set num_threads=1

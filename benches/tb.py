@@ -145,7 +145,7 @@ def powerup_levels(workdir, name, header, netlist, body, temp27):
     return node_values(read_ascii_raw(os.path.join(workdir, f"{name}_ramp.raw")))
 
 
-def solve_op(workdir, name, header, netlist, body, temp27=False, degen=True, extra=""):
+def solve_op(workdir, name, header, netlist, body, temp27=False, degen=True, extra="", guess=None):
     """The channel's DC solution, every node's level, and the op run's output.
 
     At ss_cold, and for some mismatch samples there, gmin and source stepping can lose the input,
@@ -153,10 +153,12 @@ def solve_op(workdir, name, header, netlist, body, temp27=False, degen=True, ext
     28, 30). The op first runs with the input's starting guess; where it falls back, the channel
     is powered up from a 1 us supply ramp for 6 ms and the op is solved again from every node's
     powered-up level. The solution is the circuit's own in both cases (Newton converges without a
-    fallback), and it is checked against the DC table."""
+    fallback), and it is checked against the DC table. GUESS, a DC solution of the same circuit
+    at another trim code or temperature, replaces the input's starting guess with every node's
+    level (as in run)."""
     probe = opcheck.probe(index=False)
     op_name = name + "_op"
-    out = deck(workdir, op_name, header, netlist, body,
+    out = deck(workdir, op_name, header, netlist, body if guess is None else from_solution(body, guess, False),
                OP_CONTROL.format(probe=probe, extra=extra, name=op_name), temp27)
     if opcheck.FALLBACK.search(out):
         levels = powerup_levels(workdir, name, header, netlist, body, temp27)

@@ -409,3 +409,11 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
   (linearity: gain 7.0374 mV/fC both times, lin40 0.1421 against 0.1426 %; noise: 818.4 e both
   times) in 71 s and 134 s. Each solution is still the circuit's own: Newton converges from the
   guess with no fallback, and every run is checked against the DC table.
+- The first whole run with this (CI run of e4d6013) took 1922 s: the stab and startup decks and
+  the corner-temperature ops of the noise and model benches were left. The noise and model
+  benches' ops at the corner now start from the 27 C solution too (tb.solve_op's guess; the copy
+  with the degeneration shorted keeps the input's guess alone, as its levels differ): a scratch
+  model run at ss_cold gave the same figures (enc_err_pct 1.64 %, Isat 5.110 nA) in 75 s where
+  it took 101 s. The startup deck's largest step went from 0.5 to 2 us, as in the power-up of
+  tb.solve_op: a scratch run at ss_cold gave iref 3.6336 uA and settling 4329 and 4819 us (4330
+  and 4821 us before) in 57 s where each ramp took about 150 s.
