@@ -317,7 +317,8 @@ lone 167.6 mV while vcsa climbed from 644 to 828 mV. The CSA takes 40 fC / Isat,
 to clear the 40 fC charge, longer than the 5 us gap, so Mf and its pole-zero copies are still
 saturated when the next charge comes: the rest of the shift is the CSA's, not the shaper's tail.
 Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise that it carries
-(attempt 1). The row stays open with its best figure, 1.06 to 1.63 % (CI run of 604e0ae).
+(attempt 1). The row stays open with its best figure, 1.06 to 1.54 % (CI run of a1bbc7a; 1.06 to
+1.63 % in the CI run of 604e0ae).
 
 ## 29. The final CI run: DC solutions still missing at ss_cold
 - Seen: the final CI run (`bash .ci/run` in a fresh clone, 44 min 50 s) ended SIGNOFF FAIL: the
@@ -417,3 +418,10 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
   it took 101 s. The startup deck's largest step went from 0.5 to 2 us, as in the power-up of
   tb.solve_op: a scratch run at ss_cold gave iref 3.6336 uA and settling 4329 and 4819 us (4330
   and 4821 us before) in 57 s where each ramp took about 150 s.
+- The CI run of a1bbc7a took 2024 s: the channel's spec check 1580 s, its faults 214 s (274 s
+  before), csa_core 221 s. The startup runs took 616 s together where they took 1599 s, but the
+  linearity runs, whose path did not change, took about 28 % longer than in the run of e4d6013, so
+  the time is still over the aim and not a measure of the change alone. What is left is the mismatch
+  linearity runs (6921 s of 12230 s) and the stab deck, which solves its operating point anew for
+  each of its nine analyses in 35 runs; a stab bench that starts every analysis from one solution,
+  as the command benches do, is the next step.
