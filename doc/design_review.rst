@@ -141,7 +141,7 @@ are schematic.
    * - R2-1
      - 1e5 counts/s: Mf must carry leakage, gate and signal current or vcsa climbs
      - major
-     - Isat 5.1 to 9.9 nA over the corners (the project's row isat, 5 to 15 nA); the project's row rate_pileup on a burst, 1.06 to 1.63 % and open: the 1 us CR-(RC)^2 tail 5 us after a 40 fC pulse
+     - Isat 5.1 to 9.9 nA over the corners (the project's row isat, 5 to 15 nA); the project's row rate_pileup on a burst, 1.06 to 1.54 % and open: the CSA takes 40 fC / Isat, longer than the 5 us gap, to clear a 40 fC charge, and an ideal CR-(RC)^2 with real poles gives 1.88 % on this train (doc/design-notes.md, attempts on rate_pileup; tools/pileup_ideal.py)
      - rate and model benches at five corners, final run
    * - R3-1
      - the trim register drives 19 rtrim gates per bit (0.19 pF); a loose estimate of 0.45 pF picked a larger buffer, and a t0..t2 edge must not move the shaper while a code is shifted in

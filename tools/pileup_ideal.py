@@ -1,4 +1,4 @@
-"""Pile-up of an ideal CR-RC-RC shaper on the rate bench's train (design note 28's analysis).
+"""Pile-up of an ideal CR-RC-RC shaper on the rate bench's train (doc/design-notes.md, the attempts on rate_pileup).
 
 A step into a CR (tau_d) and a second-order low pass (w0, Q; Q = 0.5 is two equal real poles),
 scaled to 1.0 us peaking. The train and the amplitude measure are the rate bench's: a lone

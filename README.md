@@ -132,7 +132,8 @@ characterisation sweep. CI (`.ci/run`) installs what the project uses and calls 
 - fantail/model.py: the noise model (ENC terms from block runs) with its spectra and pile-up
 - rtl/, tb/, flow/: the trim register, its Icarus benches, and its OpenROAD flow script and config
 - tools/: netlisting, set-up, the layout rule script and plot, the noise budget's generator, the
-  spectra record (`make spectra`) and the datasheet's generator (`make datasheet`)
+  spectra record (`make spectra`), the datasheet's generator (`make datasheet`) and the ideal
+  shaper's pile-up on the rate bench's train (tools/pileup_ideal.py; doc/design-notes.md, attempts on rate_pileup)
 - signoff/: channel.toml and csa_core.toml (the configurations), their locked limits' copies, and
   pending (what is not met or not built, with reasons); crossings/ holds the configuration that
   `make crossings` runs outside CI
