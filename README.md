@@ -97,9 +97,19 @@ Against the CI run of 604e0ae, ss_hot's figures moved a little after this change
 went from 4.75 to 4.77 mV at ss_cold and from 5.08 to 5.03 mV at ss_hot; the other corners'
 figures are the same to the digits shown.
 
-`signoff run signoff/channel.toml --release` was started once, on commit 604e0ae at low priority
-beside that CI run, and had not finished when this stage ended, so its verdict is not recorded; it
-cannot pass while enc, csa_a0, csa_a0_swing and rate_pileup stand in `signoff/pending`.
+`signoff run --release` was run once on each configuration, on commit a1bbc7a in the folder of that
+CI run, after it and alone on the machine. Both end SIGNOFF FAIL, which is not a sign-off:
+- signoff/channel.toml (exit 1): lock passed, faults passed 3 of 3 in 192 s, and spec passed 22 of
+  26 items in 1320 s. The four rows that block it are the ones that `signoff/pending` holds open:
+  enc (1049.1 e at ff_hot), rate_pileup (1.537 % at ss_hot), csa_a0 (79.43 dB at ss_hot) and
+  csa_a0_swing (54.76 dB at ff_hot). Every figure in its report equals the CI run's, and every
+  command bench printed the same output except the flow's own run time (62 s against 68 s).
+- signoff/csa_core.toml (exit 1): lock, pex, lvs, drc and faults passed. spec passed 2 of 3 items;
+  csa_pm blocks it because sh_amp, rtrim, bias and sf_buf have no layout (it is met on their
+  schematics).
+
+The earlier release run on 604e0ae shared the machine with a CI run at low priority. Its pulse and
+noise runs at tt timed out after 30 minutes, so its verdict does not count.
 
 ## Commands
 
