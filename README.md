@@ -97,6 +97,15 @@ Against the CI run of 604e0ae, ss_hot's figures moved a little after this change
 went from 4.75 to 4.77 mV at ss_cold and from 5.08 to 5.03 mV at ss_hot; the other corners'
 figures are the same to the digits shown.
 
+The last CI run was of commit 080170d. It differs from a1bbc7a only in documentation (this README,
+the datasheet and its curves, the design notes, the review table, one docstring) and in
+`signoff/pending`, which gained the line ci_time, with new figures in two reasons. It was run the same way and took 1492 s: the channel's spec check took 1155 s,
+its faults 169 s and csa_core 159 s. It exited 0 with SIGNOFF OPEN on both configurations. Every
+figure in both reports equals the run of a1bbc7a's, and every bench printed the same output except
+the flow's own run time. The same code took 2024 s and 1492 s, so the 30-minute aim is met only
+when the machine is as fast as it was in the second run. The row ci_time stays in
+`signoff/pending`.
+
 `signoff run --release` was run once on each configuration, on commit a1bbc7a in the folder of that
 CI run, after it and alone on the machine. Both end SIGNOFF FAIL, which is not a sign-off:
 - signoff/channel.toml (exit 1): lock passed, faults passed 3 of 3 in 192 s, and spec passed 22 of
