@@ -26,7 +26,11 @@ What the crossings show:
   solution is not found even with the input's starting guess, so pulse at 0 nA and every stab run
   give no value (each bench failed on its fallback check). At 1 nA the pulse bench converges. The
   dc bench converged there and shows MN2 at 114 mV and A1's cascode at 137 mV below their usual
-  room. This crossing is listed, not mended.
+  room. This crossing is listed, not mended. Those runs predate the benches' start from one DC
+  solution (design notes 30 and 38). A scratch rerun of the pulse bench alone at ss_bcs_cold, at
+  commit f9bc774, gave values at both leakages with no fallback: a 170.74 mV peak at 0.946 us,
+  baseline 145.65 mV (0 nA) and 158.69 mV (1 nA), tail 0.03 and 0.06 %, code 7. The table's row
+  and the stab deck, which has no such start, were not rerun.
 - ss_bcs_hot: MN2 keeps 71 mV at idle (dc bench), and A0 at idle falls to 67.4 dB; the slow
   process with small Cf and R has the lowest folding margin. The undershoot there is 0.29 %.
 - The A0 at the 40 fC peak falls to 54 to 55 dB wherever the fast process is hot (ff_lv_hot,
