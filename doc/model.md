@@ -83,7 +83,9 @@ Runs: `signoff sim signoff/channel.toml model --corner CORNER --samples 0` at ea
 extracted, the other blocks schematic. The transistors' figures are the noise bench's `.noise` at
 Cd 40 pF and 1 nA (`run_case`) in the same run, grouped by block as the noise bench groups them. The
 trim code is searched at 27 C as the noise bench does, and both use it. Each cell is model /
-transistors in e rms.
+transistors in e rms. Run: the CI run of commit 604e0ae (csa_core extracted, the other blocks
+schematic). The CI runs of a1bbc7a and 080170d give the same figures except the transistors' total
+at ss_hot, 1040.7 e, and its enc_err_pct, 0.46 %.
 
 | source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
