@@ -7,9 +7,9 @@ import re
 # over the supplies and temperatures the specification allows, from the dc bench at five
 # corners with room for mismatch. A run outside its band is not at the channel's working point.
 DC_BANDS = {
-    "tt": {"vsg_mv": (480.0, 680.0), "degen_mv": (110.0, 200.0)},
-    "ss": {"vsg_mv": (500.0, 720.0), "degen_mv": (110.0, 210.0)},
-    "ff": {"vsg_mv": (430.0, 640.0), "degen_mv": (100.0, 200.0)},
+    "tt": {"vsg_mv": (330.0, 520.0), "degen_mv": (110.0, 200.0)},
+    "ss": {"vsg_mv": (380.0, 600.0), "degen_mv": (110.0, 210.0)},
+    "ff": {"vsg_mv": (250.0, 480.0), "degen_mv": (100.0, 200.0)},
 }
 
 FALLBACK = re.compile(r"Transient op started|transient operating point", re.I)
