@@ -337,18 +337,25 @@ def save(fig, path, source):
     plt.close(fig)
 
 
+def finish(fig, ax, path, source, xlabel, ylabel, title, legend=None, grid="both"):
+    """Labels, title, grid and legend of a one-panel curve, then the PNG."""
+    ax.set_xlabel(xlabel)
+    if ylabel:
+        ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=10)
+    ax.grid(axis=grid, alpha=0.3)
+    ax.legend(**(legend or {"fontsize": 8}))
+    save(fig, path, source)
+
+
 def draw_pulse_corners(data, path, source):
     fig, (ax,) = new_figure()
     for c in CORNERS:
         t, v, _ = data["pulse_wave"][c]
         ax.plot(t, v, color=COLORS[c], lw=1.2, label=f"{c}, code {int(data['pulse'][c]['trim_code'])}")
     ax.set_xlim(-0.5, 7.0)
-    ax.set_xlabel("time after the charge (us)")
-    ax.set_ylabel("out above baseline (mV)")
-    ax.set_title("20 fC, Cd 40 pF, no leakage, trimmed", fontsize=10)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    save(fig, path, source)
+    finish(fig, ax, path, source, "time after the charge (us)", "out above baseline (mV)",
+           "20 fC, Cd 40 pF, no leakage, trimmed")
 
 
 def draw_pulse_codes(data, path, source):
@@ -359,12 +366,9 @@ def draw_pulse_codes(data, path, source):
         ax.plot(t, v, color=cmap(code / 7), lw=1.2, label=f"code {code}: {f['tpeak'] * 1e6:.3f} us")
     ax.axvline(TARGET_US, color="grey", ls=":", lw=1)
     ax.set_xlim(-0.3, 2.7)
-    ax.set_xlabel("time after the charge (us)")
-    ax.set_ylabel("out above baseline (mV)")
-    ax.set_title(f"20 fC at the eight trim codes, {CODE_CORNER} process at 27 C, Cd 40 pF, 1 nA", fontsize=10)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
-    save(fig, path, source)
+    finish(fig, ax, path, source, "time after the charge (us)", "out above baseline (mV)",
+           f"20 fC at the eight trim codes, {CODE_CORNER} process at 27 C, Cd 40 pF, 1 nA",
+           {"fontsize": 7, "ncol": 2})
 
 
 def draw_trim_ladder(data, path, source):
@@ -384,12 +388,8 @@ def draw_trim_ladder(data, path, source):
         trim = data["trim"][c]
         ax.plot(trim["code"], trim["tpeak_us"], "s", color=COLORS[c], ms=8, mfc="none",
                 label=f"{c}: code {int(trim['code'])}")
-    ax.set_xlabel("trim code (t2 t1 t0)")
-    ax.set_ylabel("peaking time (us)")
-    ax.set_title("Peaking time against code at 27 C; squares: chosen code at the corner", fontsize=10)
-    ax.legend(fontsize=7, ncol=2)
-    ax.grid(alpha=0.3)
-    save(fig, path, source)
+    finish(fig, ax, path, source, "trim code (t2 t1 t0)", "peaking time (us)",
+           "Peaking time against code at 27 C; squares: chosen code at the corner", {"fontsize": 7, "ncol": 2})
 
 
 def draw_enc_cd(data, path, source):
@@ -406,12 +406,8 @@ def draw_enc_cd(data, path, source):
     if data["model"]:
         ax.plot([], [], "--", color="grey", label="model")
     ax.set_xlim(0, max([45.0] + [float(cd[-1]) for cd, _ in data["model"].values()]))
-    ax.set_xlabel("detector capacitance Cd (pF)")
-    ax.set_ylabel("ENC (e rms), 1 nA leakage")
-    ax.set_title("ENC against Cd; dotted: the 1000 e limit at 40 pF", fontsize=10)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    save(fig, path, source)
+    finish(fig, ax, path, source, "detector capacitance Cd (pF)", "ENC (e rms), 1 nA leakage",
+           "ENC against Cd; dotted: the 1000 e limit at 40 pF")
 
 
 def draw_inl(data, path, source):
@@ -422,12 +418,8 @@ def draw_inl(data, path, source):
         ax.plot(q[order], res[order], "o-", color=COLORS[c], ms=4, lw=1,
                 label=f"{c}: {fit['gain']:.2f} mV/fC, INL {fit['inl_pct']:.2f} %")
     ax.axhline(0, color="grey", lw=0.8)
-    ax.set_xlabel("input charge (fC)")
-    ax.set_ylabel("residual from the linear fit (% FS)")
-    ax.set_title("Amplitude residuals, 2 to 40 fC, 1 nA leakage, trimmed", fontsize=10)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, loc="lower left")
-    save(fig, path, source)
+    finish(fig, ax, path, source, "input charge (fC)", "residual from the linear fit (% FS)",
+           "Amplitude residuals, 2 to 40 fC, 1 nA leakage, trimmed", {"fontsize": 7, "loc": "lower left"})
 
 
 def draw_noise_budget(data, path, source):
@@ -440,11 +432,8 @@ def draw_noise_budget(data, path, source):
                 label=f"{c}: {data['noise'][c]['enc_e']:.0f} e")
     ax.set_yticks(np.arange(len(keys)), [NOISE_SHORT[key] for key in keys], fontsize=7)
     ax.invert_yaxis()
-    ax.set_xlabel("share of the ENC (e rms, adds in quadrature)")
-    ax.set_title("Noise by source, Cd 40 pF, 1 nA; legend: total ENC", fontsize=10)
-    ax.grid(axis="x", alpha=0.3)
-    ax.legend(fontsize=7, loc="lower right")
-    save(fig, path, source)
+    finish(fig, ax, path, source, "share of the ENC (e rms, adds in quadrature)", None,
+           "Noise by source, Cd 40 pF, 1 nA; legend: total ENC", {"fontsize": 7, "loc": "lower right"}, grid="x")
 
 
 def draw_startup(data, path, source):
