@@ -4,98 +4,165 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from benches import tb  # noqa: E402
+from benches.noise import csa_group, subckt_devices  # noqa: E402
 
 # one 40 fC charge at 5 us, 1 nA, reset code; idle levels at 4.9 us, swings' extremes after
 STEP = "0 0 5u 0 5.005u -40m"
-CONTROL = """save v(vdd) v(xch.vcsa) v(xch.xcsa.f) v(xch.xcsa.sd) v(xch.xcsa.pc) v(xch.sum1) v(xch.v1) v(xch.v2) v(out) v(xch.xcsa.vgf) v(xch.vin_rep) v(xch.vref1) v(xch.vref2) v(xch.vlo) v(xch.xsh.xa1.tail) v(xch.xsh.xa2.tail) v(xch.xsh.xa1.fo) v(xch.xsh.xa2.pb) @n.xch.xbias.xmref.nsg13_lv_nmos[ids]
-tran 10n 11u
-meas tran vin find v(in) at=4.9u
-meas tran vcsa find v(xch.vcsa) at=4.9u
-meas tran vf find v(xch.xcsa.f) at=4.9u
-meas tran vsd find v(xch.xcsa.sd) at=4.9u
-meas tran vpc find v(xch.xcsa.pc) at=4.9u
-meas tran vsum1 find v(xch.sum1) at=4.9u
-meas tran vv1 find v(xch.v1) at=4.9u
-meas tran vv2 find v(xch.v2) at=4.9u
-meas tran vout find v(out) at=4.9u
-meas tran vgf find v(xch.xcsa.vgf) at=4.9u
-meas tran vrep find v(xch.vin_rep) at=4.9u
-meas tran vref1 find v(xch.vref1) at=4.9u
-meas tran vref2 find v(xch.vref2) at=4.9u
-meas tran vlo find v(xch.vlo) at=4.9u
-meas tran vt1 find v(xch.xsh.xa1.tail) at=4.9u
-meas tran vt2 find v(xch.xsh.xa2.tail) at=4.9u
-meas tran vsup find v(vdd) at=4.9u
-meas tran iref find @n.xch.xbias.xmref.nsg13_lv_nmos[ids] at=4.9u
-meas tran vcsamax max v(xch.vcsa) from=5u to=11u
-meas tran pcmin min v(xch.xcsa.pc) from=5u to=11u
-meas tran v1min min v(xch.v1) from=5u to=11u
-meas tran fo1 find v(xch.xsh.xa1.fo) at=4.9u
-meas tran v2max max v(xch.v2) from=5u to=11u
-meas tran pb2 find v(xch.xsh.xa2.pb) at=4.9u
-meas tran outmax max v(out) from=5u to=11u
-let k = 1e3
-let x = vin*k
-echo "dc_vin_mv = $&x"
-let x = vcsa*k
-echo "dc_vcsa_mv = $&x"
-let x = vsum1*k
-echo "dc_sum1_mv = $&x"
-let x = vv1*k
-echo "dc_v1_mv = $&x"
-let x = vv2*k
-echo "dc_v2_mv = $&x"
-let x = vout*k
-echo "dc_out_mv = $&x"
-let x = vgf*k
-echo "dc_vgf_mv = $&x"
-let x = vrep*k
-echo "dc_vin_rep_mv = $&x"
-let x = vref1*k
-echo "dc_vref1_mv = $&x"
-let x = vref2*k
-echo "dc_vref2_mv = $&x"
-let x = vlo*k
-echo "dc_vlo_mv = $&x"
-let x = (pcmin - vcsamax)*k
-echo "room_vcsa_mv = $&x"
-let x = (vcsa - vf)*k
-echo "room_casc_mv = $&x"
-let x = (vf - vsd)*k
-echo "room_sink_mv = $&x"
-let x = vsd*k
-echo "degen_mv = $&x"
-let x = (v1min - fo1)*k
-echo "room_v1_mv = $&x"
-let x = (pb2 - v2max)*k
-echo "room_v2_mv = $&x"
-let x = (vsup - vt1)*k
-echo "tail1_mv = $&x"
-let x = (vsup - vt2)*k
-echo "tail2_mv = $&x"
-let x = (vsup - vgf)*k
-echo "isat_vds_mv = $&x"
-let x = iref*1e6
-echo "dc_iref_ua = $&x"
-let x = (outmax - vout)*k
-echo "peak40_mv = $&x"
-"""
-FIGURE = re.compile(r"^(dc_\w+|room_\w+|degen_mv|tail\d_mv|isat_vds_mv|peak40_mv) = (\S+)$", re.M)
+IDLE_AT = "4.9u"
+AFTER = "from=5u to=11u"
+
+# Measured vectors: name, how (find at idle, or max/min after the charge), ngspice vector
+MEASURES = [
+    ("vsup", "find", "v(vdd)"),
+    ("vin", "find", "v(in)"),
+    ("vcsa", "find", "v(xch.vcsa)"),
+    ("vx", "find", "v(xch.xcsa.vx)"),
+    ("vf", "find", "v(xch.xcsa.f)"),
+    ("vsd", "find", "v(xch.xcsa.sd)"),
+    ("vsum1", "find", "v(xch.sum1)"),
+    ("vv1", "find", "v(xch.v1)"),
+    ("vv2", "find", "v(xch.v2)"),
+    ("vout", "find", "v(out)"),
+    ("vgf", "find", "v(xch.xcsa.vgf)"),
+    ("vrep", "find", "v(xch.vin_rep)"),
+    ("vref1", "find", "v(xch.vref1)"),
+    ("vref2", "find", "v(xch.vref2)"),
+    ("vlo", "find", "v(xch.vlo)"),
+    ("vt1", "find", "v(xch.xsh.xa1.tail)"),
+    ("vt2", "find", "v(xch.xsh.xa2.tail)"),
+    ("vbt", "find", "v(xch.xcsa.bt)"),
+    ("fo1", "find", "v(xch.xsh.xa1.fo)"),
+    ("pb2", "find", "v(xch.xsh.xa2.pb)"),
+    ("iref", "find", "@n.xch.xbias.xmref.nsg13_lv_nmos[ids]"),
+    ("vcsamax", "max", "v(xch.vcsa)"),
+    ("pcmin", "min", "v(xch.xcsa.pc)"),
+    ("v1min", "min", "v(xch.v1)"),
+    ("v2max", "max", "v(xch.v2)"),
+    ("outmax", "max", "v(out)"),
+]
+
+# Printed figures: name, expression of the measured values (and the device sums below), scale
+FIGURES = [
+    ("dc_vin_mv", "vin", 1e3),
+    ("dc_vx_mv", "vx", 1e3),
+    ("dc_vcsa_mv", "vcsa", 1e3),
+    ("shift_mv", "vx - vcsa", 1e3),
+    ("dc_sum1_mv", "vsum1", 1e3),
+    ("dc_v1_mv", "vv1", 1e3),
+    ("dc_v2_mv", "vv2", 1e3),
+    ("dc_out_mv", "vout", 1e3),
+    ("dc_vgf_mv", "vgf", 1e3),
+    ("dc_vin_rep_mv", "vrep", 1e3),
+    ("dc_vref1_mv", "vref1", 1e3),
+    ("dc_vref2_mv", "vref2", 1e3),
+    ("dc_vlo_mv", "vlo", 1e3),
+    # MP2's Vsd at the 40 fC peak: the room above vcsa
+    ("room_vcsa_mv", "pcmin - vcsamax", 1e3),
+    # MN2's Vds at idle: the room below vcsa
+    ("room_casc_mv", "vcsa - vf", 1e3),
+    ("room_sink_mv", "vf - vsd", 1e3),
+    ("degen_mv", "vsd", 1e3),
+    ("room_v1_mv", "v1min - fo1", 1e3),
+    ("room_v2_mv", "pb2 - v2max", 1e3),
+    ("tail1_mv", "{tail1}", 1e3),
+    ("tail2_mv", "{tail2}", 1e3),
+    ("booster_tail_mv", "vsup - vbt", 1e3),
+    ("isat_vds_mv", "vsup - vgf", 1e3),
+    ("dc_iref_ua", "iref", 1e6),
+    ("peak40_mv", "outmax - vout", 1e3),
+    # DC currents at the input (nA): M1's gate current into in, Mf's net current from vx into in
+    # (positive: into the input), their sum against the leakage drawn out of in; MN1's gate current
+    ("m1_gate_na", "ig_m1", 1e9),
+    ("mf_net_na", "i_mf", 1e9),
+    ("mn1_gate_na", "ig_mn1", 1e9),
+]
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def device_paths(netlist, group):
+    """[(ngspice OSDI path, listed nodes)] of csa_core's devices of one noise group."""
+    found = []
+    for name, nodes, model in subckt_devices(netlist, "csa_core"):
+        if csa_group(nodes, model) == group:
+            found.append((f"@n.xch.xcsa.{name}.n{model}", nodes))
+    if not found:
+        raise tb.BenchError(f"csa_core: no devices of the group {group}")
+    return found
+
+
+def gate_current(netlist, group):
+    """ngspice expression of the current a group's gates put into their gate net (PSP's igs, igd and
+    igb: for M1 their sum equals, by Kirchhoff, the leakage less Mf's net current at the input)."""
+    return " + ".join(f"{p}[{k}]" for p, _ in device_paths(netlist, group) for k in ("igs", "igd", "igb"))
+
+
+def mf_current(netlist):
+    """ngspice expression of Mf's current from vx into in, whichever terminal the netlist lists first."""
+    terms = []
+    for p, nodes in device_paths(netlist, "mf"):
+        if nodes[0] == "vx":
+            terms.append(f"{p}[ids]")
+        elif nodes[2] == "vx":
+            terms.append(f"-{p}[ids]")
+        else:
+            raise tb.BenchError(f"Mf {p} has no terminal on vx")
+    return " + ".join(terms)
+
+
+def tail_expression(netlist):
+    """The tail's Vds of sh_amp, the device between the pair's common source (tail) and a rail:
+    v(tail) - vss for an NMOS tail, vdd - v(tail) for a PMOS one."""
+    tails = [(nodes, model) for _, nodes, model in subckt_devices(netlist, "sh_amp")
+             if "mos" in model and len(nodes) >= 4
+             and "tail" in (nodes[0], nodes[2]) and {nodes[0], nodes[2]} & {"vdd", "vss"}]
+    if len(tails) != 1:
+        raise tb.BenchError(f"sh_amp: {len(tails)} tail devices between tail and a rail, expected 1")
+    nodes, model = tails[0]
+    return "vsup - {v}" if "pmos" in model else "{v}"
+
+
+def control(netlist):
+    """The tran, its measures at idle and after the charge, and the figures' echo lines. The device
+    currents are saved as vectors of the tran and summed there."""
+    sums = {"ig_m1": gate_current(netlist, "m1"), "i_mf": mf_current(netlist),
+            "ig_mn1": gate_current(netlist, "mn1")}
+    vectors = [vec for _, _, vec in MEASURES]
+    vectors += sorted(set(re.findall(r"@[\w.]+\[\w+\]", " ".join(sums.values()))))
+    lines = [f"save {' '.join(vectors)}", "tran 10n 11u"]
+    for name, expr in sums.items():
+        lines.append(f"let {name}_t = {expr.replace('-@', '-1*@')}")
+        lines.append(f"meas tran {name} find {name}_t at={IDLE_AT}")
+    for name, how, vec in MEASURES:
+        where = f"at={IDLE_AT}" if how == "find" else AFTER
+        lines.append(f"meas tran {name} {how} {vec} {where}")
+    tail = tail_expression(netlist)
+    for name, expr, scale in FIGURES:
+        expr = expr.format(tail1=tail.format(v="vt1"), tail2=tail.format(v="vt2"))
+        lines.append(f"let x = ({expr})*{scale:g}")
+        lines.append(f'echo "{name} = $&x"')
+    return "\n".join(lines) + "\n"
 
 
 def main():
     try:
         workdir, header, netlist = tb.env()
-        out = tb.run(workdir, "dc", header, netlist, tb.fixture(STEP, tb.RESET_CODE), CONTROL)
+        out = tb.run(workdir, "dc", header, netlist, tb.fixture(STEP, tb.RESET_CODE),
+                     control(open(netlist).read()))
     except (tb.BenchError, OSError) as exc:
         print(f"dc: {exc}", file=sys.stderr)
         return 1
-    figures = FIGURE.findall(out)
-    if not figures:
-        print("dc: no figures in dc.log", file=sys.stderr)
+    printed = dict(FIGURE.findall(out))
+    missing = [name for name, _, _ in FIGURES if name not in printed]
+    if missing:
+        print(f"dc: not printed in dc.log: {', '.join(missing)}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
+    for name, _, _ in FIGURES:
+        try:
+            float(printed[name])
+        except ValueError:
+            print(f"dc: {name} = {printed[name]} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {printed[name]}")
     return 0
 
 

@@ -46,13 +46,13 @@ def csa_lines(text):
     return lines
 
 
-def group_lines(text, group):
-    """csa_core's device lines of one noise group (benches/noise.py's grouping by terminals)."""
+def group_lines(text, *groups):
+    """csa_core's device lines of some noise groups (benches/noise.py's grouping by terminals)."""
     names = {n for n, nodes, mdl in noise.subckt_devices(text, "csa_core")
-             if noise.csa_group(nodes, mdl) == group}
+             if noise.csa_group(nodes, mdl) in groups}
     found = [w for w in csa_lines(text) if w[0].lower() in names]
     if not found:
-        raise tb.BenchError(f"csa_core: no devices of the group {group}")
+        raise tb.BenchError(f"csa_core: no devices of the groups {', '.join(groups)}")
     return found
 
 
@@ -144,7 +144,7 @@ hd1 od1 0 vd1 1
 vrep rep 0 dc {v('xch.vin_rep'):.9g}
 xb rep bref1 bref2 blo gn bnc gp bpc bps bpcs bns bncs bsf bisat vdd 0 bias
 vd2 d2 0 dc {v('xch.xcsa.f'):.9g} ac 1
-{copy_devices(group_lines(text, 'sink'), 'SINK', {'f': 'd2', 'vbn': 'gn', 'sd': 'sd2', 'vss': '0'})}
+{copy_devices(group_lines(text, 'rd', 'mn1'), 'SINK', {'f': 'd2', 'vbn': 'gn', 'sd': 'sd2', 'vss': '0'})}
 vd3 d3 0 dc {v('xch.xcsa.pc'):.9g}
 {copy_devices(load_lines(text), 'LOAD', {'pc': 'd3', 'vbp': 'gp', 'vdd': 'vdd'})}
 * the load's current into vcsa less the sink's out of f
@@ -186,7 +186,7 @@ def load_lines(text):
     return found
 
 
-SHAPER_BLOCK = """.subckt shaper_block sum1 vin_rep cs vgf out t0 t1 t2 vdd vss
+SHAPER_BLOCK = """.subckt shaper_block sum1 vin_rep cs xs vgf out t0 t1 t2 vdd vss
 {copies}{mp}xsh sum1 vref1 vref2 v1 v1 v2 v2 t0 t1 t2 vbps vbpcs vbns vbncs vdd vss shaper
 xsf v2 out vbsf vdd vss sf_buf
 xbias vin_rep vref1 vref2 vlo vbn vbnc vbp vbpc vbps vbpcs vbns vbncs vbsf visat vdd vss bias
@@ -198,20 +198,22 @@ BLOCK_NETS = re.compile(r"^(out|xch\.(xsh|xsf|xbias)\..+|xch\.(vref1|vref2|v1|v2
 
 
 def shaper_block(workdir, header, netlist, text, values, code, cap_size):
-    """The shaper, bias and follower without csa_core: vin_rep, vcsa and vgf held at their levels,
-    copies of Cp and Mp from sum1 to vcsa's level (Mp's conductance sets A1's noise gain at low
-    frequencies), the trim code and the load; a loose Cf unit beside it for its capacitance."""
+    """The shaper, bias and follower without csa_core: vin_rep, vcsa, vx and vgf held at their
+    levels, copies of Cp from sum1 to vcsa's level and of Mp from sum1 to vx's (Mp's conductance
+    sets A1's noise gain at low frequencies), the trim code and the load; a loose Cf unit beside it
+    for its capacitance."""
     copies = copy_devices([w for w in csa_lines(text) if w[0][0] in "xX"
                            and [x.lower() for x in w[1:3]] in (["sum1", "fb"], ["fb", "sum1"])
                            and w[3].lower() == "cap_cmim"], "CP", {"sum1": "sum1", "fb": "cs"})
-    mp = copy_devices(group_lines(text, "mp"), "MPC", {"sum1": "sum1", "fb": "cs", "vgf": "vgf", "vss": "vss"})
+    mp = copy_devices(group_lines(text, "mp"), "MPC", {"sum1": "sum1", "vx": "xs", "vgf": "vgf", "vss": "vss"})
     guess = {n: x for n, x in values.items() if BLOCK_NETS.match(n)}
     body = f"""vdd vdd 0 {{vdd}}
 vrep rep 0 dc {values['xch.vin_rep']:.9g}
 vcs cs 0 dc {values['xch.vcsa']:.9g}
+vxs xs 0 dc {values['xch.xcsa.vx']:.9g}
 vgf gf 0 dc {values['xch.xcsa.vgf']:.9g}
 iin 0 s1 dc 0 ac 1
-xch s1 rep cs gf out t0 t1 t2 vdd 0 shaper_block
+xch s1 rep cs xs gf out t0 t1 t2 vdd 0 shaper_block
 {tb.trim_sources(code)}cl out 0 2p
 vcu cu 0 dc 0 ac 1
 xcu cu 0 cap_cmim {cap_size}

@@ -36,10 +36,17 @@ def subckt_devices(netlist, cell):
     return devices
 
 
+# The level shift's nets: Mf and the Mp copies take their drain from vx, which RSH sets above fb
+# (= vcsa) by the current of MSN, RSS and the MSD/MSH mirror
+SHIFT_NETS = {"vx", "shd", "shs"}
+
+
 def csa_group(nodes, model):
     """The noise group of one csa_core device, by its terminals (names survive extraction)."""
     if model == "rppd":
-        return "sink" if set(nodes[:2]) == {"sd", "vss"} else "rest"
+        if set(nodes[:2]) == {"sd", "vss"}:
+            return "rd"
+        return "shift" if set(nodes[:2]) & SHIFT_NETS else "rest"
     if "mos" not in model or len(nodes) < 4:
         return "rest"
     d, g, s = nodes[:3]
@@ -49,14 +56,33 @@ def csa_group(nodes, model):
     if ds & {"bt", "bm"} or g == "bm":
         return "booster"
     if g == "vbn" and ds == {"f", "sd"}:
-        return "sink"
-    if g == "vgf" and ds == {"fb", "in"}:
+        return "mn1"
+    if g == "vgf" and ds == {"vx", "in"}:
         return "mf"
-    if g == "vgf" and ds == {"fb", "sum1"}:
+    if g == "vgf" and ds == {"vx", "sum1"}:
         return "mp"
+    if {d, g, s} & SHIFT_NETS:
+        return "shift"
     if ds in ({"vcsa", "f"}, {"vcsa", "pc"}) or (g == "vbp" and ds == {"pc", "vdd"}):
         return "cascodes_load"
     return "rest"
+
+
+# csa_core's groups in the order of the noise table; each must have devices
+CSA_GROUPS = ("m1", "booster", "rd", "mn1", "mf", "mp", "shift", "cascodes_load")
+
+# the other cells' groups by instance path: the shaper's amplifiers and its resistor strings
+# (rtrim units with their switches), the vbn line's filter resistors and the rest of the bias
+CELL_GROUPS = (
+    ("a1", r"^n\.xch\.xsh\.xa1\."),
+    ("a2", r"^n\.xch\.xsh\.xa2\."),
+    ("r1", r"^n\.xch\.xsh\.xr1"),
+    ("ra", r"^n\.xch\.xsh\.xra"),
+    ("rb", r"^n\.xch\.xsh\.xrb"),
+    ("r2", r"^n\.xch\.xsh\.xr2"),
+    ("vbn_filter", r"^n\.xch\.xbias\.xrfn\d\."),
+    ("bias", r"^n\.xch\.xbias\."),
+)
 
 
 def groups_for(netlist):
@@ -64,23 +90,17 @@ def groups_for(netlist):
     members = {}
     for name, nodes, model in subckt_devices(netlist, "csa_core"):
         members.setdefault(csa_group(nodes, model), []).append(re.escape(name))
-    groups = [(g, r"^n\.xch\.xcsa\.(" + "|".join(members[g]) + r")\.")
-              for g in ("m1", "booster", "sink", "mf", "mp", "cascodes_load") if g in members]
-    missing = {"m1", "booster", "sink", "mf", "mp"} - set(members)
+    missing = set(CSA_GROUPS) - set(members)
     if missing:
         raise RuntimeError(f"csa_core: no devices found for {sorted(missing)}")
-    return groups + [
-        ("a1", r"^n\.xch\.xsh\.xa1\."),
-        ("a2", r"^n\.xch\.xsh\.xa2\."),
-        ("shaper_r", r"^n\.xch\.xsh\.xr"),
-        ("bias", r"^n\.xch\.xbias\."),
-    ]
+    groups = [(g, r"^n\.xch\.xcsa\.(" + "|".join(members[g]) + r")\.") for g in CSA_GROUPS]
+    return groups + list(CELL_GROUPS)
 
 
 def sink_current(netlist):
     """An ngspice expression for the A0 sink's current: the sum over its devices (fingers)."""
     names = [n for n, nodes, model in subckt_devices(netlist, "csa_core")
-             if "nmos" in model and csa_group(nodes, model) == "sink"]
+             if "nmos" in model and csa_group(nodes, model) == "mn1"]
     return " + ".join(f"@n.xch.xcsa.{n}.nsg13_lv_nmos[ids]" for n in names)
 
 

@@ -194,6 +194,23 @@ def test_forward_reverse_either_orientation():
     assert forward_reverse(i_rev - i_fwd, i_fwd / ut, ut) == pytest.approx((i_fwd, i_rev))
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mf_term_is_the_shot_noise_of_both_components_either_sign(sign):
+    # Mf near Vds = 0 with If = 8 nA and Ir = 3 nA: its noise is 2 q (If + Ir) = 2 q . 11 nA,
+    # whichever way the net current of 5 nA runs (from in to vx, or the gate current's way back);
+    # the bench hands the model gf = Ir / UT and |I|, and taking If for Ir would give 2 q . 21 nA
+    temp_k = 300.0
+    ut = model.K_B * temp_k / Q_E
+    i_fwd, i_rev = 8e-9, 3e-9
+    ids = sign * (i_fwd - i_rev)
+    gds = (i_rev if sign > 0 else i_fwd) / ut
+    fwd, rev = forward_reverse(ids, gds, ut)
+    # the copies (N = 5) carry five times Mf's conductance, so the pole-zero stays exact
+    p = ideal(temp_k=temp_k, gf_s=rev / ut, gp_s=5 * rev / ut, mf_i_a=abs(ids))
+    expected = math.sqrt(3 * math.e ** 4 * 2 * Q_E * (i_fwd + i_rev) * TAU / 128) / Q_E
+    assert model.enc_terms(p)["mf"] == pytest.approx(expected, rel=0.01)
+
+
 def test_output_spectrum_counts_as_measured():
     # an output density flat over a band counts sqrt(S B) over the unit charge's peak, whatever
     # the shaper's poles do there
