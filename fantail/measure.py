@@ -295,13 +295,14 @@ def _pulse_peak(t, v, baseline, lo, hi, what):
     return tp, vp - baseline
 
 
-def pulse_figures(t, v, t0, t_base=None, window=None, tail_after=5e-6):
+def pulse_figures(t, v, t0, t_base=None, window=None, tail_after=5e-6, from_charge=False):
     """Baseline, peak, peaking time and tail of a positive pulse starting at t0.
 
     t0 is the 50 % time of the test step (see step_time). The baseline is the
     mean over [t0 - t_base, t0]; the peak is searched in [t0, t0 + window] and
     refined by a parabola through the largest sample and its neighbours; the
-    tail is the signed value at t_peak + tail_after against the baseline.
+    tail is the signed value at t_peak + tail_after against the baseline, or at
+    t0 + tail_after with from_charge (where a train's next charge comes).
     """
     t, v = _waveform(t, v, 3)
     t0 = _scalar("t0", t0)
@@ -312,10 +313,14 @@ def pulse_figures(t, v, t0, t_base=None, window=None, tail_after=5e-6):
         raise MeasureError(f"t0 = {t0:.6g} s lies outside the data [{t[0]:.6g}, {t[-1]:.6g}] s")
     baseline = _baseline(t, v, t0 - t_base, t0, "pulse")
     t_peak, peak = _pulse_peak(t, v, baseline, t0, t0 + window, "pulse")
-    t_tail = t_peak + tail_after
+    t_tail = (t0 if from_charge else t_peak) + tail_after
+    if t_tail <= t_peak:
+        raise MeasureError(
+            f"tail point t0 + {tail_after:.3g} s = {t_tail:.6g} s is not after the peak "
+            f"at {t_peak:.6g} s")
     if t_tail > t[-1]:
         raise MeasureError(
-            f"tail point t_peak + {tail_after:.3g} s = {t_tail:.6g} s is beyond the data "
+            f"tail point {'t0' if from_charge else 't_peak'} + {tail_after:.3g} s = {t_tail:.6g} s is beyond the data "
             f"(ends at {t[-1]:.6g} s)")
     tail = float(np.interp(t_tail, t, v)) - baseline
     return {

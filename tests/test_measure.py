@@ -116,6 +116,21 @@ def test_pulse_known_answer():
     assert fig["tail_pct"] == pytest.approx(100 * tail / (amp * PEAK_PER_A), rel=1e-2)
 
 
+def test_pulse_tail_from_charge_is_read_at_t0_plus_after():
+    t, v_in, v_out = slow_edge_pulse(1.0)
+    t0 = step_time(t, v_in)
+    fig = pulse_figures(t, v_out, t0, tail_after=5e-6, from_charge=True)
+    tail = 0.5 * 10.0 ** 2 * math.exp(-10.0)  # x = 5 us / tau = 10, not 12 as from the peak
+    assert fig["tail"] == pytest.approx(tail, rel=1e-2)
+    later = pulse_figures(t, v_out, t0, tail_after=6e-6, from_charge=True)["tail"]
+    assert later == pytest.approx(0.5 * 12.0 ** 2 * math.exp(-12.0), rel=1e-2)
+    assert later < fig["tail"]
+    with pytest.raises(MeasureError, match="not after the peak"):
+        pulse_figures(t, v_out, t0, tail_after=0.5e-6, from_charge=True)
+    with pytest.raises(MeasureError, match="beyond the data"):
+        pulse_figures(t, v_out, t0, tail_after=20e-6, from_charge=True)
+
+
 def test_pulse_half_height_gives_half_peak():
     t, v_in, full = slow_edge_pulse(1.0)
     _, _, half = slow_edge_pulse(0.5)
