@@ -2,8 +2,8 @@
 
 # Device sizes from cells/csa_core.sch: total W and L in um, finger count
 set size {
-    M1    {700   1.25  80}
-    M1R   {17.5  1.25  2}
+    M1    {2000  0.5   200}
+    M1R   {50    0.5   5}
     MP1   {80    2     8}
     MPR   {2     2     1}
     MP2   {160   1     16}
@@ -26,15 +26,21 @@ set size {
     MF    {1     6     1}
     MFR   {1     6     1}
     MPC   {1     6     1}
+    MSD   {4     4     1}
+    MSH   {4     4     1}
+    MSN   {1     4     1}
     RD    {10    5.23}
     RDR   {0.5   10.85}
+    RSS   {0.5   96}
+    RSH   {0.5   86}
     CF    {11.5  11.5}
     CP    {11.5  11.5}
     CGF   {20    20}
     CB    {36.5  36.5}
 }
 
-# Drain, gate and source nets from the schematic
+# Drain, gate and source nets from the schematic; a resistor's two ends: top and bottom for
+# the upright RD and RDR, left and right for the lying RSS and RSH
 set nets {
     M1 {f in vdd}          M1R {vin_rep vin_rep vdd}
     MP1 {pc vbp vdd}       MPR {rpc vbp vdd}
@@ -47,19 +53,24 @@ set nets {
     MRT {rbt vbp vdd}      MRA {vgr rf rbt}
     MRB {rbm vbnc rbt}     MRN1 {rbm rbm vss}
     MRN2 {vgr rbm vss}
-    MF {fb vgf in}         MFR {vgf vgf vin_rep}
-    MPC {fb vgf sum1}
+    MF {vx vgf in}         MFR {vgf vgf vin_rep}
+    MPC {vx vgf sum1}
+    MSD {shd shd vdd}      MSH {vx shd vdd}
+    MSN {shd vin_rep shs}
+    RD {sd vss}            RDR {rsd vss}
+    RSS {shs vss}          RSH {vx fb}
 }
 
 # Port order of the schematic
 set ports {in vcsa fb sum1 vin_rep vbp vbpc vbn vbnc visat vdd vss}
 
 # Vertical trunks on Metal3, left to right, with their widths
-# Quiet bias trunks lie between in, fb and sum1, which Cf and the Cp units join
+# Quiet bias trunks lie between in, fb and sum1, which Cf and the Cp units join; vx, Mf's
+# high-impedance drain, lies beside fb, whose signal it carries, and the quiet vbn
 set trunks {
-    vss 2.0  vdd 2.0  rbt 0.4  rbm 0.4  vgr 0.4  bt 0.4  f 1.0  sd 1.0  rsd 0.4  rf 0.4
-    vcsa 0.6  pc 0.4  rpc 0.4  vg2 0.4  bm 0.4  fb 0.6  vbn 0.4  vbpc 0.4  sum1 0.6  vbnc 0.4
-    visat 0.4  in 0.6  vbp 0.4  vgf 0.4  vin_rep 0.4
+    vss 2.0  vdd 2.0  shd 0.4  shs 0.4  rbt 0.4  rbm 0.4  vgr 0.4  bt 0.4  f 1.0  sd 1.0
+    rsd 0.4  rf 0.4  vcsa 0.6  pc 0.4  rpc 0.4  vg2 0.4  bm 0.4  fb 0.6  vx 0.4  vbn 0.4
+    vbpc 0.4  sum1 0.6  vbnc 0.4  visat 0.4  in 0.6  vbp 0.4  vgf 0.4  vin_rep 0.4
 }
 
 # Bus widths on Metal2 for the nets with current
@@ -179,20 +190,41 @@ proc island {type l w strips gates} {
     set cursor [expr {$xr + $island_gap}]
 }
 
-# A row of islands {type l w strips gates} above y: strip buses first, then
-# the islands, then the gate buses; returns the row's top
-proc row {y specs {order {}} {xstart {}}} {
-    global cursor yb x0 row_strips row_gates bus_space rows_xe track_order
-    set track_order $order
+# Width of an island {type l w strips gates}
+proc island_width {spec} {
+    global ct ct_gate ct_encl
+    lassign $spec type l w strips gates
+    return [expr {2 * $ct_encl + $ct + [llength $gates] * ($l + 2 * $ct_gate + $ct)}]
+}
+
+# Height of a row's strip buses below its islands
+proc zone {specs} {
+    global bus_space
     set zone 0.4
     foreach net [uniq [concat {*}[lmap s $specs {lindex $s 3}]]] {
         set zone [expr {$zone + [bw $net] + $bus_space}]
     }
+    return $zone
+}
+
+# A row of islands {type l w strips gates} above y: strip buses first, then
+# the islands, then the gate buses; returns the row's top. A spec {at x} moves the next island to x.
+proc row {y specs {order {}} {xstart {}}} {
+    global cursor yb x0 row_strips row_gates rows_xe track_order
+    set track_order $order
     set cursor [expr {$xstart eq "" ? $x0 : $xstart}]
-    set yb [expr {$y + $zone}]
+    set yb [expr {$y + [zone $specs]}]
     set row_strips {}
     set row_gates {}
-    foreach s $specs { island {*}$s }
+    foreach s $specs {
+        if {[lindex $s 0] eq "at"} {
+            # {at x}: the next island starts at x
+            if {$cursor > [lindex $s 1] + 1e-6} { error "csa_core: islands overlap before x = [lindex $s 1]" }
+            set cursor [lindex $s 1]
+        } else {
+            island {*}$s
+        }
+    }
     lassign [end_row] ylo yhi xe
     lappend rows_xe $xe
     return $yhi
@@ -282,19 +314,45 @@ drc off
 load csa_core -silent
 box values 0 0 0 0
 
-# resistors RD and RDR, bottom of the block
-set rd [magic::gencell_makecell sg13g2::rppd w [lindex [dev RD] 0] l [lindex [dev RD] 1] bar 0 guard 0]
-set rdr [magic::gencell_makecell sg13g2::rppd w [lindex [dev RDR] 0] l [lindex [dev RDR] 1] bar 0 guard 0]
+# Resistors at the bottom of the block: RSS and RSH lying straight from x0, then RD and RDR
+# upright beside them. The generator's Metal2 terminals lie 0.005 to 0.375 um inside a cell's ends.
+set rcell {}
+foreach r {RSS RSH RD RDR} {
+    lassign [dev $r] w l
+    dict set rcell $r [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
+}
 load csa_core
 set yres 2.0
-set x $x0
-foreach {cell top bot} [list $rd sd vss $rdr rsd vss] {
-    box values $x $yres $x $yres
-    getcell $cell
+set yvss [expr {$yres + 0.195}]  ;# the line of the resistors' vss ends
+# RSS, then RSH above it: each left end's line at its own height, short to its trunk (vx for
+# RSH, kept between shs's line and fb's); each right end's line beside it, RSS's below on the
+# vss line, RSH's fb line above
+set ylie [expr {$yres + 1.0}]
+set xres $x0
+foreach {r side} {RSS below RSH above} {
+    lassign [dict get $nets $r] near far
+    box values $x0 $ylie $x0 $ylie
+    getcell [dict get $rcell $r] 90
     lassign [box values] bx1 by1 bx2 by2
-    # the generator's Metal2 terminals lie 0.005 to 0.375 um inside the cell's edge
+    set yc [expr {($by1 + $by2) / 2.0}]
+    bus $near $yc 0.36 [expr {$bx1 + 0.275}]
+    set xf [expr {$bx2 - 0.19}]
+    set yf [expr {$side eq "below" ? $yvss : $yc + 1.3}]
+    rect m2 [expr {$xf - 0.18}] [expr {min($yc, $yf) - 0.18}] [expr {$xf + 0.18}] [expr {max($yc, $yf) + 0.18}]
+    bus $far $yf 0.36 [expr {$xf + 0.18}]
+    set xres [expr {max($xres, $bx2)}]
+    set ytop $yf
+    set ylie [expr {$by2 + 1.0}]
+}
+set x [expr {$xres + 3.0}]
+foreach r {RD RDR} {
+    lassign [dict get $nets $r] top bot
+    box values $x $yres $x $yres
+    getcell [dict get $rcell $r]
+    lassign [box values] bx1 by1 bx2 by2
+    if {$by2 - 0.195 < $ytop + 1.0} { error "csa_core: $r's top line meets RSH's fb line" }
     bus $top [expr {$by2 - 0.195}] 0.36 [expr {$bx2 - 0.1}]
-    bus $bot [expr {$by1 + 0.195}] 0.36 [expr {$bx2 - 0.1}]
+    bus $bot $yvss 0.36 [expr {$bx2 - 0.1}]
     set x [expr {$bx2 + 3.0}]
 }
 set y [expr {$yres + 13.0}]
@@ -315,8 +373,8 @@ foreach d {dummy MPC MFR MPC MFR MPC MF MFR MPC MFR MPC dummy} {
         lappend specs [list nmos $l $w {*}[fingers $d]]
     }
 }
-# strip buses: fb between quiet ones, apart from sum1 and in
-set y [expr {[row [expr {$y + 0.8}] $specs {vss sum1 vin_rep fb vgf in}] + 0.6}]
+# strip buses: vx between quiet ones, apart from sum1 and in
+set y [expr {[row [expr {$y + 0.8}] $specs {vss sum1 vin_rep vx vgf in}] + 0.6}]
 
 # MN2 row: the cascode, its replica at MN2's density, the replica booster's mirror
 tap_at ptap vss $y
@@ -347,42 +405,67 @@ for {set k 0} {$k < $ng} {incr k} {
 set specs [list [list nmos $l [finger_w MBN2] {*}[dummies $strips $gates]]]
 set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
 
-# MN1 row: the sink and its replica finger, dummy-ended
+# MN1 row: MSN under the shift's mirror, then the sink and its replica finger, dummy-ended
 tap_at ptap vss $y
-set specs {}
+set specs [list [list nmos [lindex [dev MSN] 1] [finger_w MSN] {*}[fingers MSN]]]
 foreach d {MN1 MNR} {
     lappend specs [list nmos [lindex [dev $d] 1] [finger_w $d] {*}[dummies {*}[fingers $d]]]
 }
-set y [expr {[row [expr {$y + 0.8}] $specs] + 0.6}]
+set y [expr {[row [expr {$y + 0.8}] $specs {sd f rsd rf shd shs}] + 0.6}]
 tap_at ptap vss $y
 set ynw [expr {$y + 2.0}]
 
-# PMOS well on vdd: the booster tail, then loads, replicas and Isat source
-set y [expr {$ynw + 0.6}]
-tap_at ntap vdd $y
-set specs [list [list pmos [lindex [dev MBT] 1] [finger_w MBT] {*}[fingers MBT]]]
-set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
-tap_at ntap vdd $y
-set specs {}
-foreach d {MP1 MPR MP2 MPRC MPS MRT} {
-    lappend specs [list pmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
-}
-set ypb $y
-set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
-set xpb [lindex $rows_xe end]
-tap_at ntap vdd $y
-
-# M1 in two mirrored halves with M1R between them, each island dummy-ended
+# PMOS well on vdd: M1 in two rows of half its fingers, each dummy-ended, below and above the
+# loads' row, which holds M1R (dummy-ended) on M1's centre, so that M1R's centroid is M1's in x
+# and y. The booster tail MBT in two halves at the ends of M1's rows; the level shift's mirror
+# MSH-MSD at the left of the lower row, the lowest PMOS row, over MSN, where vx's and shd's lines
+# are short: a shared source, and a dummy island on vdd at each end (a dummy on the drain's
+# island would put its gate and diffusion on vx).
 lassign [dev M1] w l ng
 set half [expr {$ng / 2}]
 lassign [fingers M1] strips gates
-set left [lrange $strips 0 $half]
-set right [lrange $strips $half end]
-set specs [list \
-    [list pmos $l [finger_w M1] {*}[dummies $left [lrepeat $half in]]] \
-    [list pmos [lindex [dev M1R] 1] [finger_w M1R] {*}[dummies {*}[fingers M1R]]] \
-    [list pmos $l [finger_w M1] {*}[dummies $right [lrepeat [expr {$ng - $half}] in]]]]
-set y [expr {[row [expr {$y + 0.9}] $specs] + 0.6}]
+set m1lo [list pmos $l [finger_w M1] {*}[dummies [lrange $strips 0 $half] [lrepeat $half in]]]
+set m1hi [list pmos $l [finger_w M1] {*}[dummies [lrange $strips $half end] [lrepeat [expr {$ng - $half}] in]]]
+set m1r [list pmos [lindex [dev M1R] 1] [finger_w M1R] {*}[dummies {*}[fingers M1R]]]
+lassign [dev MBT] w l ng
+set half [expr {$ng / 2}]
+lassign [fingers MBT] strips gates
+set mbtlo [list pmos $l [finger_w MBT] [lrange $strips 0 $half] [lrange $gates 0 $half-1]]
+set mbthi [list pmos $l [finger_w MBT] [lrange $strips $half end] [lrange $gates $half end]]
+if {[dev MSH] ne [dev MSD]} { error "csa_core: MSH and MSD are drawn as a matched pair" }
+lassign [dict get $nets MSH] dh gh sh
+lassign [dict get $nets MSD] dd gd sd_
+lassign [dev MSH] w l
+set msdum [list pmos $l $w [list $sh $sh] {tie}]
+set msh [list pmos $l $w [list $dh $sh $dd] [list $gh $gd]]
+# the loads' row: M1R after the loads, and M1's rows centred on it
+set specs {}
+set xc $x0
+foreach d {MP1 MPR MP2 MPRC MPS MRT} {
+    lappend specs [list pmos [lindex [dev $d] 1] [finger_w $d] {*}[fingers $d]]
+    set xc [expr {$xc + [island_width [lindex $specs end]] + $island_gap}]
+}
+set xc [expr {$xc + [island_width $m1r] / 2.0}]
+lappend specs $m1r
+set xm1 [snap [expr {$xc - [island_width $m1lo] / 2.0}]]
+if {[island_width $m1lo] != [island_width $m1hi]} { error "csa_core: M1's rows differ" }
+
+set y [expr {$ynw + 0.6}]
+tap_at ntap vdd $y
+# strip buses: vx the nearest to the row, away from the vdd lines
+set y [expr {[row [expr {$y + 0.9}] [list $msdum $msh $msdum [list at $xm1] $m1lo $mbtlo] {vx shd f vdd bt}] + 0.6}]
+set ylo [expr {$yb + [lindex $m1lo 2] / 2.0}]
+tap_at ntap vdd $y
+# the loads' strip buses: vcsa the farthest from the in line of M1's lower row
+set y [expr {[row [expr {$y + 0.9}] $specs {vcsa pc rpc vin_rep vgf rbt vdd}] + 0.6}]
+set yrep [expr {$yb + [lindex $m1r 2] / 2.0}]
+set xpb [lindex $rows_xe end]
+# M1's upper row as far above M1R's centre as the lower one lies below it
+set specs [list $m1hi $mbthi]
+set yhi [snap [expr {2 * $yrep - $ylo - [lindex $m1hi 2] / 2.0 - [zone $specs]}]]
+if {$yhi < $y + 0.9} { error "csa_core: no room for M1's upper row on M1R's centre" }
+tap_at ntap vdd [expr {$yhi - 0.9}]
+set y [expr {[row $yhi $specs {f vdd bt} $xm1] + 0.6}]
 tap_at ntap vdd $y
 set ynw2 [expr {$y + 1.2}]
 
@@ -513,8 +596,13 @@ foreach units {
     set yrow [expr {[lindex $placed 0 2] + [llength $tnets] + 5.5}]
 }
 
-# CGF over the free end of the PMOS well, beside the loads' row
-cap_lines [list [place_cap $cgf [expr {$xpb + 3.0}] [expr {$ypb + 3.0}] vgf vss]] {vgf} {vss}
+# CGF over the free end of the loads' row, between M1's rows
+box values 0 0 0 0
+getcell $cgf
+lassign [box values] bx1 by1 bx2 by2
+delete
+set ycgf [snap [expr {$yrep - ($by2 - $by1) / 2.0}]]
+cap_lines [list [place_cap $cgf [expr {$xpb + 3.0}] $ycgf vgf vss]] {vgf} {vss}
 
 # CB beside the unit array, its vss line on the array's lowest one: its vg2 line then runs
 # 1.8 um above sum1's (0.8 um gave 10.1 fF from vg2 to sum1, 2.9 fF now, extracted)
