@@ -2,7 +2,7 @@ Design review
 =============
 
 The faults found in the channel's plan (DR1 to DR9), in the first circuit (DR10 to DR19), in the
-revised direction (DR20 to DR24) in a second reading of the plan (R2-1), and in the trim register and the model (R3-1 to R3-3), each with its failing
+revised direction (DR20 to DR24) in a second reading of the plan (R2-1), in the trim register and the model (R3-1 to R3-3), and in the plan for the hot corners (DR25 to DR29), each with its failing
 case, its severity, what the design does about it, and the run that shows where it stands.
 Severity: *blocking* where a binding row fails, *major* where a row's margin or a bench's validity
 depends on it, *minor* otherwise. "Final run" is the one `signoff run` of each configuration
@@ -158,3 +158,28 @@ are schematic.
      - minor
      - the model integrates |H|^2 numerically; the closed form is a unit test
      - tests/test_model.py; listed in signoff/pending
+   * - DR25
+     - at ff_hot the small levers alone reach only about 960 to 990 e: the noise table left out R1, Ra and R2, and MN1 at 800/2 um
+     - major
+     - the weak-inversion M1 (2000/0.5 um) freed by a level shift in Mf's path; the noise table splits RD, MN1, the vbn filter, R1, Ra, Rb and R2 into rows
+     - noise bench at five corners (noise_rd_e, noise_mn1_e, noise_vbn_filter_e, noise_r1_e, noise_ra_e, noise_rb_e, noise_r2_e, noise_shift_e); doc/noise-budget.md from the final run
+   * - DR26
+     - M1's gate current above the leakage makes Mf's net current run from in to vcsa, so Mf's noise is 2q(2 Isat + abs(I)) and Isat's size is no lever
+     - major
+     - Isat's spread over the corners flattened instead of its size; the dc bench prints M1's gate current and Mf's net current with its sign
+     - dc bench at five corners (m1_gate_na, mf_net_na); tests/test_model.py (Mf term for both signs of the net current)
+   * - DR27
+     - a lower Rb alone moves its noise into A2, and a lower T lowers A1's loop gain
+     - major
+     - the whole T from whole rtrim units, A1's current for its loop gain
+     - noise bench at ff_hot; trim bench (peaking after trim) at five corners; stab bench (shaper1_pm)
+   * - DR28
+     - a vbn filter slow enough for its noise settles in tens of ms at ss_cold, and MN1's gate current flows through it
+     - major
+     - a power-on bypass across the filter; MN1's gate current printed
+     - startup bench at ss_cold; dc bench (mn1_gate_na) at the hot corners
+   * - DR29
+     - a booster on the PMOS cascode has no room, no current and adds noise at vcsa; the burst's error is only partly the lone pulse's tail
+     - major
+     - no PMOS booster: the level shift gives MP1 and MP2 their room at the 40 fC peak; the rate bench splits the burst's error into a lone 20 fC and a lone 40 fC pulse's tails
+     - stab bench at five corners (csa_a0_db, csa_a0_swing_db); rate bench (tail20_5us_pct, tail40_5us_pct and the 6 us figures)
