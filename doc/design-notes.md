@@ -425,3 +425,35 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
   linearity runs (6921 s of 12230 s) and the stab deck, which solves its operating point anew for
   each of its nine analyses in 35 runs; a stab bench that starts every analysis from one solution,
   as the command benches do, is the next step.
+
+## 39. A0 at the 40 fC peak at ss_hot with the first level shift
+- Seen: with RSH 0.88 x RSS (86 um) the stab bench gave csa_a0_swing 74.2 dB at ss_hot and 78.8 dB
+  at ff_hot (schematic, one corner a run), against 80: vcsa idled 0.55 V at ss_hot and 0.74 V at
+  ff_hot, leaving MP2 162 mV and MP1 152 mV at ss_hot's 40 fC peak.
+- Cause: the shift grew too slowly with vin (0.09 V at ss_cold to 0.25 V at ff_hot), so vcsa still
+  followed Vsg1 up at the fast and hot corners; MN2 had 174 to 374 mV at idle that it did not need.
+- Fix: RSH 1.3 x RSS (125 um): the shift runs 0.13 to 0.38 V, vcsa idles at 0.47 to 0.62 V, and
+  csa_a0_swing is 82.5 dB at ss_hot, 87.4 at ff_hot, 90.7 at tt; idle A0 83.8 dB at ss_hot (MN2
+  148 mV at ss_cold). 1.13 x RSS gave 80.5 dB at ss_hot: too little margin.
+
+## 40. The pole-zero copies saw another Vgs than Mf
+- Seen: the rate bench's burst at tt lost 2.14 % after the 40 fC charge (CI run of 6b19846: 1.43
+  %), and a lone 40 fC pulse stood at 1.43 % 5 us after its charge where a lone 20 fC one stood at
+  0.63 %: the excess grew with the charge.
+- Cause: sum1 sat 13 mV below in at tt and 19.5 mV at ff_hot (A1's offset 9.5 and 12.7 mV, the
+  diode replica vin_rep 3.6 and 4.8 mV below in, the bias's vref1 2 mV below vin_rep). Mf and its
+  copies Mp share vgf, so in weak inversion each Mp carried exp(13 mV / n UT), about 1.3 times, Mf's
+  current while Mf was saturated after a large charge: the copies' current no longer cancelled Cp's.
+- Check: a scratch rate run at tt with vref1 moved by a frozen correction so that sum1 sat at in
+  gave 1.54 % for the burst and 0.65 % for the lone 40 fC tail at 5 us.
+- Fix (in part): M1R's drain on rf and its gate on the replica's own output (the replica CSA in
+  unity feedback, 4 pF on vin_rep): vin_rep within 0.7 mV of in at ff_hot. A1's offset is the
+  shaper's (sh_amp); vref1's 2 mV the bias's.
+
+## 41. A1's reference taken from the CSA's input
+- Tried for note 40: A1's non-inverting input on in instead of vref1, so that sum1 follows in
+  whatever the replica and the bias do. The rate burst went from 2.14 to 1.95 % at tt, but the
+  noise bench at ss_hot went from 895.9 to 922.2 e (bias lines 293 to 329 e, A1 239 to 261 e).
+- Cause: A1's input device (160/1 um, near 1 pF of Cgs) hangs on the CSA's input and couples the
+  noise of A1's tail node, moved by its tail current and the bias lines, into in as charge.
+- Fix: not applied; A1 keeps vref1 and the offsets are removed at their sources (note 40).
