@@ -37,12 +37,13 @@ set size {
     CP    {11.5  11.5}
     CGF   {20    20}
     CB    {36.5  36.5}
+    CRC   {36.5  36.5}
 }
 
 # Drain, gate and source nets from the schematic; a resistor's two ends: top and bottom for
 # the upright RD and RDR, left and right for the lying RSS and RSH
 set nets {
-    M1 {f in vdd}          M1R {vin_rep vin_rep vdd}
+    M1 {f in vdd}          M1R {rf vin_rep vdd}
     MP1 {pc vbp vdd}       MPR {rpc vbp vdd}
     MP2 {vcsa vbpc pc}     MPRC {vin_rep vbpc rpc}
     MBT {bt vbp vdd}       MPS {vgf visat vdd}
@@ -605,9 +606,15 @@ set ycgf [snap [expr {$yrep - ($by2 - $by1) / 2.0}]]
 cap_lines [list [place_cap $cgf [expr {$xpb + 3.0}] $ycgf vgf vss]] {vgf} {vss}
 
 # CB beside the unit array, its vss line on the array's lowest one: its vg2 line then runs
-# 1.8 um above sum1's (0.8 um gave 10.1 fF from vg2 to sum1, 2.9 fF now, extracted)
+# 1.8 um above sum1's (0.8 um gave 10.1 fF from vg2 to sum1, 2.9 fF now, extracted).
+# CRC beside CB, raised clear of the replica booster's well; its vin_rep line above vg2's
+lassign [dev CRC] rw rl
+set crc [magic::gencell_makecell sg13g2::cap_cmim w $rw l $rl]
+load csa_core
 set placed [list [place_cap $cb $xcb $ycb vg2 vss]]
-cap_lines $placed {vg2} {vss}
+set xcrc [expr {[lindex $placed 0 0] + $bw / 2.0 + 3.0}]
+lappend placed [place_cap $crc $xcrc [expr {$ycb + 6.0}] vin_rep vss]
+cap_lines $placed {vg2 vin_rep} {vss}
 
 # Trunks with their vias
 foreach net [dict keys $hits] {
