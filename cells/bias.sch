@@ -391,63 +391,46 @@ C {sg13g2_pr/rppd.sym} 3300 2500 0 0 {name=RDPCS w=0.5e-6 l=47.99e-6 model=rppd 
 C {lab_pin.sym} 3300 2470 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 3300 2530 0 1 {name=l178 lab=spcs}
 T {RDPCS 24.8 kohm: the mirrors' drains sit 0.13 V below vdd at 27 C (0.11..0.16 V).} 3370 2455 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2700 0 0 {name=MNSP1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2700 0 0 {name=MNSC5 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 2670 0 1 {name=l179 lab=visat}
-C {lab_pin.sym} 3280 2700 0 0 {name=l180 lab=vgn}
-C {lab_pin.sym} 3320 2730 0 1 {name=l181 lab=sp1}
-C {lab_pin.sym} 3320 2700 0 1 {name=l182 lab=vss}
-T {MNSP1..MNSP8: 8 P unit fingers in series act as one 2.5u/16u device: 0.15 uA.} 3370 2655 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2900 0 0 {name=MNSP2 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 3320 2670 0 1 {name=l180 lab=visat}
+C {lab_pin.sym} 3280 2700 0 0 {name=l181 lab=vgcn}
+C {lab_pin.sym} 3320 2730 0 1 {name=l182 lab=sc5}
+C {lab_pin.sym} 3320 2700 0 1 {name=l183 lab=vss}
+T {MNSC5..MNSC8: the second stack of 4 C unit fingers, 0.28 uA, as MNSC1..MNSC4.} 3370 2655 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2900 0 0 {name=MNSC6 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 2870 0 1 {name=l183 lab=sp1}
-C {lab_pin.sym} 3280 2900 0 0 {name=l184 lab=vgn}
-C {lab_pin.sym} 3320 2930 0 1 {name=l185 lab=sp2}
-C {lab_pin.sym} 3320 2900 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3100 0 0 {name=MNSP3 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 3320 2870 0 1 {name=l184 lab=sc5}
+C {lab_pin.sym} 3280 2900 0 0 {name=l185 lab=vgcn}
+C {lab_pin.sym} 3320 2930 0 1 {name=l186 lab=sc6}
+C {lab_pin.sym} 3320 2900 0 1 {name=l187 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3100 0 0 {name=MNSC7 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3070 0 1 {name=l187 lab=sp2}
-C {lab_pin.sym} 3280 3100 0 0 {name=l188 lab=vgn}
-C {lab_pin.sym} 3320 3130 0 1 {name=l189 lab=sp3}
-C {lab_pin.sym} 3320 3100 0 1 {name=l190 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3300 0 0 {name=MNSP4 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 3320 3070 0 1 {name=l188 lab=sc6}
+C {lab_pin.sym} 3280 3100 0 0 {name=l189 lab=vgcn}
+C {lab_pin.sym} 3320 3130 0 1 {name=l190 lab=sc7}
+C {lab_pin.sym} 3320 3100 0 1 {name=l191 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3300 0 0 {name=MNSC8 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3270 0 1 {name=l191 lab=sp3}
-C {lab_pin.sym} 3280 3300 0 0 {name=l192 lab=vgn}
-C {lab_pin.sym} 3320 3330 0 1 {name=l193 lab=sp4}
-C {lab_pin.sym} 3320 3300 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3500 0 0 {name=MNSP5 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 3320 3270 0 1 {name=l192 lab=sc7}
+C {lab_pin.sym} 3280 3300 0 0 {name=l193 lab=vgcn}
+C {lab_pin.sym} 3320 3330 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 3320 3300 0 1 {name=l195 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 3500 0 0 {name=MPSB l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3470 0 1 {name=l195 lab=sp4}
-C {lab_pin.sym} 3280 3500 0 0 {name=l196 lab=vgn}
-C {lab_pin.sym} 3320 3530 0 1 {name=l197 lab=sp5}
-C {lab_pin.sym} 3320 3500 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3700 0 0 {name=MNSP6 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3670 0 1 {name=l199 lab=sp5}
-C {lab_pin.sym} 3280 3700 0 0 {name=l200 lab=vgn}
-C {lab_pin.sym} 3320 3730 0 1 {name=l201 lab=sp6}
-C {lab_pin.sym} 3320 3700 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 3900 0 0 {name=MNSP7 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 3870 0 1 {name=l203 lab=sp6}
-C {lab_pin.sym} 3280 3900 0 0 {name=l204 lab=vgn}
-C {lab_pin.sym} 3320 3930 0 1 {name=l205 lab=sp7}
-C {lab_pin.sym} 3320 3900 0 1 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4100 0 0 {name=MNSP8 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 3320 4070 0 1 {name=l207 lab=sp7}
-C {lab_pin.sym} 3280 4100 0 0 {name=l208 lab=vgn}
-C {lab_pin.sym} 3320 4130 0 1 {name=l209 lab=vss}
-C {lab_pin.sym} 3320 4100 0 1 {name=l210 lab=vss}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 3320 3470 0 1 {name=l196 lab=vdd}
+C {lab_pin.sym} 3280 3500 0 0 {name=l197 lab=vgp}
+C {lab_pin.sym} 3320 3530 0 1 {name=l198 lab=visat}
+C {lab_pin.sym} 3320 3500 0 1 {name=l199 lab=vdd}
+T {MPSB 1u/10u on vgp returns 0.11 uA of P (0.08..0.16) to visat, so MDSAT carries the two C stacks less
+a fifth of that in P. Isat (Mf's forward current) needs a current that falls with temperature and
+at ff_cold rises: C alone gave Isat -4..+8 % about tt, C less this P -2.5..+1.3 %. Long L for
+matching; it carries a quarter of MDSAT's current, so its mismatch reaches Isat as a quarter.} 3370 3455 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4300 0 0 {name=MNSC1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
@@ -455,7 +438,8 @@ C {lab_pin.sym} 3320 4270 0 1 {name=l211 lab=visat}
 C {lab_pin.sym} 3280 4300 0 0 {name=l212 lab=vgcn}
 C {lab_pin.sym} 3320 4330 0 1 {name=l213 lab=sc1}
 C {lab_pin.sym} 3320 4300 0 1 {name=l214 lab=vss}
-T {MNSC1..MNSC4: 4 C unit fingers in series: 0.28 uA; P plus C keeps visat within -11..+22 %.} 3370 4255 0 0 0.18 0.18 {}
+T {MNSC1..MNSC4: 4 C unit fingers in series, 0.28 uA (0.26..0.30): visat is made of C, which rises
+where Mf's forward current per copy falls (cold, ff); with the P stack it had, Isat ran 4.8..7.0 nA.} 3370 4255 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 4500 0 0 {name=MNSC2 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.85p ps=5.68u pd=5.68u}
@@ -477,14 +461,15 @@ C {lab_pin.sym} 3320 4870 0 1 {name=l223 lab=sc3}
 C {lab_pin.sym} 3280 4900 0 0 {name=l224 lab=vgcn}
 C {lab_pin.sym} 3320 4930 0 1 {name=l225 lab=vss}
 C {lab_pin.sym} 3320 4900 0 1 {name=l226 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 5100 0 0 {name=MDSAT l=10u w=13u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 5100 0 0 {name=MDSAT l=10u w=14u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.62p ad=2.62p ps=19.24u pd=19.24u}
+as=2.96p ad=2.66p ps=21.92u pd=19.32u}
 C {lab_pin.sym} 3320 5070 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} 3280 5100 0 0 {name=l228 lab=visat}
 C {lab_pin.sym} 3320 5130 0 1 {name=l229 lab=visat}
 C {lab_pin.sym} 3320 5100 0 1 {name=l230 lab=vdd}
-T {MDSAT 13 fingers of 1u/10u fed 0.43 uA: 33 nA in each 1u/10u copy.} 3370 5055 0 0 0.18 0.18 {}
+T {MDSAT 14 fingers of 1u/10u fed 0.44 uA (0.40..0.48): 32 nA in each 1u/10u copy (MPS), 4 x Isat
+with Isat 5.3..5.5 nA over the five corners; 14 fingers, not 13, set the level (ss_cold 5.5 nA).} 3370 5055 0 0 0.18 0.18 {}
 T {VBNS VBNCS VBSF VLO} 4760 -1140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -900 0 0 {name=MPNS l=2u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
