@@ -6,10 +6,12 @@ import re
 # current times RD, a node that the extracted netlist keeps) for each process,
 # over the supplies and temperatures the specification allows, from the dc bench at five
 # corners with room for mismatch. A run outside its band is not at the channel's working point.
+# Vsg from the dc bench (schematic, one corner a run): tt 413 mV; ss 423 (hot) to 482 (cold); ff
+# 328 (hot) to 389 (cold); each band about 50 mV wider on either side.
 DC_BANDS = {
-    "tt": {"vsg_mv": (330.0, 520.0), "degen_mv": (110.0, 200.0)},
-    "ss": {"vsg_mv": (380.0, 600.0), "degen_mv": (110.0, 210.0)},
-    "ff": {"vsg_mv": (250.0, 480.0), "degen_mv": (100.0, 200.0)},
+    "tt": {"vsg_mv": (360.0, 470.0), "degen_mv": (110.0, 200.0)},
+    "ss": {"vsg_mv": (370.0, 540.0), "degen_mv": (110.0, 210.0)},
+    "ff": {"vsg_mv": (280.0, 440.0), "degen_mv": (100.0, 200.0)},
 }
 
 FALLBACK = re.compile(r"Transient op started|transient operating point", re.I)

@@ -2,11 +2,11 @@ import pytest
 
 from fantail import opcheck
 
-GOOD = "x\nopcheck vin_mv = 6.302e+02 degen_mv = 1.500e+02\n"
+GOOD = "x\nopcheck vin_mv = 7.874e+02 degen_mv = 1.500e+02\n"
 
 
 def test_point_inside_its_band_passes():
-    assert opcheck.check_run(GOOD, process="tt", vdd=1.2) == [(630.2, 150.0)]
+    assert opcheck.check_run(GOOD, process="tt", vdd=1.2) == [(787.4, 150.0)]
 
 
 def test_fallback_to_transient_op_fails():
@@ -15,8 +15,8 @@ def test_fallback_to_transient_op_fails():
 
 
 def test_level_off_the_table_fails_on_either_side():
-    for line in ("opcheck vin_mv = 450 degen_mv = 150", "opcheck vin_mv = 800 degen_mv = 150",
-                 "opcheck vin_mv = 630 degen_mv = 60", "opcheck vin_mv = 630 degen_mv = 300"):
+    for line in ("opcheck vin_mv = 700 degen_mv = 150", "opcheck vin_mv = 870 degen_mv = 150",
+                 "opcheck vin_mv = 790 degen_mv = 60", "opcheck vin_mv = 790 degen_mv = 300"):
         with pytest.raises(opcheck.OperatingPointError, match="off the DC table"):
             opcheck.check_run(line + "\n", process="tt", vdd=1.2)
 
@@ -43,7 +43,7 @@ def test_process_from_corner_name():
 
 
 def test_supply_moves_the_input_level_not_the_band():
-    low = "opcheck vin_mv = 510 degen_mv = 150\n"  # 1.08 V less 570 mV
+    low = "opcheck vin_mv = 670 degen_mv = 150\n"  # 1.08 V less 410 mV
     assert opcheck.check_run(low, process="tt", vdd=1.08)
     with pytest.raises(opcheck.OperatingPointError):
         opcheck.check_run(low, process="tt", vdd=1.32)
@@ -56,7 +56,7 @@ def test_missing_supply_fails(monkeypatch):
 
 
 def test_degeneration_band_can_be_left_out_for_the_shorted_copy():
-    shorted = "opcheck vin_mv = 630 degen_mv = 0.0\n"
+    shorted = "opcheck vin_mv = 790 degen_mv = 0.0\n"
     with pytest.raises(opcheck.OperatingPointError, match="degen_mv"):
         opcheck.check_run(shorted, process="tt", vdd=1.2)
     assert opcheck.check_run(shorted, process="tt", vdd=1.2, degen=False)
