@@ -15,19 +15,21 @@ A Python noise model checks the transistors' ENC (doc/model.md) and makes spectr
 
 ```
  strip 40 pF, 0..1 nA                          csa_core (drawn)                          shaper
- test step -> 1 pF --+--> in -+- M1 (PMOS 700/1.25, 1 mA) folded into a degenerated  sum1 (A1's virtual ground)
-                              |  NMOS sink (150 mV rppd), booster-regulated cascode,  |  A1 + R1 (5 rtrim) || C1 (4 units)
-                              |  PMOS cascode load  -> vcsa                           |  = CR, g1 = 1.25
-                              +- Cf 200 fF MIM, Mf weak-inversion NMOS (Isat 8 nA)    |  passive T: Ra 2/3, Cm 10 pF, Rb 1 = RC
-                              |  replica M1R -> vin_rep (own booster), 4 x Mf -> vgf   |  A2 + R2 (8.5 rtrim) || C2  = RC, g2 = 5.1
-                              +- Cp = 5 x Cf and Mp = 5 x Mf from vcsa into sum1 -----+-> v2 -> sf_buf (NMOS follower) -> out, 2 pF
+ test step -> 1 pF --+--> in -+- M1 (PMOS 2000/0.5, weak inversion, 1 mA) folded into  sum1 (A1's virtual ground)
+                              |  a degenerated NMOS sink (150 mV rppd), a booster-     |  A1 + R1 (rtrim) || C1 (4 units)
+                              |  regulated cascode, a PMOS cascode load -> vcsa        |  = CR
+                              +- Cf 200 fF MIM on vcsa; Mf weak-inversion NMOS from    |  passive T: Ra, Cm, Rb = RC
+                              |  vx = vcsa + Vsh (the level shift RSH, its current     |  A2 + R2 (rtrim) || C2 = RC
+                              |  from vin_rep), so vcsa idles at vin - Vsh             |
+                              |  replica CSA in unity feedback -> vin_rep, 4 x Mf -> vgf
+                              +- Cp = 5 x Cf from vcsa and Mp = 5 x Mf from vx into sum1 ---> v2 -> sf_buf (NMOS follower) -> out, 2 pF
  bias: constant-gm core with start-up, a Vgs/R current, every line but visat filtered below 2 kHz
  trim t2 t1 t0 (static): binary rppd segments of every rtrim unit, switched at the summing-node end
 ```
 
 | cell | file | what it is |
 |---|---|---|
-| csa_core | cells/csa_core.sch, layout/csa_core.tcl | A0 with its booster, Cf, Mf, the replica bias with its own booster, Cp, Mp |
+| csa_core | cells/csa_core.sch, layout/csa_core.tcl | A0 with its booster, Cf, Mf, the level shift, the replica CSA with its own booster, Cp, Mp |
 | sh_amp | cells/sh_amp.sch | the shaper's folded cascode with a PMOS pair (A1 and A2) |
 | rtrim | cells/rtrim.sch | one trimmed rppd unit: 91.8 to 146.7 kohm in seven equal steps |
 | bias | cells/bias.sch | constant-gm core with start-up and every bias line |

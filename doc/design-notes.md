@@ -457,3 +457,29 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
 - Cause: A1's input device (160/1 um, near 1 pF of Cgs) hangs on the CSA's input and couples the
   noise of A1's tail node, moved by its tail current and the bias lines, into in as charge.
 - Fix: not applied; A1 keeps vref1 and the offsets are removed at their sources (note 40).
+
+## 42. Isat from the C stacks alone
+- Seen: visat made only of the two 4-finger C stacks (the bias's C current) gave Isat -4..+8 %
+  about tt over the five corners (bias's own scratch runs, schematic), where the aim was flat.
+- Cause: the C current rises at ff_cold more than Isat's other terms fall.
+- Fix: C less a little P: MPSB 1u/10u on vgp returns 0.11 uA (0.08..0.16) of P to visat, and
+  MDSAT takes 14 fingers; Isat 5.32..5.52 nA (-2.4..+1.3 % about tt 5.45, model bench).
+
+## 43. A longer vbn filter resistor instead of a larger capacitor
+- Seen: the vbn filter at 20 Mohm with 40 pF gave 77 e at ff_hot (noise bench, schematic), hardly
+  better than 10 Mohm with 40 pF (85 e), and MN1's gate current (0.7 nA at ff_hot) dropped
+  14 mV across it and took 21 uA from the sink.
+- Cause: a rhigh line this long is distributed in the shaper's band, so more R does not lower the
+  band's noise as a lumped RC would; the DC drop grows with R.
+- Fix: 2 x 5 Mohm and CFN 80 pF (44 e at ff_hot), with a power-on bypass (note 44).
+
+## 44. The power-on bypass's timer
+- Seen: (a) a timer of half the delay (about 0.35 ms) left vbn 4 mV low at the end of a 1 ms
+  supply ramp; (b) MTD 1u/4u with its source on vss leaked 3.4..5.8 nA at ff_hot against MTC's
+  7 nA, and por stalled below the inverter's threshold; (c) MIN 0.5u/1u took 2.4 nA of gate
+  current from MTC at ff_hot (startup bench and scratch probes, schematic).
+- Cause: (a) the bypass opened before the ramp ended; (b) MTD's off-state leakage at Vgs = 0 is
+  of the order of the timer's current at the hot fast corner; (c) the gate leakage of a thin-oxide
+  device with vdd on its gate grows with its area.
+- Fix: MTC1..4 1u/10u in series into CPOR 10 pF (about 0.7 ms); MTD 1u/10u with its source on sdn
+  (Vgs -0.13 V in operation); MIN 0.3u/0.5u (0.9 nA).
