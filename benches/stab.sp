@@ -28,18 +28,22 @@ rt2 t2s t2 1k
 cl out 0 2p
 .control
 set num_threads=1
-op
-let iref = @n.xbias.xmref.nsg13_lv_nmos[ids]
-echo "stab_iref_ua = $&iref"
-let opc_vin = v(in)*1e3
-let opc_degen = v(xcsa.sd)*1e3
-echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
+* Every ac analysis solves its operating point from scratch (ngspice keeps no solution between
+* analyses), so the deck runs no op of its own: keepopinfo keeps each ac's operating point as a
+* plot, and the probes read the first loop's and the swing's from theirs (seven solutions, not nine)
+option keepopinfo
 alter vp0 ac = 1
 ac dec 20 1m 1g
 let vx1 = v(vcsa)
 let vy1 = v(fb)
 let vin1 = v(in)
 set pv = $curplot
+setplot previous
+let iref = @n.xbias.xmref.nsg13_lv_nmos[ids]
+echo "stab_iref_ua = $&iref"
+let opc_vin = v(in)*1e3
+let opc_degen = v(xcsa.sd)*1e3
+echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 alter vp0 ac = 0
 alter ip0 ac = 1
 ac dec 20 1m 1g
@@ -71,13 +75,13 @@ alter ip2 ac = 0
 * A0 AT THE 40 FC PEAK
 * vp0's DC value lifts vcsa by the swing while Mf keeps fb at vin
 alter vp0 dc = 0.22
-op
-let opc_vin = v(in)*1e3
-let opc_degen = v(xcsa.sd)*1e3
-echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 alter vp0 ac = 1
 ac lin 1 100 100
 let a0 = 20*log10(abs(v(vcsa)/v(in)))
 echo "csa_a0_swing_db = $&a0"
+setplot previous
+let opc_vin = v(in)*1e3
+let opc_degen = v(xcsa.sd)*1e3
+echo "opcheck vin_mv = $&opc_vin degen_mv = $&opc_degen"
 .endc
 .end
