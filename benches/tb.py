@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -327,4 +330,111 @@ def pick_code(workdir, header, netlist, cd="40p", ileak="1n"):
         return sweep_27c(workdir, header, netlist, codes, cd, ileak, tag=f"search{next(decks)}", guess=values)
 
     code, tp = local_search(measure, START_CODE.get(process, RESET_CODE))
+    return code, tp, values
+
+
+# ONE SEARCH A PROCESS CORNER
+# The specification chooses the trim code once per process corner at 27 C and holds it over supply
+# and temperature: a mismatch sample and both temperature ends of a process take the code of the
+# corner's nominal circuit. signoff runs each sample (and each corner) on its own, so the first run
+# that needs a circuit's search makes it and stores it beside its own folder, and the others read it.
+
+MISMATCH_LIB = re.compile(r"^(\.lib[ \t]+\S+[ \t]+\S+?)_mismatch[ \t]*$", re.M)
+SEED = re.compile(r"\bseed=\d+")
+SHARED_DIR = ".trim_search"
+_SOURCE = os.path.abspath(__file__)
+
+
+def nominal_header(text):
+    """A header's nominal circuit: the kit's mismatch sections (signoff names them
+    SECTION_mismatch) replaced by the nominal ones and the seed set to 1, as signoff writes a
+    nominal corner's header; a nominal header comes back unchanged."""
+    if not re.search(r"^\.lib[ \t]", text, re.M):
+        raise BenchError("the header loads no model library (.lib line): not a signoff header")
+    return SEED.sub("seed=1", MISMATCH_LIB.sub(r"\1", text))
+
+
+def search_key(header_text, netlist_text, cd, ileak, process, extra=()):
+    """A digest of all that a corner's 27 C search depends on: the nominal header without its
+    title and temperature (the search runs at 27 C), the netlist, the channel's SPICE levels, this
+    file, the strip and leakage, and the process's starting code."""
+    body = "\n".join(l for l in nominal_header(header_text).splitlines()
+                     if not l.startswith("*") and not re.match(r"\.temp\b", l))
+    digest = hashlib.sha256()
+    with open(_SOURCE, "rb") as fh:
+        tb_text = fh.read()
+    parts = [body, netlist_text, tb_text, cd, ileak, process, str(START_CODE.get(process, RESET_CODE)),
+             *extra]
+    for name in ("shaper", "channel"):
+        with open(os.path.join(ROOT, "cells", name + ".spice"), "rb") as fh:
+            parts.append(fh.read())
+    for part in parts:
+        data = part if isinstance(part, bytes) else str(part).encode()
+        digest.update(len(data).to_bytes(8, "little") + data)
+    return digest.hexdigest()[:32]
+
+
+def _read_search(path):
+    try:
+        with open(path) as fh:
+            data = json.load(fh)
+        code = int(data["code"])
+        tp = {int(c): float(t) for c, t in data["tpeak"].items()}
+        values = {str(n): float(v) for n, v in data["solution"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise BenchError(f"shared trim search {path} cannot be read ({exc})") from None
+    if not (0 <= code <= 7 and code in tp and "in" in values):
+        raise BenchError(f"shared trim search {path} holds no code with its peaking time and solution")
+    return code, tp, values
+
+
+def _write_search(path, code, tp, values):
+    tmp = f"{path}.{os.getpid()}.tmp"
+    with open(tmp, "w") as fh:
+        json.dump({"code": code, "tpeak": {str(c): t for c, t in tp.items()}, "solution": values}, fh)
+    os.replace(tmp, path)
+
+
+def shared_pick_code(workdir, header, netlist, cd="40p", ileak="1n", search=None):
+    """pick_code for the corner's nominal circuit, made once per circuit and read by every other
+    run of the same bench folder: (code, {code: peaking time}, the nominal DC solution at 27 C).
+
+    A mismatch sample searches on its corner's nominal header (nominal_header, written beside its
+    own as header_nominal.spice) and takes the nominal solution as its main run's guess, which
+    Newton then solves to the sample's own levels (run checks them). The store is keyed by
+    search_key, so a changed netlist, bench or tb.py never reads an old search; runs that cannot
+    share a folder search on their own and get the same result."""
+    search = search or pick_code
+    with open(header) as fh:
+        text = fh.read()
+    with open(netlist) as fh:
+        netlist_text = fh.read()
+    nominal = nominal_header(text)
+    process = os.environ.get("SIGNOFF_PROCESS", "").split("_")[0]
+    key = search_key(text, netlist_text, cd, ileak, process)
+
+    def make():
+        path = header
+        if nominal != text:
+            path = os.path.join(workdir, "header_nominal.spice")
+            with open(path, "w") as fh:
+                fh.write(nominal)
+        return search(workdir, path, netlist, cd, ileak)
+
+    home = os.path.join(os.path.dirname(os.path.abspath(workdir)), SHARED_DIR)
+    try:
+        os.makedirs(home, exist_ok=True)
+        lock = open(os.path.join(home, key + ".lock"), "a")
+    except OSError:
+        return make()
+    store = os.path.join(home, key + ".json")
+    with lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+        except OSError:
+            return make()
+        if os.path.exists(store):
+            return _read_search(store)
+        code, tp, values = make()
+        _write_search(store, code, tp, values)
     return code, tp, values
