@@ -7,18 +7,38 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from benches import tb  # noqa: E402
 from fantail.measure import MeasureError, linear_fit, read_wrdata, step_time, train_amplitudes  # noqa: E402
 
+# Six charges 10 us apart (the specification's train), each a 5 ns step of the test source into
+# the 1 pF test capacitor: 1 mV a femtocoulomb.
 CHARGES_FC = np.array([20.0, 2.0, 5.0, 10.0, 30.0, 40.0])
-STEP_TIMES = np.array([2e-6, 12e-6, 22e-6, 32e-6, 42e-6, 52e-6])
-TRAIN = ("0 0 2u 0 2.005u -20m 12u -20m 12.005u -22m 22u -22m 22.005u -27m 32u -27m 32.005u -37m "
-         "42u -37m 42.005u -67m 52u -67m 52.005u -107m")
+PERIOD_S = 10e-6
+EDGE_S = 5e-9
+# The run starts at the channel's DC solution, so its record is flat from t = 0 (v(out) 268.1011 mV
+# at 0 and 268.1013 mV over 1.7..2.0 us at tt when the first charge came at 2 us): the lead-in only
+# holds the first pulse's 0.3 us baseline.
+LEAD_S = 0.5e-6
+# after the last charge: its 3 us peak window and a margin
+END_S = 3.2e-6
+STEP_TIMES = LEAD_S + PERIOD_S * np.arange(CHARGES_FC.size)
+T_STOP = STEP_TIMES[-1] + END_S
+
+
+def train(times=STEP_TIMES, charges_fc=CHARGES_FC, edge=EDGE_S):
+    """The test source's PWL pairs: a falling step of 1 mV a femtocoulomb at each time."""
+    pairs, level = ["0 0"], 0.0
+    for t, q in zip(times, charges_fc):
+        pairs.append(f"{t:.6g} {level:.6g}m")
+        level -= q
+        pairs.append(f"{t + edge:.6g} {level:.6g}m")
+    return " ".join(pairs)
 
 
 def main():
     try:
         workdir, header, netlist = tb.env()
-        code, _, dc27 = tb.pick_code(workdir, header, netlist, ileak="1n")
-        tb.run(workdir, "linearity", header, netlist, tb.fixture(TRAIN, code, ileak="1n"),
-               "save v(out) v(st2)\ntran 10n 56u\nwrdata linearity.dat v(out) v(st2)\n", guess=dc27)
+        # the code of the corner's nominal circuit, searched once for every sample (tb.shared_pick_code)
+        code, _, dc27 = tb.shared_pick_code(workdir, header, netlist, ileak="1n")
+        tb.run(workdir, "linearity", header, netlist, tb.fixture(train(), code, ileak="1n"),
+               f"save v(out) v(st2)\ntran 10n {T_STOP:.6g}\nwrdata linearity.dat v(out) v(st2)\n", guess=dc27)
         t, (vout, vstep) = read_wrdata(os.path.join(workdir, "linearity.dat"), 2)
         t_steps = []
         for ts in STEP_TIMES:
