@@ -35,8 +35,7 @@ def train(times=STEP_TIMES, charges_fc=CHARGES_FC, edge=EDGE_S):
 def main():
     try:
         workdir, header, netlist = tb.env()
-        # the code of the corner's nominal circuit, searched once for every sample (tb.shared_pick_code)
-        code, _, dc27 = tb.shared_pick_code(workdir, header, netlist, ileak="1n")
+        code, _, dc27 = tb.pick_code(workdir, header, netlist, ileak="1n")
         tb.run(workdir, "linearity", header, netlist, tb.fixture(train(), code, ileak="1n"),
                f"save v(out) v(st2)\ntran 10n {T_STOP:.6g}\nwrdata linearity.dat v(out) v(st2)\n", guess=dc27)
         t, (vout, vstep) = read_wrdata(os.path.join(workdir, "linearity.dat"), 2)
