@@ -24,6 +24,9 @@ T_STOP = STEP_TIMES[-1] + END_S
 
 def train(times=STEP_TIMES, charges_fc=CHARGES_FC, edge=EDGE_S):
     """The test source's PWL pairs: a falling step of 1 mV a femtocoulomb at each time."""
+    times, charges_fc = np.asarray(times, float), np.asarray(charges_fc, float)
+    if times.shape != charges_fc.shape or times.size == 0 or times[0] <= 0 or np.any(np.diff(times) <= edge):
+        raise ValueError("train: one charge a time, at rising times more than an edge apart")
     pairs, level = ["0 0"], 0.0
     for t, q in zip(times, charges_fc):
         pairs.append(f"{t:.6g} {level:.6g}m")
