@@ -1,4 +1,5 @@
 * stab
+* run by benches/stab.py: once for its DC solution, then with every node's level as its nodeset
 .include $ROOT/cells/shaper.spice
 .param cd=40p
 vdd vdd 0 {vdd}

@@ -131,7 +131,7 @@ is on the pending list.
     make test     # set-up, the measurement code's tests, the layout rule script, and every signoff run
 
 While designing: `make sim BENCH=pulse CORNER=tt` runs one bench at one corner. Benches: pulse,
-linearity, trim, noise, model, rate, dc, logic, flow (command benches), stab, startup, power,
+linearity, trim, noise, model, rate, dc, stab, logic, flow (command benches), startup, power,
 trim_load (decks). `make logic` and `make flow` run the trim register's benches and flow alone;
 `make spectra` writes the model's long records; `make datasheet RUN=build/signoff/channel MODEL=1`
 draws the datasheet from a whole `signoff run`. `make rules`
