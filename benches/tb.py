@@ -279,8 +279,10 @@ def nearest_code(tpeak):
     return min(sorted(tpeak), key=lambda c: abs(tpeak[c] - TARGET_S))
 
 
-# where each process's search starts; only the search's length depends on it
-START_CODE = {"tt": 4, "ss": 1, "ff": 7}
+# where each process's search starts; only the search's length depends on it. Each starts at the
+# code its process chose last (tt 3, and ss 0 for the nominal circuit and mismatch samples at
+# ss_cold: linearity bench), so a search is one deck of two or three codes
+START_CODE = {"tt": 3, "ss": 0, "ff": 7}
 
 
 def local_search(measure, start):
@@ -316,7 +318,7 @@ def pick_code(workdir, header, netlist, cd="40p", ileak="1n"):
     lies nearest 1.0 us, over all eight codes.
 
     A straight line through two codes misses at the ladder's ends, where a step also changes the
-    number of closed switches: at ss it chose one code high. The walk measures three or four
+    number of closed switches: at ss it chose one code high. The walk measures two to four
     codes where the sweep of all eight took 90 s of each run. Every run starts from one DC
     solution, which the caller may pass on as a guess at the corner's own temperature."""
     process = os.environ.get("SIGNOFF_PROCESS", "").split("_")[0]

@@ -54,3 +54,13 @@ def test_local_search_sweeps_all_when_times_do_not_rise():
     measure, calls = _fake(bumpy)
     code, tp = tb.local_search(measure, 3)
     assert sorted(tp) == list(range(8)) and code == tb.nearest_code(dict(enumerate(bumpy)))
+
+
+def test_local_search_from_an_end_measures_two_codes_when_the_end_is_right():
+    low = [1.00e-6 + 0.05e-6 * k for k in range(8)]
+    measure, calls = _fake(low)
+    code, tp = tb.local_search(measure, 0)
+    assert code == 0 and sorted(tp) == [0, 1] and len(calls) == 1
+    measure, calls = _fake(low[::-1])
+    code, tp = tb.local_search(measure, 7)
+    assert sorted(tp) == list(range(8)) and code == 7
