@@ -82,17 +82,37 @@ def loop_figures(workdir):
     return figures
 
 
+def solve(workdir, header, netlist, body):
+    """Every node's level at the deck's DC solution. Where the op falls back to a transient
+    operating point (at ss_cold the input, which only Mf holds, can be lost), the op is solved
+    again from every node's level at 27 C, as the other benches start from their 27 C solution;
+    where that op falls back too, from the levels after a 1 us supply ramp (tb.powerup_levels, as
+    tb.solve_op does). Newton then converges to the circuit's own solution, which is checked
+    against the DC table either way."""
+    probe = opcheck.probe(index=False, degen="v(xcsa.sd)")
+    control = f"op\n{probe}set filetype=ascii\nwrite {{name}}.raw all\n"
+    name = "stab_op"
+    out = tb.deck(workdir, name, header, netlist, body, control.format(name=name))
+    if opcheck.FALLBACK.search(out):
+        # first from the solution at 27 C, where the op holds the input (as the trim search finds it)
+        out27 = tb.deck(workdir, "stab_op27", header, netlist, body, control.format(name="stab_op27"), True)
+        if not opcheck.FALLBACK.search(out27):
+            levels = tb.node_values(tb.read_ascii_raw(os.path.join(workdir, "stab_op27.raw")))
+        else:
+            levels = tb.powerup_levels(workdir, "stab", header, netlist, body, False)
+        name = "stab_op2"
+        out = tb.deck(workdir, name, header, netlist, guessed(body, levels), control.format(name=name))
+    opcheck.check_run(out, f"{name}.log")
+    return tb.node_values(tb.read_ascii_raw(os.path.join(workdir, f"{name}.raw")))
+
+
 def main():
     try:
         workdir, header, netlist = tb.env()
         with open(DECK) as fh:
             body, control = split_deck(fh.read())
         body = with_cd(body, os.environ.get("SIGNOFF_CD", ""))
-        probe = opcheck.probe(index=False, degen="v(xcsa.sd)")
-        out = tb.deck(workdir, "stab_op", header, netlist, body,
-                      f"op\n{probe}set filetype=ascii\nwrite stab_op.raw all\n")
-        opcheck.check_run(out, "stab_op.log")
-        values = tb.node_values(tb.read_ascii_raw(os.path.join(workdir, "stab_op.raw")))
+        values = solve(workdir, header, netlist, body)
         out = tb.deck(workdir, "stab", header, netlist, guessed(body, values), control)
         opcheck.check_run(out, "stab.log")
         figures = {name: f"{value:.6g}" for name, value in echoed(out).items()}
