@@ -483,3 +483,20 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
   device with vdd on its gate grows with its area.
 - Fix: MTC1..4 1u/10u in series into CPOR 10 pF (about 0.7 ms); MTD 1u/10u with its source on sdn
   (Vgs -0.13 V in operation); MIN 0.3u/0.5u (0.9 nA).
+
+## 45. A longer time step for the linearity train
+- Tried for CI time: the linearity train's largest step 20 ns and 50 ns in place of 10 ns (tt,
+  scratch deck, schematic). The runs took 40 and 19 s in place of 60 s, but the gain moved from
+  6.4117 to 6.4151 and 6.4334 mV/fC and the INL from 0.1718 to 0.1737 and 0.1743 % FS.
+- Cause: the step cap, not ngspice's own error control, holds the pulse amplitudes.
+- Fix: the step stays 10 ns; the train's lead-in is 0.5 us, since the run starts at its DC
+  solution.
+
+## 46. The stab bench at ss_cold with no detector
+- Seen: at ss_cold and Cd 0 the stab deck's op fell back to a transient operating point (vin
+  641 mV, degeneration 57 mV), so the run gave no csa_pm; with the bench solving its op once
+  (benches/stab.py), every ss_cold run fell back.
+- Cause: the deck's two-node guess (in and fb at vdd - 0.6 V) lets gmin stepping lose the input,
+  which only Mf holds at DC (note 23).
+- Fix: an op that falls back is solved again from the 27 C solution, as the other benches start
+  from theirs (the power-up levels where that falls back too): csa_pm 63.33 deg at ss_cold, Cd 0.
