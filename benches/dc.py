@@ -31,8 +31,7 @@ MEASURES = [
     ("vt1", "find", "v(xch.xsh.xa1.tail)"),
     ("vt2", "find", "v(xch.xsh.xa2.tail)"),
     ("vbt", "find", "v(xch.xcsa.bt)"),
-    ("fo1", "find", "v(xch.xsh.xa1.fo)"),
-    ("pb2", "find", "v(xch.xsh.xa2.pb)"),
+    ("vsum2", "find", "v(xch.xsh.sum2)"),
     ("iref", "find", "@n.xch.xbias.xmref.nsg13_lv_nmos[ids]"),
     ("vcsamax", "max", "v(xch.vcsa)"),
     ("pcmin", "min", "v(xch.xcsa.pc)"),
@@ -62,8 +61,14 @@ FIGURES = [
     ("room_casc_mv", "vcsa - vf", 1e3),
     ("room_sink_mv", "vf - vsd", 1e3),
     ("degen_mv", "vsd", 1e3),
-    ("room_v1_mv", "v1min - fo1", 1e3),
-    ("room_v2_mv", "pb2 - v2max", 1e3),
+    # sh_amp's output devices sit at the rails: A1's sink MNO keeps v1's dip as its Vds, A2's
+    # source MPO keeps vdd less v2's peak as its Vsd
+    ("room_v1_mv", "v1min", 1e3),
+    ("room_v2_mv", "vsup - v2max", 1e3),
+    # the amplifiers' input offsets: sum1 against vref1 (Mp's terminal voltages against Mf's),
+    # sum2 against vref2
+    ("a1_offset_mv", "vsum1 - vref1", 1e3),
+    ("a2_offset_mv", "vsum2 - vref2", 1e3),
     ("tail1_mv", "{tail1}", 1e3),
     ("tail2_mv", "{tail2}", 1e3),
     ("booster_tail_mv", "vsup - vbt", 1e3),
@@ -121,6 +126,17 @@ def tail_expression(netlist):
     return "vsup - {v}" if "pmos" in model else "{v}"
 
 
+def sum_lines(name, expr, per_line=24):
+    """'let' lines that build NAME from the terms of EXPR (joined by ' + ') a few at a time: the drawn
+    M1 has a device a finger, and one 'let' line of all their gate currents is too long for ngspice."""
+    terms = expr.split(" + ")
+    lines = []
+    for i in range(0, len(terms), per_line):
+        part = " + ".join(terms[i:i + per_line])
+        lines.append(f"let {name} = {part}" if i == 0 else f"let {name} = {name} + {part}")
+    return lines
+
+
 def control(netlist):
     """The tran, its measures at idle and after the charge, and the figures' echo lines. The device
     currents are saved as vectors of the tran and summed there."""
@@ -130,7 +146,7 @@ def control(netlist):
     vectors += sorted(set(re.findall(r"@[\w.]+\[\w+\]", " ".join(sums.values()))))
     lines = [f"save {' '.join(vectors)}", "tran 10n 11u"]
     for name, expr in sums.items():
-        lines.append(f"let {name}_t = {expr.replace('-@', '-1*@')}")
+        lines += sum_lines(f"{name}_t", expr.replace('-@', '-1*@'))
         lines.append(f"meas tran {name} find {name}_t at={IDLE_AT}")
     for name, how, vec in MEASURES:
         where = f"at={IDLE_AT}" if how == "find" else AFTER

@@ -57,3 +57,14 @@ def test_gate_current_sums_every_part_of_every_finger():
     text = netlist().replace("XM1 f in", "XM1B f in vdd vdd sg13_lv_pmos w=1000u l=0.5u\nXM1 f in")
     expr = dc.gate_current(text, "m1")
     assert expr.count("[igs]") == expr.count("[igd]") == expr.count("[igb]") == 2
+
+
+def test_sum_lines_split_a_long_sum_and_keep_every_term():
+    terms = [f"@n.x{i}[igs]" for i in range(50)]
+    lines = dc.sum_lines("ig_t", " + ".join(terms), per_line=24)
+    assert len(lines) == 3
+    assert lines[0].startswith("let ig_t = @n.x0[igs]")
+    assert lines[1].startswith("let ig_t = ig_t + @n.x24[igs]")
+    assert sum(line.count("[igs]") for line in lines) == 50
+    # a short sum stays one line, and a negative term keeps its sign
+    assert dc.sum_lines("i", "-1*@a[ids] + @b[ids]") == ["let i = -1*@a[ids] + @b[ids]"]
