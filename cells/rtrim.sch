@@ -5,11 +5,13 @@ V {}
 S {}
 E {}
 T {rtrim: one trimmed rppd unit of the shaper, between a and b.
-R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 82.2 kohm (with three closed switches)
-and step 12.0 kohm, so the seven equal steps span 82.2 to 163.4 kohm. The ladder spans a ratio of 2
-so that the slow process (code 1) and the fast one (code 6) trim away from its ends: at 27 C with
-equal codes the slow process peaks 1.5 times later than the fast one (trim bench sweeps,
-schematic). A bit at 1 opens its transmission gate
+R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 91.3 kohm (with three closed switches)
+and step 9.3 kohm, so the seven equal steps span 91.3 to 153.6 kohm (tt). The span is the process
+spread of the peaking time at 27 C and no more, so the step is as small as three bits allow: at equal
+codes the slow process peaks 1.55 times later than the fast one (trim bench sweeps, schematic), and the
+slow process trims to code 0 near 0.99 us, the fast one to code 7 near 1.01 us. At the slow process
+and 1.08 V a closed switch is about 2.7 kohm (1 kohm at tt), which makes the steps that change the number
+of closed switches uneven there (3 to 4 the largest). A bit at 1 opens its transmission gate
 and puts its segment in series. The segments and switches sit at end b, which the shaper always
 connects towards a summing node (fixed voltage), so the switches carry little swing.} -600 -1100 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -900 0 0 {name=p1 lab=a}
@@ -19,23 +21,23 @@ C {ipin.sym} -560 -810 0 0 {name=p4 lab=t1}
 C {ipin.sym} -560 -780 0 0 {name=p5 lab=t2}
 C {iopin.sym} -560 -750 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -560 -720 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=155.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=173.99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l1 lab=a}
 C {lab_pin.sym} 0 -770 0 1 {name=l2 lab=n1}
-T {RB 0.5 x 155.51 um, 79.2 kohm; with three closed switches (about 1 kohm each) the
-base is 82.2 kohm. 0.5 um wide: its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RS4 w=0.5e-6 l=94.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RB 0.5 x 173.99 um, 88.5 kohm; with three closed switches (about 1 kohm each) the
+base is 91.3 kohm. 0.5 um wide: its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RS4 w=0.5e-6 l=73.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 1 {name=l3 lab=n1}
 C {lab_pin.sym} 0 -570 0 1 {name=l4 lab=n2}
-T {RS4 48.1 kohm (4 steps)} 40 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RS2 w=0.5e-6 l=47.10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS4 37.2 kohm (4 steps)} 40 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RS2 w=0.5e-6 l=36.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l5 lab=n2}
 C {lab_pin.sym} 0 -370 0 1 {name=l6 lab=n3}
-T {RS2 24.1 kohm (2 steps)} 40 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS1 w=0.5e-6 l=23.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS2 18.6 kohm (2 steps)} 40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS1 w=0.5e-6 l=18.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l7 lab=n3}
 C {lab_pin.sym} 0 -170 0 1 {name=l8 lab=b}
-T {RS1 12.0 kohm (1 step)} 40 -220 0 0 0.2 0.2 {}
+T {RS1 9.3 kohm (1 step); 0.508 kohm/um and 0.1 kohm of ends (tt)} 40 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MN4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
