@@ -25,8 +25,8 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
 T {MT 53/4, 10 fingers of 5.3/4: ten copies of vbn's diode (5.3u/4u at 4 P units), 52 uA at 27 C
-(35 uA at ss_cold, 72 uA at ff_hot). Its drain keeps 0.25 V (120 mV above Vdsat) with A2's inputs
-at 0.567 V, ss_cold.} 60 -260 0 0 0.2 0.2 {}
+(35 uA at ss_cold, 70 uA at ff_hot). Its drain keeps 0.26 V (121 mV above Vdsat) with A2's inputs
+at 0.568 V, ss_cold, and A1's 0.28 V (146 mV above) at 0.597 V (scratch op, schematic).} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -400 0 0 {name=MIN l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=18.2p ad=15.2p ps=103.64u pd=83.04u}
@@ -43,7 +43,8 @@ C {lab_pin.sym} 220 -370 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l12 lab=vss}
 T {MIN/MIP 80/1, 8 fingers of 10/1, 26 uA each: weak inversion (0.33 uA/um), gm/Id near its maximum.
 80 um2 each for the offset, which A2 multiplies by 1 + g2. A wider pair would lower Vgs and take
-room from MT at ss_cold; this one gives the pair 70 mV above Vdsat with A1's inputs at 0.99 V, ff_hot.} 260 -460 0 0 0.2 0.2 {}
+room from MT at ss_cold; this one gives the pair 66 mV above Vdsat with A1's inputs at 0.99 V, ff_hot,
+the tightest room in either amplifier (scratch op, schematic).} 260 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -800 0 0 {name=MPA l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=18.2p ad=15.2p ps=103.64u pd=83.04u}
@@ -68,7 +69,8 @@ C {lab_pin.sym} 580 -800 0 0 {name=l22 lab=o1}
 C {lab_pin.sym} 620 -770 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 620 -800 0 1 {name=l24 lab=vdd}
 T {MPO 160/1, 16 fingers of 10/1: twice MPA for twice its current (MNO's 52 uA), so o1 rests at dm's level
-and the first stage has no systematic offset.} 660 -860 0 0 0.2 0.2 {}
+and the first stage has no systematic offset: A1's input offset (sum1 - vref1) is -0.19 to -0.27 mV and
+A2's -0.10 to +0.51 mV at the five corners (dc bench, a1_offset_mv and a2_offset_mv, schematic).} 660 -860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MNO l=4u w=53u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=11.66p ad=10.07p ps=68u pd=56.8u}
@@ -86,8 +88,8 @@ T {RZ 1 x 5.6 um, 1.5 kohm: about 1/gm of MPO, which moves CC's zero out of the 
 C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=CC model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 1 {name=l31 lab=cz}
 C {lab_pin.sym} 900 -370 0 1 {name=l32 lab=out}
-T {CC 36.46 um MIM, 2.0 pF: A1's loop crosses at 16 to 24 MHz and A2's at 23 to 32 MHz, with
-61 deg or more (stab bench, schematic, ss_cold to ff_cold).} 940 -420 0 0 0.2 0.2 {}
+T {CC 36.46 um MIM, 2.0 pF: A1's loop crosses at 15 MHz (ss_cold) to 21 MHz (ff_hot) with 78 deg or
+more, A2's at 23 to 29 MHz with 63 deg or more (stab bench, Cd 0 to 40 pF, schematic).} 940 -420 0 0 0.2 0.2 {}
 C {capa.sym} 600 -200 0 0 {name=CWT m=1 value=10f}
 C {lab_pin.sym} 600 -230 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 600 -170 0 1 {name=l34 lab=vss}
