@@ -5,13 +5,12 @@ V {}
 S {}
 E {}
 T {rtrim: one trimmed rppd unit of the shaper, between a and b.
-R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 91.3 kohm (with three closed switches)
-and step 9.3 kohm, so the seven equal steps span 91.3 to 153.6 kohm (tt). The span is the process
+R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 96.4 kohm (with three closed switches)
+and step 8.3 kohm, so the seven equal steps span 96.4 to 154.1 kohm (tt). The span is the process
 spread of the peaking time at 27 C and no more, so the step is as small as three bits allow: at equal
-codes the slow process peaks 1.55 times later than the fast one (trim bench sweeps, schematic), and the
-slow process trims to code 0 near 0.99 us, the fast one to code 7 near 1.01 us. At the slow process
-and 1.08 V a closed switch is about 2.7 kohm (1 kohm at tt), which makes the steps that change the number
-of closed switches uneven there (3 to 4 the largest). A bit at 1 opens its transmission gate
+codes the slow process peaks 1.5 times later than the fast one, and the slow process trims to code 0
+(0.99 us at 27 C), the fast one to code 7 (1.00 us), tt to code 3 (0.97 us) in steps of 6 %: after trim
+0.97 to 1.02 us at the five corners (trim bench, schematic). A bit at 1 opens its transmission gate
 and puts its segment in series. The segments and switches sit at end b, which the shaper always
 connects towards a summing node (fixed voltage), so the switches carry little swing.} -600 -1100 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -900 0 0 {name=p1 lab=a}
@@ -21,70 +20,74 @@ C {ipin.sym} -560 -810 0 0 {name=p4 lab=t1}
 C {ipin.sym} -560 -780 0 0 {name=p5 lab=t2}
 C {iopin.sym} -560 -750 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -560 -720 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=173.99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RB w=0.5e-6 l=188.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 1 {name=l1 lab=a}
 C {lab_pin.sym} 0 -770 0 1 {name=l2 lab=n1}
-T {RB 0.5 x 173.99 um, 88.5 kohm; with three closed switches (about 1 kohm each) the
-base is 91.3 kohm. 0.5 um wide: its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RS4 w=0.5e-6 l=73.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RB 0.5 x 188.75 um, 96.0 kohm; with three closed switches (0.1 to 0.6 kohm each at the
+summing nodes' level, 1.7 kohm at the slow process) the base is about 96.4 kohm at tt. 0.5 um wide: its substrate capacitance grows with w squared at a given R.} 40 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RS4 w=0.5e-6 l=65.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 1 {name=l3 lab=n1}
 C {lab_pin.sym} 0 -570 0 1 {name=l4 lab=n2}
-T {RS4 37.2 kohm (4 steps)} 40 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RS2 w=0.5e-6 l=36.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS4 33.2 kohm (4 steps)} 40 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RS2 w=0.5e-6 l=32.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l5 lab=n2}
 C {lab_pin.sym} 0 -370 0 1 {name=l6 lab=n3}
-T {RS2 18.6 kohm (2 steps)} 40 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS1 w=0.5e-6 l=18.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RS2 16.6 kohm (2 steps)} 40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RS1 w=0.5e-6 l=16.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l7 lab=n3}
 C {lab_pin.sym} 0 -170 0 1 {name=l8 lab=b}
-T {RS1 9.3 kohm (1 step); 0.508 kohm/um and 0.1 kohm of ends (tt)} 40 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MN4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {RS1 8.3 kohm (1 step); 0.508 kohm/um and 0.1 kohm of ends (tt)} 40 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=MN4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=t2b}
 C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=n2}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {lab_pin.sym} 620 -630 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=t2}
 C {lab_pin.sym} 620 -570 0 1 {name=l15 lab=n2}
 C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MN2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {lab_pin.sym} 420 -430 0 1 {name=l17 lab=n2}
 C {lab_pin.sym} 380 -400 0 0 {name=l18 lab=t1b}
 C {lab_pin.sym} 420 -370 0 1 {name=l19 lab=n3}
 C {lab_pin.sym} 420 -400 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {lab_pin.sym} 620 -430 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 580 -400 0 0 {name=l22 lab=t1}
 C {lab_pin.sym} 620 -370 0 1 {name=l23 lab=n3}
 C {lab_pin.sym} 620 -400 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=MN1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {lab_pin.sym} 420 -230 0 1 {name=l25 lab=n3}
 C {lab_pin.sym} 380 -200 0 0 {name=l26 lab=t0b}
 C {lab_pin.sym} 420 -170 0 1 {name=l27 lab=b}
 C {lab_pin.sym} 420 -200 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {lab_pin.sym} 620 -230 0 1 {name=l29 lab=n3}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=t0}
 C {lab_pin.sym} 620 -170 0 1 {name=l31 lab=b}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=vdd}
-T {MN1..4 / MP1..4: transmission gates 6/0.13 on both sides across the segments: 1.0 kohm on at tt,
-1.45 kohm at ss_cold, flat over the 0.45..0.75 V that the inner nodes of R2 reach at 40 fC. An
-NMOS-led gate (8/2) rose to several kohm near the top of that range at ss_cold and made the gain grow
-with the charge. Keep the switches small all the same: their junctions load every inner node of the
-series strings R1 and R2, and 20 um gates on both sides raised the channel's gain by a quarter.} 400 -130 0 0 0.2 0.2 {}
+T {MN1..4 / MP1..4: transmission gates 12/0.13 (two fingers of 6) on both sides across the segments,
+flat over the 0.45..0.75 V that the inner nodes of R2 reach at 40 fC (an NMOS-led gate rose to several
+kohm near the top of that range at ss_cold and made the gain grow with the charge). At the slow process
+and 1.08 V the summing nodes sit near 0.6 V, where both devices are weak: with 6/0.13 a closed switch
+was about 3.4 kohm at 27 C, 5.2 at -20 C and 1.4 at 85 C, and the three closed switches of code 0 moved the
+slow process's peak by +5.6 % (cold) and -2.7 % (hot) about 27 C. At 12/0.13 it is 1.7 kohm at 27 C and the
+move +3.1 and -0.9 %. Not wider: their junctions load every inner node of the series strings R1 and R2
+(20 um gates raised the channel's gain by a quarter), and the gates load t0..t2 (15.2 fF a unit,
+0.21 pF for the shaper's 14 units, trim_load bench, against the register's 0.25 pF).} 400 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
