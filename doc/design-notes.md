@@ -500,3 +500,38 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
   which only Mf holds at DC (note 23).
 - Fix: an op that falls back is solved again from the 27 C solution, as the other benches start
   from theirs (the power-up levels where that falls back too): csa_pm 63.33 deg at ss_cold, Cd 0.
+
+## 47. A1's PMOS pair at the CSA's idle level
+- Seen: after the level shift and the weak-inversion M1 (vin 0.787 V at tt), the 20 fC peak at tt
+  fell to 128.8 mV from 150.3, and at ss_cold the gain was 5.78 mV/fC (at least 6) with the 20 fC
+  amplitude 116.7 mV (at least 120); sum1 moved 22 mV on a 20 fC step and sat 10 mV below vref1
+  (pulse and linearity benches and a scratch probe at tt, schematic).
+- Cause: A1's PMOS pair sits at vin, and the lower Vsg1 left its tail no room (DR20): its loop gain
+  collapsed and the shaper's first stage no longer held its virtual ground.
+- Tried: a folded-cascode A1 with an NMOS pair: no room for two devices above A1's output at
+  ff_hot or below A2's.
+- Fix: sh_amp as two stages with an NMOS pair (80/1, 26 uA a side), PMOS mirror, PMOS output
+  160/1 with 2 pF Miller compensation; 20 fC peak 150.0 mV at tt, gain 6.59 mV/fC at ss_cold.
+
+## 48. The trim ladder's step
+- Seen: with the T at half its impedance, a ladder of 82.2 to 163.4 kohm in 12.0 kohm steps trimmed
+  ss at code 1 and ff at code 6, with the steps about 12.7 % of the peaking time at the slow code:
+  a peak after trim could sit 6 % off before the hot drift (trim bench, schematic).
+- Cause: the ladder spanned more than the process spread, so each of its eight codes was coarse.
+- Fix: base 91.3 kohm in 9.3 kohm steps, then 96.4 kohm in 8.3 kohm steps once the switches
+  were widened (note 49).
+
+## 49. The trim switches' resistance at the slow corners
+- Seen: with 6/0.13 switches the slow process's three closed switches (about 3.4 kohm each at
+  27 C) moved its peaking time by +5.6 % cold and -2.7 % hot (trim bench, schematic).
+- Cause: a switch's on-resistance is a share of the 8 kohm step and follows the slow process's
+  threshold and the temperature.
+- Fix: 12/0.13 in two fingers (+3.1 and -0.9 %), 15.2 fF a unit on t0..t2.
+
+## 50. The bias references' filters and start-up
+- Seen: vref1's and vref2's filters at 40 pF (to take the bias noise at ss_hot from 303 to 153 e)
+  made the ss_cold start-up settle in 4.3 ms after a 1 us ramp, from 1.9 ms (startup bench,
+  schematic).
+- Cause: the filters' resistors charge 40 pF from a few microamperes at power-up.
+- Fix: MBR1/MBR2 4u/1u across the filters' resistors, on with the power-on bypass: 2.9 ms after a
+  1 us ramp and 1.9 ms after a 1 ms ramp at ss_cold, noise unchanged.
