@@ -1,14 +1,21 @@
-* C1 = 4 units of Cf and R1 = 5 rtrim units make the CR with g1 = N.Cf/C1 = 1.25; v1's dip at
-* 40 fC (0.25 V) leaves A1's output sink about 0.2 V at ss_cold.
-* The passive T (Ra = 1/3 unit, Cm 20 pF, Rb = 1/2 unit) gives the first RC pole Cm.(Ra||Rb), and
-* A2 with R2 (4 units) || C2 (1.0 pF) the second. The T is the earlier one (2/3 and 1 unit,
-* 10 pF) at half the impedance: Rb's, Ra's and R2's noise fall by the square root of 2 at the same
-* time constants, and A2's noise gain does not change because R2, Rb and 1/C2 fall together.
-* g2 = R2/(Ra+Rb) = 4.8, a ratio of identical units, centres the 20 fC peak between ss_hot and
-* ff_cold now that A1 and A2 are two-stage amplifiers and no longer lose gain into the T. Ra below
-* Rb keeps Cm.Ra near tau, the factor by which Rb's and A2's noise rise above tau's frequency.
-* Every rtrim unit has its switched end (b) towards the summing node (sum1, m, sum2), where the
-* voltage is fixed or filtered, and all of them share the static trim code t2 t1 t0.
+* The CR: A1 with R1 (5 rtrim units) || C1 (4 units of Cf); the pole-zero copies bring the charge
+* into sum1 with g1 = N.Cf/C1 = 1.25, so v1 = vref1 - (g1.Q/Cf).exp(-t/tau_d), tau_d = R1.C1 =
+* 4.0 unit.pF. v1's dip at 40 fC (0.25 V) leaves A1's output sink about 0.2 V at ss_cold.
+* The (RC)^2: two RC sections around A2 in multiple feedback. Ra (6/5 unit) and Cm (6.0 pF) to
+* ground make the first, Rb (1/2 unit) into sum2 with C2 (0.865 pF) from sum2 to v2 the second,
+* and R2 (5 units) returns from v2 to m, between them:
+*   v2/v1 = -(R2/Ra) / (1 + s C2 (R2 + Rb + R2 Rb/Ra) + s^2 Cm C2 R2 Rb).
+* Returning R2 to m (rather than to sum2, which made two real poles) lets the two sections set a
+* pair with Q above 0.5: with the rtrim units' switch capacitance it measures tau0 = 4.0 unit.pF
+* and Q 0.66 (AC with ideal amplifiers at code 3), tau_d.w0 = 1.0. Two real poles left a slow
+* tail that, with the CSA's own after a 40 fC charge, made the rate bench's burst 1.9 % low at
+* tt; this pair undershoots by 1.6 % at 3.5 us and returns through zero near 5 us, where the
+* burst's next charge comes (rate bench 0.26 % at tt; design note 51).
+* g2 = R2/Ra = 25/6 = 4.17, a ratio of identical units, centres the 20 fC peak between ss_hot
+* (135 mV) and ff_cold (172 mV) after trim; C2 and Cm put the tt process at code 3.
+* Every rtrim unit has its switched end (b) towards the summing node (sum1, m, sum2) or m, where
+* the voltage is fixed or filtered, and all of them share the static trim code t2 t1 t0, so every
+* time constant follows the trim together.
 * A1 and A2 take only vbn: vbp, vbpc and vbnc stay unconnected here.
 .subckt shaper sum1 vref1 vref2 v1o v1 v2o v2 t0 t1 t2 vbp vbpc vbn vbnc vdd vss
 * A1: inverting input sum1, reference vref1, output v1
@@ -27,26 +34,30 @@ xr1c r1b r1c t0 t1 t2 vdd vss rtrim
 xr1d r1c r1d t0 t1 t2 vdd vss rtrim
 xr1e r1d sum1 t0 t1 t2 vdd vss rtrim
 
-* passive T: Ra three units in parallel (1/3 unit), Cm four 5 pF plates, Rb two in parallel (1/2 unit)
-xraa v1 m t0 t1 t2 vdd vss rtrim
-xrab v1 m t0 t1 t2 vdd vss rtrim
-xrac v1 m t0 t1 t2 vdd vss rtrim
-xcma m vss cap_cmim w=57.68e-6 l=57.68e-6 m=1
-xcmb m vss cap_cmim w=57.68e-6 l=57.68e-6 m=1
-xcmc m vss cap_cmim w=57.68e-6 l=57.68e-6 m=1
-xcmd m vss cap_cmim w=57.68e-6 l=57.68e-6 m=1
+* Ra: one unit, then five in parallel (6/5 unit), their switched ends on m
+xraa v1 ra1 t0 t1 t2 vdd vss rtrim
+xrab ra1 m t0 t1 t2 vdd vss rtrim
+xrac ra1 m t0 t1 t2 vdd vss rtrim
+xrad ra1 m t0 t1 t2 vdd vss rtrim
+xrae ra1 m t0 t1 t2 vdd vss rtrim
+xraf ra1 m t0 t1 t2 vdd vss rtrim
+* Cm: two 3.0 pF plates (44.68 um square: the 5 pF plate's area scaled by 0.6)
+xcma m vss cap_cmim w=44.68e-6 l=44.68e-6 m=1
+xcmb m vss cap_cmim w=44.68e-6 l=44.68e-6 m=1
+* Rb: two units in parallel (1/2 unit), switched ends on sum2
 xrba m sum2 t0 t1 t2 vdd vss rtrim
 xrbb m sum2 t0 t1 t2 vdd vss rtrim
 
 * A2: inverting input sum2, reference vref2, output v2
 xa2 sum2 vref2 v2o vbn vdd vss sh_amp
 
-* C2: 1.0 pF (25.78 um square), R2.C2 = R1.C1
-xc2 sum2 v2 cap_cmim w=25.78e-6 l=25.78e-6 m=1
+* C2: 0.865 pF (23.98 um square: the 1.0 pF plate's area scaled by 0.865)
+xc2 sum2 v2 cap_cmim w=23.98e-6 l=23.98e-6 m=1
 
-* R2: four units in series, the last one's switched end on sum2
+* R2: five units in series from v2 back to m, the last one's switched end on m
 xr2a v2 r2a t0 t1 t2 vdd vss rtrim
 xr2b r2a r2b t0 t1 t2 vdd vss rtrim
 xr2c r2b r2c t0 t1 t2 vdd vss rtrim
-xr2d r2c sum2 t0 t1 t2 vdd vss rtrim
+xr2d r2c r2d t0 t1 t2 vdd vss rtrim
+xr2e r2d m t0 t1 t2 vdd vss rtrim
 .ends shaper
