@@ -535,3 +535,54 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
 - Cause: the filters' resistors charge 40 pF from a few microamperes at power-up.
 - Fix: MBR1/MBR2 4u/1u across the filters' resistors, on with the power-on bypass: 2.9 ms after a
   1 us ramp and 1.9 ms after a 1 ms ramp at ss_cold, noise unchanged.
+
+## 51. Two real poles left the burst 1.9 % low
+- Seen: on the rate bench at tt the four 20 fC pulses after a 40 fC one were 147.18 to 148.87 mV
+  against the lone 149.99 mV (rate_pileup 1.87 %); the lone 20 fC pulse still stood at 0.69 % of
+  its peak 5 us after its charge and 0.21 % 1 us later (scratch run of 9eceba5, schematic leaves,
+  extracted csa_core). An ideal CR-(RC)^2 with equal real poles gives 1.88 % on the same train.
+- Cause: a real-pole tail still falls by about 0.5 % of the peak between the 0.3 us baseline
+  window before the next charge and that charge's peak 1 us later, and the CSA's own slow rest
+  after 40 fC (its decay, 40 fC / Isat) falls the same way.
+- Fix: the (RC)^2 became two RC sections in multiple feedback around A2: R2 returns from v2 to m
+  (the first section's node) instead of to sum2. The pair then has Q above 0.5, whose small
+  undershoot (1.6 % at 3.5 us after the charge, AC and transient with ideal amplifiers) returns
+  through zero near 5 us and rises there while the CSA's rest falls. Sized on the transistors
+  (note 52): R1 5, Ra 6/5, Rb 1/2 and R2 5 units, Cm 6.0 pF, C2 0.865 pF, g2 = 25/6. rate_pileup
+  0.25 % at tt and 0.30 % at ss_hot, ENC at ff_hot 765.4 to 768.5 e, peaking after trim 1.005 us
+  at tt (scratch runs, schematic leaves, extracted csa_core).
+
+## 52. The multiple-feedback pair sized from its formula came out faster and sharper
+- Seen: the first cut, sized from the ideal formula for Q 0.61 and tau_d.w0 1.21 (Ra 5/3, R2 6
+  and R1 6 units, Cm 6.75 pF, C2 0.78 pF), undershot by 4.8 % at 3 us and made the burst 1.56 %
+  low at tt; the trim search put tt at code 1, and ss_hot at code 0 peaked at 1.14 us, outside
+  0.92..1.08 us (scratch rate and pulse runs).
+- Cause: each rtrim unit carries about 0.1 pF of switch capacitance. With R2 returned to m, R2's
+  and Ra's units load m and sum2's feedback path: the measured second-order terms were b1 5.66 and
+  b2 19.2 (unit.pF, squared for b2) against 6.47 and 15.8 from the formula (AC with ideal
+  amplifiers), so Q was near 0.77 and not 0.61. A longer R1 had moved the whole shape late, and
+  the trim, whose range spans the process, moved tt to its low end.
+- Fix: the sizes were chosen on the transistor circuit, four candidates a round on the rate
+  bench at tt and the pulse bench at ff_cold and ss_hot, for a flat tail at 5 to 6 us, the 20 fC
+  peak centred between ss_hot and ff_cold, and tt at code 3: R1 back to 5 units, Ra 6/5 and R2 5
+  units, then Cm and C2: 22 runs from 0.22 to 3.19 % at tt; the six with R1 at 6 units put tt at
+  code 1 or 2, and the last twelve, with R1 at 5 units, gave 0.22 to 0.72 %.
+
+## 53. A 1.1 to 1.6 % tail 5 us after the peak at ff_hot
+- Seen: the pulse bench at ff_hot gave a tail 5 us after the peak of 1.24 % at 0 nA and 1.57 %
+  at 1 nA with the real-pole shaper (scratch run of 9eceba5), and 0.83 / 1.11 % with the
+  multiple-feedback shaper, against the undershoot row's 1 %. The earlier CI figure (0.00 %) came
+  from a circuit before the level shift. With Cd at 1 fF in place of 40 pF the same deck gave
+  0.17 % (schematic csa_core, scratch deck).
+- Cause: the CSA's input moves by vcsa / A(f), about 3.4e-4 of vcsa during its decay at ff_hot
+  (A about 3000 there, against 88 dB at DC), so Cd holds about Cd / (Cf A) = 6 % of the charge
+  for as long as vcsa decays. The pole-zero copies carry exactly five times Mf's current (the
+  scratch deck measured the ratio within 0.1 % over 6 us), so the stored charge returns into the
+  shaper as a slow rest with the CSA's decay, about 2 us at ff_hot, which is still there 6 us
+  after the charge.
+- Fix: Isat 1.4 times larger (MDSAT 10 fingers where 14 were, 8.2 nA at tt, 8.0 nA at ff_hot),
+  so the decay is over sooner: 0.39 / 0.56 % at ff_hot, 0.08 % at tt, 0.16 % at ss_hot, 0.07 %
+  at ff_cold (scratch pulse runs). The noise of Mf and its copies rises with the square root of
+  Isat: ENC 683.8 to 713.2 e at tt, 767.3 to 790.6 e at ss_hot, 768.5 to 792.6 e at ff_hot
+  (scratch noise runs), so the stretch row enc_stretch (700 e) is now missed at tt too. MDSAT
+  11 fingers (1.27 times) left 0.79 % at ff_hot and 1 nA in the scratch deck.
