@@ -8,9 +8,9 @@ T {rtrim: one trimmed rppd unit of the shaper, between a and b.
 R(code) = base + code x step, code = 4.t2 + 2.t1 + t0: base 96.4 kohm (with three closed switches)
 and step 8.3 kohm, so the seven equal steps span 96.4 to 154.1 kohm (tt). The span is the process
 spread of the peaking time at 27 C and no more, so the step is as small as three bits allow: at equal
-codes the slow process peaks 1.5 times later than the fast one, and the slow process trims to code 0
-(0.99 us at 27 C), the fast one to code 7 (1.00 us), tt to code 3 (0.97 us) in steps of 6 %: after trim
-0.97 to 1.02 us at the five corners (trim bench, schematic). A bit at 1 opens its transmission gate
+codes the slow process peaks 1.5 times later than the fast one; with the multiple-feedback shaper
+(design notes 51, 52) the slow process trims to code 0, the fast one to code 6 and tt to code 3, in
+steps of 6 %: after trim 0.97 to 1.05 us at the five corners (trim bench, schematic leaves). A bit at 1 opens its transmission gate
 and puts its segment in series. The segments and switches sit at end b, which the shaper always
 connects towards a summing node (fixed voltage), so the switches carry little swing.} -600 -1100 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -900 0 0 {name=p1 lab=a}

@@ -19,7 +19,7 @@ PARAMS = {
     "mp_i_a": "the Mp copies' DC current, all copies",
     "isat_a": "Mf's saturation current, its forward current at the working point",
     "tau1_s": "A1's time constant, R1 C1",
-    "tau23_s": "the sum of the T's and A2's time constants, tau2 + tau3",
+    "tau23_s": "the sum of the second stage's time constants, tau2 + tau3",
     "tau2tau3_s2": "their product, tau2 tau3 (a pair of complex poles where A2's delay makes one)",
     "gm1_s": "M1's transconductance",
     "m1_white_a2_hz": "M1's white drain-current noise density",
@@ -92,8 +92,8 @@ def csa(s, p):
 
 
 def shaper(s, p):
-    """The shaper's shape per current into sum1: A1's pole, then the passive T and A2, whose
-    poles -1/tau2 and -1/tau3 are those of 1 + s (tau2 + tau3) + s^2 tau2 tau3 (gain left out)."""
+    """The shaper's shape per current into sum1: A1's pole, then A2's two RC sections in multiple
+    feedback, whose poles -1/tau2 and -1/tau3 are those of 1 + s (tau2 + tau3) + s^2 tau2 tau3 (gain left out)."""
     return 1.0 / ((1 + s * p["tau1_s"]) * (1 + s * p["tau23_s"] + s * s * p["tau2tau3_s2"]))
 
 

@@ -674,8 +674,8 @@ output.
                +--------------------------------------------------------------+
                                           | sum1
                +------------------------- shaper -----------------------------+
- t0 t1 t2 -----+  A1 with R1 || C1 (CR)  ->  Ra, Cm, Rb (RC)                  |
-               |  -> A2 with R2 || C2 (RC)   rtrim units: rppd, 3-bit trim    +-- v2
+ t0 t1 t2 -----+  A1 with R1 || C1 (CR)  ->  Ra, Cm; Rb, C2 around A2, R2     |
+               |  back to m: (RC)^2 in multiple feedback; rtrim, 3-bit trim   +-- v2
                +--------------------------------------------------------------+
                                           |
                           sf_buf (NMOS follower) ---------------------------------- out, 2 pF

@@ -18,8 +18,8 @@ A Python noise model checks the transistors' ENC (doc/model.md) and makes spectr
  test step -> 1 pF --+--> in -+- M1 (PMOS 2000/0.5, weak inversion, 1 mA) folded into  sum1 (A1's virtual ground)
                               |  a degenerated NMOS sink (150 mV rppd), a booster-     |  A1 + R1 (rtrim) || C1 (4 units)
                               |  regulated cascode, a PMOS cascode load -> vcsa        |  = CR
-                              +- Cf 200 fF MIM on vcsa; Mf weak-inversion NMOS from    |  passive T: Ra, Cm, Rb = RC
-                              |  vx = vcsa + Vsh (the level shift RSH, its current     |  A2 + R2 (rtrim) || C2 = RC
+                              +- Cf 200 fF MIM on vcsa; Mf weak-inversion NMOS from    |  Ra, Cm and Rb, C2 around A2 with
+                              |  vx = vcsa + Vsh (the level shift RSH, its current     |  R2 back to m = (RC)^2 (multiple feedback)
                               |  from vin_rep), so vcsa idles at vin - Vsh             |
                               |  replica CSA in unity feedback -> vin_rep, 4 x Mf -> vgf
                               +- Cp = 5 x Cf from vcsa and Mp = 5 x Mf from vx into sum1 ---> v2 -> sf_buf (NMOS follower) -> out, 2 pF
@@ -30,8 +30,8 @@ A Python noise model checks the transistors' ENC (doc/model.md) and makes spectr
 | cell | file | what it is |
 |---|---|---|
 | csa_core | cells/csa_core.sch, layout/csa_core.tcl | A0 with its booster, Cf, Mf, the level shift, the replica CSA with its own booster, Cp, Mp |
-| sh_amp | cells/sh_amp.sch | the shaper's folded cascode with a PMOS pair (A1 and A2) |
-| rtrim | cells/rtrim.sch | one trimmed rppd unit: 91.8 to 146.7 kohm in seven equal steps |
+| sh_amp | cells/sh_amp.sch | the shaper's amplifier (A1 and A2): two stages, an NMOS input pair and a Miller capacitor |
+| rtrim | cells/rtrim.sch | one trimmed rppd unit: 96.4 to 154.1 kohm (tt) in seven equal steps |
 | bias | cells/bias.sch | constant-gm core with start-up and every bias line |
 | sf_buf | cells/sf_buf.sch | the output follower |
 | shaper | cells/shaper.spice | A1, A2, the rtrim units and the MIM capacitors (hand-written SPICE) |

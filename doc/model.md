@@ -15,7 +15,8 @@ sum1 receives
     N(s) = (s Cp + gp) / (s Cf + gf)
 
 which is N at every frequency when gp = N gf, and keeps the CSA's own decay (tau_f = Cf/gf) where
-the copies do not match. A1 with R1 || C1 makes the CR stage, the passive T and A2 the two RC stages:
+the copies do not match. A1 with R1 || C1 makes the CR stage, and A2 with its two RC sections in multiple feedback the
+second-order stage:
 
     S(s) = 1 / ((1 + s tau1) (1 + s (tau2 + tau3) + s^2 tau2 tau3))
 
@@ -73,9 +74,9 @@ signoff/channel.toml model --corner tt --samples 0`, extracted csa_core, other b
 | a1, a2, shaper_r, bias, follower spectra | output-noise spectra grouped by block | model_shaper | |
 | temp_k, ileak_a | the corner's temperature, the leakage of the noise bench | header, benches/noise.py | |
 
-The poles of the T and A2 come out as a complex pair at every corner (tau2 + tau3 is slightly less
-than 2 sqrt(tau2 tau3)), so the model keeps their sum and product rather than two real time
-constants.
+The second stage's poles are a complex pair at every corner (tau2 + tau3 is less than
+2 sqrt(tau2 tau3); with multiple feedback by design, design note 51), so the model keeps their
+sum and product rather than two real time constants.
 
 ## Figures against the transistors
 
