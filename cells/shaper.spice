@@ -1,18 +1,19 @@
 * The CR: A1 with R1 (5 rtrim units) || C1 (4 units of Cf); the pole-zero copies bring the charge
 * into sum1 with g1 = N.Cf/C1 = 1.25, so v1 = vref1 - (g1.Q/Cf).exp(-t/tau_d), tau_d = R1.C1 =
 * 4.0 unit.pF. v1's dip at 40 fC (0.25 V) leaves A1's output sink about 0.2 V at ss_cold.
-* The (RC)^2: two RC sections around A2 in multiple feedback. Ra (6/5 unit) and Cm (6.0 pF) to
+* The (RC)^2: two RC sections around A2 in multiple feedback. Ra (6/5 unit) and Cm (5.8 pF) to
 * ground make the first, Rb (1/2 unit) into sum2 with C2 (0.865 pF) from sum2 to v2 the second,
 * and R2 (5 units) returns from v2 to m, between them:
 *   v2/v1 = -(R2/Ra) / (1 + s C2 (R2 + Rb + R2 Rb/Ra) + s^2 Cm C2 R2 Rb).
 * Returning R2 to m (rather than to sum2, which made two real poles) lets the two sections set a
-* pair with Q above 0.5: with the rtrim units' switch capacitance it measures tau0 = 4.0 unit.pF
-* and Q 0.66 (AC with ideal amplifiers at code 3), tau_d.w0 = 1.0. Two real poles left a slow
+* pair with Q above 0.5: with the rtrim units' switch capacitance it measures tau0 = 3.95 unit.pF
+* and Q 0.655 (AC with ideal amplifiers at code 3), tau_d.w0 = 1.01. Two real poles left a slow
 * tail that, with the CSA's own after a 40 fC charge, made the rate bench's burst 1.9 % low at
-* tt; this pair undershoots by 1.6 % at 3.5 us and returns through zero near 5 us, where the
-* burst's next charge comes (rate bench 0.26 % at tt; design note 51).
+* tt; this pair undershoots by 1.3 % at 3.5 us and returns through zero near 5 us, where the
+* burst's next charge comes (rate bench 0.39 % at tt; design notes 51 to 53).
 * g2 = R2/Ra = 25/6 = 4.17, a ratio of identical units, centres the 20 fC peak between ss_hot
-* (135 mV) and ff_cold (172 mV) after trim; C2 and Cm put the tt process at code 3.
+* (135 mV) and ff_cold (172 mV) after trim; C2 and Cm put the tt process at code 3, and Cm
+* 5.8 pF rather than 6.0 pF keeps the burst at ss_cold 0.82 % high rather than 0.96 % (note 53).
 * Every rtrim unit has its switched end (b) towards the summing node (sum1, m, sum2) or m, where
 * the voltage is fixed or filtered, and all of them share the static trim code t2 t1 t0, so every
 * time constant follows the trim together.
@@ -41,9 +42,9 @@ xrac ra1 m t0 t1 t2 vdd vss rtrim
 xrad ra1 m t0 t1 t2 vdd vss rtrim
 xrae ra1 m t0 t1 t2 vdd vss rtrim
 xraf ra1 m t0 t1 t2 vdd vss rtrim
-* Cm: two 3.0 pF plates (44.68 um square: the 5 pF plate's area scaled by 0.6)
-xcma m vss cap_cmim w=44.68e-6 l=44.68e-6 m=1
-xcmb m vss cap_cmim w=44.68e-6 l=44.68e-6 m=1
+* Cm: two 2.9 pF plates (43.93 um square: the 5 pF plate's area scaled by 0.58)
+xcma m vss cap_cmim w=43.93e-6 l=43.93e-6 m=1
+xcmb m vss cap_cmim w=43.93e-6 l=43.93e-6 m=1
 * Rb: two units in parallel (1/2 unit), switched ends on sum2
 xrba m sum2 t0 t1 t2 vdd vss rtrim
 xrbb m sum2 t0 t1 t2 vdd vss rtrim

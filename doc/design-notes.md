@@ -278,6 +278,9 @@ What is left at ff_hot: M1 785 e (bound by Vsg1 >= 0.48 V there, note 22), the s
 by its 150 mV drop), Mf and its copies 370 e (Isat kept for the rate). MN1 at 800/2 um with its
 replica at the same L gave 1044 e at ff_hot in a scratch run (sink 414 to 371 e): not enough alone,
 and not applied.
+4. The level shift in Mf's path and M1 2000/0.5 um in weak inversion, with the small levers after
+   them (notes 39 to 50): met at every corner since, 628 to 765 e in the scratch runs of 9eceba5;
+   the final figures are the README's.
 
 csa_a0 (project row, at least 80 dB at idle; stab bench, extracted csa_core, scratch copies of the bias):
 1. MN2 240/1, MP2 160/1 and the booster at 78 uA took ss_hot from 55.9 to 79.4 dB; MP2 240/1
@@ -290,6 +293,8 @@ csa_a0 (project row, at least 80 dB at idle; stab bench, extracted csa_core, scr
 Best figure 79.82 dB at ss_hot (attempt 2). A0 at ss_hot is held by the NMOS side (MN2 near 126 mV)
 and the PMOS side (MP1 near its knee) at once, with 0.36 V between vcsa's idle level and vdd for
 MP1 and MP2 together: moving either bias line trades one against the other.
+4. The level shift (note 39), which moves vcsa's idle level to where both sides have room: met at
+   every corner since (83.5 to 92.4 dB in the scratch stab runs of 9eceba5).
 
 csa_a0_swing (project row, at least 80 dB at the 40 fC peak; same runs):
 1. RDPC 25 % shorter (pc 40 mV up, for MP2's room at ff_hot): ff_hot 54.8 to 55.73 dB, ss_hot
@@ -298,6 +303,8 @@ csa_a0_swing (project row, at least 80 dB at the 40 fC peak; same runs):
 3. A vbpc that follows vin (pc = vin + Vsg of a PMOS follower), worked by hand from the follower's
    Vsg in a scratch op at three corners and three temperatures (0.28 to 0.48 V for 2.6 uA in
    20/1 to 4/1 um): it leaves MP1 0.11 V at ss_hot or MP2 0.06 V at ff_hot, so it was not built.
+4. The level shift (note 39): met at every corner since (82.7 to 93.9 dB in the scratch stab runs
+   of 9eceba5).
 The room above vcsa at the 40 fC peak is Vsg1 - 0.22 V for MP1 and MP2 together, 0.27 V at ff_hot
 (Vsg1 0.487 V, bound there by M1's noise, note 22); the row is out of reach with this stack.
 
@@ -317,8 +324,21 @@ lone 167.6 mV while vcsa climbed from 644 to 828 mV. The CSA takes 40 fC / Isat,
 to clear the 40 fC charge, longer than the 5 us gap, so Mf and its pole-zero copies are still
 saturated when the next charge comes: the rest of the shift is the CSA's, not the shaper's tail.
 Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise that it carries
-(attempt 1). The row stays open with its best figure, 1.06 to 1.54 % (CI run of a1bbc7a; 1.06 to
+(attempt 1). After these three the row stood at 1.06 to 1.54 % (CI run of a1bbc7a; 1.06 to
 1.63 % in the CI run of 604e0ae).
+After the level shift and the weak-inversion M1 (notes 39 to 50) the rate bench gave 1.87 % at tt
+and 5.12 % at ff_hot (scratch runs of 9eceba5):
+4. The (RC)^2 in multiple feedback around A2 (notes 51, 52): tt 1.87 to 0.25 %, ss_hot 0.30 %,
+   ss_cold 0.70 %, ff_cold 0.77 %, ff_hot 5.12 to 2.66 % (scratch runs). Applied.
+5. Isat 1.4 times larger (note 53, for the undershoot row at ff_hot): ff_hot 2.66 % unchanged
+   (scratch run). Applied, then replaced by attempt 6.
+6. Isat twice as large (note 53): ff_hot 2.66 to 1.74 % (scratch run). Applied.
+What is left is ff_hot's: the lone 40 fC pulse stands at 1.21 % of its peak 5 us after its charge
+there and the lone 20 fC one at 0.26 %, so the large charge's excess decides. The CSA's gain at
+its decay's frequencies is about 3000 at ff_hot, so Cd holds about 6 % of the charge while vcsa
+decays (note 53), and a 40 fC charge keeps Mf saturated for longer; a larger Isat shortens both
+at about 25 e of ENC a step at ff_hot, and the row isat (at most 15 nA) stops it near 1.3 times
+more. The row stays open at ff_hot with its best figure (README, results).
 
 ## 29. The final CI run: DC solutions still missing at ss_cold
 - Seen: the final CI run (`bash .ci/run` in a fresh clone, 44 min 50 s) ended SIGNOFF FAIL: the
@@ -548,7 +568,8 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
   (the first section's node) instead of to sum2. The pair then has Q above 0.5, whose small
   undershoot (1.6 % at 3.5 us after the charge, AC and transient with ideal amplifiers) returns
   through zero near 5 us and rises there while the CSA's rest falls. Sized on the transistors
-  (note 52): R1 5, Ra 6/5, Rb 1/2 and R2 5 units, Cm 6.0 pF, C2 0.865 pF, g2 = 25/6. rate_pileup
+  (note 52): R1 5, Ra 6/5, Rb 1/2 and R2 5 units, Cm 6.0 pF (5.8 pF after note 53), C2 0.865 pF,
+  g2 = 25/6. rate_pileup
   0.25 % at tt and 0.30 % at ss_hot, ENC at ff_hot 765.4 to 768.5 e, peaking after trim 1.005 us
   at tt (scratch runs, schematic leaves, extracted csa_core).
 
@@ -580,9 +601,17 @@ Isat itself is bound by the row isat (at most 15 nA) and by the parallel noise t
   scratch deck measured the ratio within 0.1 % over 6 us), so the stored charge returns into the
   shaper as a slow rest with the CSA's decay, about 2 us at ff_hot, which is still there 6 us
   after the charge.
-- Fix: Isat 1.4 times larger (MDSAT 10 fingers where 14 were, 8.2 nA at tt, 8.0 nA at ff_hot),
-  so the decay is over sooner: 0.39 / 0.56 % at ff_hot, 0.08 % at tt, 0.16 % at ss_hot, 0.07 %
-  at ff_cold (scratch pulse runs). The noise of Mf and its copies rises with the square root of
-  Isat: ENC 683.8 to 713.2 e at tt, 767.3 to 790.6 e at ss_hot, 768.5 to 792.6 e at ff_hot
-  (scratch noise runs), so the stretch row enc_stretch (700 e) is now missed at tt too. MDSAT
-  11 fingers (1.27 times) left 0.79 % at ff_hot and 1 nA in the scratch deck.
+- Fix: Isat about twice as large (MDSAT 7 fingers where 14 were), so the decay is over sooner.
+  First 1.4 times (10 fingers, 8.2 nA at tt, 8.0 nA at ff_hot): 0.39 / 0.56 % at ff_hot, 0.08 %
+  at tt, 0.16 % at ss_hot, 0.07 % at ff_cold, but the rate burst at ff_hot was still 2.66 % low
+  (5.12 % with the real-pole shaper and 14 fingers); then 7 fingers: 0.14 / 0.19 % at ff_hot and
+  the burst 1.74 % (scratch pulse and rate runs). The noise of Mf and its copies rises with the
+  square root of Isat: ENC at ff_hot 768.5 e (14 fingers), 792.6 e (10) and 817.6 e (7), at tt
+  683.8 e and 713.2 e with 14 and 10 fingers (scratch noise runs), so the stretch row enc_stretch
+  (700 e) is now missed at tt too. MDSAT 11 fingers (1.27 times) left 0.79 % at ff_hot and 1 nA
+  in the scratch deck.
+- Then: with Isat twice as large the rate burst at ss_cold came out 0.96 % high (every burst
+  pulse high, 0.5 % even 20 us after the 40 fC charge, so partly the CSA's gain at the burst's
+  higher vcsa and not a tail). Cm from 6.0 to 5.8 pF, the best of four candidates (C2 0.865 to
+  0.90 pF, Cm 5.8 to 6.0 pF: ss_cold 0.82 to 1.15 %, ff_hot 1.67 to 1.80 %): tt 0.39 %, ss_cold
+  0.82 %, ff_hot 1.80 %, ss_hot's 20 fC peak 134.9 mV (scratch rate and pulse runs).
