@@ -21,7 +21,7 @@ are schematic.
    * - DR1
      - 20 fC gave about 75 mV and 3.75 mV/fC: the CR-(RC)^2 peak factor is 0.271 and the follower 0.8
      - blocking
-     - g1.g2 near 6.4: g1 = N.Cf/C1 = 1.25 (five Cp units against four C1 units), g2 = R2/(Ra+Rb) = 5.1, both ratios of identical units
+     - g1.g2 = 5.2, with the second stage's complex pair peaking higher than two real poles: g1 = N.Cf/C1 = 1.25 (five Cp units against four C1 units), g2 = R2/Ra = 25/6 (the second stage in multiple feedback, design note 51), both ratios of identical units
      - pulse (function, function_tt) and linearity (gain) at five corners, final run
    * - DR2
      - Mp's drain on the CR node made INL 1 to 3 %
@@ -126,7 +126,7 @@ are schematic.
    * - DR22
      - a smaller Isat saturates Mf at ss_cold under rate
      - major
-     - Isat kept near 8 nA at tt
+     - Isat about 11 nA at every corner (twice the first level, design note 53)
      - rate bench (rate_pileup) at five corners
    * - DR23
      - a larger M1 raises the gate current's shot noise
@@ -141,7 +141,7 @@ are schematic.
    * - R2-1
      - 1e5 counts/s: Mf must carry leakage, gate and signal current or vcsa climbs
      - major
-     - Isat 5.1 to 9.9 nA over the corners (the project's row isat, 5 to 15 nA); the project's row rate_pileup on a burst, 1.06 to 1.54 % and open: the CSA takes 40 fC / Isat, longer than the 5 us gap, to clear a 40 fC charge, and an ideal CR-(RC)^2 with real poles gives 1.88 % on this train (doc/design-notes.md, attempts on rate_pileup; tools/pileup_ideal.py)
+     - Isat about 11 nA over the corners (the project's row isat, 5 to 15 nA); the project's row rate_pileup on a burst: the second stage in multiple feedback (design notes 51, 52) and twice the Isat (note 53) meet it at four corners, and ff_hot stays open (signoff/pending): there the CSA's gain at its decay leaves part of the charge on Cd, and a 40 fC charge's rest decides (doc/design-notes.md, attempts on rate_pileup; tools/pileup_ideal.py for the ideal shapes)
      - rate and model benches at five corners, final run
    * - R3-1
      - the trim register drives 19 rtrim gates per bit (0.19 pF); a loose estimate of 0.45 pF picked a larger buffer, and a t0..t2 edge must not move the shaper while a code is shifted in
@@ -166,12 +166,12 @@ are schematic.
    * - DR26
      - M1's gate current above the leakage makes Mf's net current run from in to vcsa, so Mf's noise is 2q(2 Isat + abs(I)) and Isat's size is no lever
      - major
-     - Isat's spread over the corners flattened instead of its size; the dc bench prints M1's gate current and Mf's net current with its sign
+     - Isat's spread over the corners flattened; its size later doubled for the tail at ff_hot at about 50 e (design note 53); the dc bench prints M1's gate current and Mf's net current with its sign
      - dc bench at five corners (m1_gate_na, mf_net_na); tests/test_model.py (Mf term for both signs of the net current)
    * - DR27
      - a lower Rb alone moves its noise into A2, and a lower T lowers A1's loop gain
      - major
-     - the whole T from whole rtrim units, A1's current for its loop gain
+     - every shaper resistor from whole rtrim units (the T, then the multiple-feedback stage of design note 51), A1's current for its loop gain
      - noise bench at ff_hot; trim bench (peaking after trim) at five corners; stab bench (shaper1_pm)
    * - DR28
      - a vbn filter slow enough for its noise settles in tens of ms at ss_cold, and MN1's gate current flows through it

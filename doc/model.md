@@ -85,8 +85,11 @@ extracted, the other blocks schematic. The transistors' figures are the noise be
 Cd 40 pF and 1 nA (`run_case`) in the same run, grouped by block as the noise bench groups them. The
 trim code is searched at 27 C as the noise bench does, and both use it. Each cell is model /
 transistors in e rms. Run: the CI run of commit 604e0ae (csa_core extracted, the other blocks
-schematic). The CI runs of a1bbc7a and 080170d give the same figures except the transistors' total
-at ss_hot, 1040.7 e, and its enc_err_pct, 0.46 %.
+schematic), an earlier circuit: before the level shift, the weak-inversion M1, the
+multiple-feedback shaper and the larger Isat (design notes 39 to 53). The table shows how the
+model's terms map onto the transistors' groups; it was not regenerated for the present circuit.
+For that, the model bench prints every term of both (model_*_e, transistor_*_e) in its run
+folder's command.log, and the README's results list model_enc at five corners from the final run.
 
 | source | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
