@@ -46,81 +46,62 @@ doc/m1-characterisation.md; the crossings of supply, temperature and passives: d
 
 ## Results
 
-All figures come from the CI run of commit a1bbc7a (`bash .ci/run` in a clean clone, empty HOME,
-2024 s on 8 cores), with csa_core's extracted netlist
-(Magic, capacitance only) and the other blocks' schematics; the model rows are the Python model
-against those transistors, the logic rows RTL and gate level in Icarus and the routed OpenROAD
-block. Both configurations end SIGNOFF OPEN: everything that fails is in `signoff/pending`.
-"tt" is 1.2 V, 27 C; ss_cold 1.08 V, -20 C; ss_hot 1.08 V, 85 C; ff_cold 1.32 V, -20 C; ff_hot
-1.32 V, 85 C.
+All figures come from one `make test` run (the README's test command: set-up, netlists, unit
+tests, layout rules and `signoff run` on both configurations) of commit bb6fcf8 in the working
+folder, 21 min 6 s on 8 cores, with csa_core's extracted netlist (Magic, capacitance only) and the
+other blocks' schematics; the model rows are the Python model against those transistors, the logic
+rows RTL and gate level in Icarus and the routed OpenROAD block. Both configurations end SIGNOFF
+OPEN: everything that fails is in `signoff/pending`. Commits after bb6fcf8 change documentation
+and `signoff/pending` only. "tt" is 1.2 V, 27 C; ss_cold 1.08 V, -20 C; ss_hot 1.08 V, 85 C;
+ff_cold 1.32 V, -20 C; ff_hot 1.32 V, 85 C.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
-| function (20 fC peak), function_tt | 120..180 mV | 150.3 | 137.6 | 123.9 | 175.2 | 163.0 | met |
-| gain | 6..9 mV/fC | 7.55 | 7.04 | 6.27 | 8.78 | 8.02 | met |
-| enc (Cd 40 pF, 1 nA) | <= 1000 e | 926.7 | 818.4 | 1040.7 | 843.8 | 1049.1 | pending (ss_hot, ff_hot) |
-| peaking after trim | 0.92..1.08 us | 1.015 | 1.015 | 1.054 | 0.945 | 0.998 | met |
-| inl (2..40 fC, 1 nA) | <= 1 % FS | 0.10 | 0.34 | 0.22 | 0.06 | 0.70 | met |
-| undershoot, worst of 0 and 1 nA | <= 1 % | 0.06 | 0.14 | 0.24 | 0.03 | 0.00 | met |
-| csa_pm, lowest of Cd 0, 10, 40 pF | >= 45 deg | 72.8 | 71.2 | 76.4 | 73.3 | 75.5 | met |
-| shaper1_pm, shaper2_pm | >= 45 deg | 80.6, 72.9 | 76.9, 69.0 | 86.7, 78.7 | 75.4, 68.1 | 85.5, 77.5 | met |
-| startup (iref 200 us after a 1 us and a 1 ms ramp) | >= 2.5 uA | 5.04 | 3.63 | 5.36 | 4.88 | 7.13 | met |
-| power | <= 3.4 mW | 1.81 | - | - | - | - | met |
-| mc_gain, mc_lin40, mc_baseline (30 samples) | 6..9 mV/fC, 1.5 %, 15 mV sigma | - | 30 of 30: 6.89..7.30, 0.29, 4.8 | 30 of 30: 6.15..6.45, 0.27, 5.0 | - | - | met |
-| enc_nodegen (project: degeneration shorted) | recorded | 1230.7 | 1110.5 | 1339.4 | 1154.2 | 1355.2 | met |
-| csa_a0 (project: A0 at idle) | >= 80 dB | 85.5 | 87.4 | 79.4 | 88.6 | 82.3 | pending (ss_hot) |
-| csa_a0_swing (project: A0 at the 40 fC peak) | >= 80 dB | 80.9 | 87.1 | 76.2 | 81.9 | 54.8 | pending (ss_hot, ff_hot) |
-| rate_pileup (project, review case R2-1) | <= 1 % | 1.43 | 1.06 | 1.54 | 1.24 | 1.44 | pending |
-| enc_stretch, enc_slope (stretch) | 700 e, 15 e/pF | 926.7, 13.1 | 818.4, 11.3 | 1040.7, 15.1 | 843.8, 11.5 | 1049.1, 14.9 | printed |
+| function (20 fC peak), function_tt | 120..180 mV | 152.6 | 135.7 | 134.9 | 172.5 | 162.4 | met |
+| gain | 6..9 mV/fC | 7.59 | 6.84 | 6.75 | 8.48 | 7.93 | met |
+| enc (Cd 40 pF, 1 nA) | <= 1000 e | 746.6 | 696.9 | 817.6 | 693.6 | 816.9 | met |
+| peaking after trim | 0.92..1.08 us | 0.999 | 1.038 | 1.010 | 0.968 | 1.000 | met |
+| inl (2..40 fC, 1 nA) | <= 1 % FS | 0.13 | 0.12 | 0.04 | 0.41 | 0.50 | met |
+| undershoot, worst of 0 and 1 nA | <= 1 % | 0.05 | 0.07 | 0.08 | 0.07 | 0.17 | met |
+| csa_pm, lowest of Cd 0, 10, 40 pF | >= 45 deg | 66.9 | 66.3 | 73.4 | 65.9 | 68.3 | met |
+| shaper1_pm, shaper2_pm | >= 45 deg | 81.2, 65.9 | 86.1, 69.5 | 83.5, 70.3 | 77.5, 60.7 | 77.8, 63.0 | met |
+| startup (iref 200 us after a 1 us and a 1 ms ramp) | >= 2.5 uA | 5.02 | 3.66 | 5.37 | 4.83 | 7.05 | met |
+| power | <= 3.4 mW | 1.86 | - | - | - | - | met |
+| mc_gain, mc_lin40, mc_baseline (30 samples) | 6..9 mV/fC, 1.5 %, 15 mV sigma | - | 30 of 30: 6.66..6.98, 0.48, 5.5 | 30 of 30: 6.62..6.84, 0.20, 4.9 | - | - | met |
+| enc_nodegen (project: degeneration shorted) | recorded | 836.1 | 781.2 | 914.2 | 776.2 | 909.0 | met |
+| csa_a0 (project: A0 at idle) | >= 80 dB | 90.2 | 92.2 | 83.6 | 92.4 | 87.9 | met |
+| csa_a0_swing (project: A0 at the 40 fC peak) | >= 80 dB | 90.7 | 92.5 | 82.6 | 93.8 | 87.7 | met |
+| rate_pileup (project, review case R2-1) | <= 1 % | 0.39 | 0.82 | 0.31 | 0.24 | 1.80 | pending (ff_hot) |
+| enc_stretch, enc_slope (stretch) | 700 e, 15 e/pF | 746.6, 7.2 | 696.9, 6.1 | 817.6, 9.0 | 693.6, 6.0 | 816.9, 8.9 | printed |
 | csa_core: drc, lvs (signoff/csa_core.toml) | 0, match | - | - | - | - | - | met |
-| csa_pm in signoff/csa_core.toml | >= 45 deg | - | - | - | - | - | pending: its bench needs the undrawn leaves |
-| model_enc (model against transistors) | <= 15 % | 0.59 | 1.64 | 0.46 | 2.06 | 0.42 | met |
-| isat (project: Mf saturation current) | 5..15 nA | 6.37 | 5.11 | 6.51 | 6.77 | 9.86 | met |
+| csa_pm in signoff/csa_core.toml | >= 45 deg | - | - | - | - | - | pending: its bench needs the undrawn leaves (65.9 deg or more) |
+| model_enc (model against transistors) | <= 15 % | 0.85 | 0.91 | 0.06 | 2.37 | 4.45 | met |
+| isat (project: Mf saturation current) | 5..15 nA | 11.27 | 11.18 | 10.85 | 11.53 | 10.88 | met |
 | logic_bench, logic_reset (trim register) | 0, 0 | 0, 0 | - | - | - | - | met |
 | flow_setup, flow_hold, flow_drc (slow and fast, 5 % derate) | >= 0, >= 0, 0 | 4.885 ns, 0.132 ns, 0 | - | - | - | - | met |
 
-Other figures: the channel takes 1.51 mA at tt; the startup bench's settling to 1 % of the output
-baseline and the sink's degeneration drop is 2.8 ms at tt and 4.3 ms at ss_cold after a 1 us ramp;
-the untrimmed peaking time (code 4) is 1.015 us at tt, 1.213 us at ss_cold, 1.261 us at ss_hot,
-0.811 us at ff_cold, 0.861 us at ff_hot. csa_core's layout is 182.4 x 205.5 um (37409 um2) with
-1654 fF of extracted wiring; `make rules` finds LU.b's worst at 10.7 um (limit 20) and no wide-metal
-space below its rule. The list of what is open, with reasons, is `signoff/pending`, which CI prints. The faults check
-passed all four planted faults (c1_unit_short on function, mfr_one_copy on isat, logic_shift_order
-on logic_bench, layout_cf_plate on lvs). CI took 2024 s, over its 30-minute aim (design note 38):
-the channel's spec check took 1580 s, its faults 214 s and csa_core's configuration 221 s. The
-benches now start each run from one DC solution, and the startup deck steps at 2 us; the run of
-e4d6013 before the second of these changes took 1922 s, and the same linearity runs took about
-28 % longer in this run than in that one with no change to their path, which points to the
-machine's speed varying between the two. The 60 mismatch runs (6921 s of the 12230 s that the spec's runs took
-together) and the operating point that each of the stab deck's nine analyses solves anew, in each of its
-35 runs, are what is left.
-Against the CI run of 604e0ae, ss_hot's figures moved a little after this change: the 20 fC peak 124.1 to 123.9 mV, ENC 1039.4 to 1040.7 e, the undershoot 0.37 to
-0.24 %, rate_pileup 1.63 to 1.54 % and model_enc 0.59 to 0.46 %, and the mismatch runs' baseline sigma
-went from 4.75 to 4.77 mV at ss_cold and from 5.08 to 5.03 mV at ss_hot; the other corners'
-figures are the same to the digits shown.
+Other figures: the channel takes 1548 uA at tt (1.86 mW), of which the CSA's degenerated sink
+takes 1067 uA; the startup bench's settling to 1 % of the output baseline and the sink's
+degeneration drop is 2.8 ms at tt and 4.6 ms at ss_cold after a 1 us ramp (4.7 ms after a 1 ms
+ramp); the untrimmed peaking time (code 4) is 1.070 us at tt, 1.311 us at ss_cold, 1.309 us at
+ss_hot, 0.871 us at ff_cold and 0.899 us at ff_hot, and the code chosen at 27 C is 3 for tt, 0 for
+ss and 6 for ff. csa_core's layout is 184.6 x 227.3 um (41961 um2); `make rules` finds LU.b's
+worst at 10.7 um (limit 20) and no wide-metal space below its rule. The faults check passed all
+four planted faults (c1_unit_short on function, mfr_one_copy on isat, logic_shift_order on
+logic_bench, layout_cf_plate on lvs). The channel's spec check took 1046 s, its faults 167 s.
 
-The last CI run was of commit 080170d. It differs from a1bbc7a only in documentation (this README,
-the datasheet and its curves, the design notes, the review table, one docstring) and in
-`signoff/pending`, which gained the line ci_time, with new figures in two reasons. It was run the same way and took 1492 s: the channel's spec check took 1155 s,
-its faults 169 s and csa_core 159 s. It exited 0 with SIGNOFF OPEN on both configurations. Every
-figure in both reports equals the run of a1bbc7a's, and every bench printed the same output except
-the flow's own run time. The same code took 2024 s and 1492 s, so the 30-minute aim is met only
-when the machine is as fast as it was in the second run. The row ci_time stays in
-`signoff/pending`.
+What changed the figures since the previous results (the CI run of a1bbc7a): the level shift in
+Mf's path with M1 2000/0.5 um in weak inversion (design notes 39 to 50) met ENC, csa_a0 and
+csa_a0_swing at every corner; the shaper's second stage in multiple feedback (notes 51, 52) and
+twice the Isat (note 53) took rate_pileup at tt from 1.87 to 0.39 % and ff_hot's from 5.12 to
+1.80 %, and the tail at ff_hot 5 us after the peak from 1.57 to 0.17 % (the first figures are
+scratch runs of 9eceba5), for 50 to 65 e of ENC (683.8 to 746.6 e at tt, 765.4 to 816.9 e at
+ff_hot).
+The ENC table by source is doc/noise-budget.md and the operating point doc/dc-levels.md, both from
+this run's tree; the crossings outside CI are doc/crossings.md (`make crossings` on bb6fcf8).
 
-`signoff run --release` was run once on each configuration, on commit a1bbc7a in the folder of that
-CI run, after it and alone on the machine. Both end SIGNOFF FAIL, which is not a sign-off:
-- signoff/channel.toml (exit 1): lock passed, faults passed 3 of 3 in 192 s, and spec passed 22 of
-  26 items in 1320 s. The four rows that block it are the ones that `signoff/pending` holds open:
-  enc (1049.1 e at ff_hot), rate_pileup (1.537 % at ss_hot), csa_a0 (79.43 dB at ss_hot) and
-  csa_a0_swing (54.76 dB at ff_hot). Every figure in its report equals the CI run's, and every
-  command bench printed the same output except the flow's own run time (62 s against 68 s).
-- signoff/csa_core.toml (exit 1): lock, pex, lvs, drc and faults passed. spec passed 2 of 3 items;
-  csa_pm blocks it because sh_amp, rtrim, bias and sf_buf have no layout (it is met on their
-  schematics).
-
-The earlier release run on 604e0ae shared the machine with a CI run at low priority. Its pulse and
-noise runs at tt timed out after 30 minutes, so its verdict does not count.
+`signoff run --release` was not run on this circuit. With rate_pileup open at ff_hot and csa_pm
+open in csa_core.toml, it would end SIGNOFF FAIL, which is not a sign-off.
 
 ## Commands
 
