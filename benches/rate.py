@@ -14,6 +14,7 @@ from fantail.measure import (  # noqa: E402
 STEP = ("0 0 2u 0 2.005u -20m 10u -20m 10.005u -60m 30u -60m 30.005u -100m 35u -100m 35.005u -120m "
         "40u -120m 40.005u -140m 45u -140m 45.005u -160m 50u -160m 50.005u -180m")
 STEPS = np.array([2e-6, 10e-6, 30e-6, 35e-6, 40e-6, 45e-6, 50e-6])
+CHARGES_FC = (20, 40, 40, 20, 20, 20, 20)  # each step's charge: STEP's volts on the 1 pF test capacitor
 LONE = {20: 0, 40: 1}  # index of each lone pulse by its charge in fC
 BURST_20FC = [3, 4, 5, 6]  # indices of the burst's 20 fC pulses
 TAIL_AT = (5e-6, 6e-6)  # after the charge, where the burst's next pulses come

@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
-from benches.rate import BURST_20FC, STEPS  # noqa: E402
+from benches.rate import BURST_20FC, CHARGES_FC, STEPS  # noqa: E402
 from fantail import model  # noqa: E402
 from fantail.measure import Q_E, train_amplitudes  # noqa: E402
 
@@ -49,16 +49,15 @@ def record(data, rate, counts, seed):
                 area=area, mean_charge=float(np.mean(charges)))
 
 
-# the rate bench's burst: a lone 20 fC charge, 40 fC, then four of 20 fC 5 us apart
-BURST_FC = (20, 40, 20, 20, 20, 20)
+# the rate bench's train: a lone 20 fC charge, a lone 40 fC one, then 40 fC and four of 20 fC 5 us apart
 
 
 def rate_case(data):
     """The rate bench's figure on the model: the largest change of a 20 fC amplitude in the
     burst against the lone one, each measured against its own baseline as that bench does."""
     p = model.check_params(data["params"])
-    train = model.Train(STEPS, np.array(BURST_FC) * 1e-15, p, data["extras"]["vcsa_room_v"])
-    t = np.arange(0.0, 44e-6, 10e-9)
+    train = model.Train(STEPS, np.array(CHARGES_FC) * 1e-15, p, data["extras"]["vcsa_room_v"])
+    t = np.arange(0.0, STEPS[-1] + 4e-6, 10e-9)
     amp, _ = train_amplitudes(t, train.output(t), STEPS, window=3e-6)
     return max(abs(amp[i] / amp[0] - 1.0) * 100.0 for i in BURST_20FC)
 
@@ -144,14 +143,24 @@ def main(argv):
         print(f"| {corner} | " + " | ".join(f"{fig[n]:.2f}" for n in names) + " |", flush=True)
         if corner == "tt":
             plot_spectra(data, rec, os.path.join(ROOT, "doc", "spectra-tt.png"))
-            rows = []
+            rows, lost = [], []
             for rate in RATES:
-                rows.append((rate, figures(record(data, rate, SWEEP_COUNTS, SEED), rate)))
+                try:
+                    rows.append((rate, figures(record(data, rate, SWEEP_COUNTS, SEED), rate)))
+                except model.ModelError as exc:
+                    # a rate whose spectrum has no line left to fit is listed, not dropped silently
+                    lost.append((rate, str(exc)))
+            if not rows:
+                print("spectra tt: no rate of the sweep left a line", file=sys.stderr)
+                failed += 1
+                continue
             sweep = [n for n in names if n in rows[0][1]]
             print("\n| rate (1/s) | " + " | ".join(sweep) + " |")
             print("|---" * (len(sweep) + 1) + "|")
             for rate, f in rows:
                 print(f"| {rate:.0e} | " + " | ".join(f"{f[n]:.2f}" for n in sweep) + " |")
+            for rate, why in lost:
+                print(f"| {rate:.0e} | " + " | ".join("-" for _ in sweep) + f" |  (no figures: {why})")
             print()
             plot_rates(rows, os.path.join(ROOT, "doc", "pileup-tt.png"))
     return 1 if failed else 0

@@ -615,3 +615,13 @@ more. The row stays open at ff_hot with its best figure (README, results).
   higher vcsa and not a tail). Cm from 6.0 to 5.8 pF, the best of four candidates (C2 0.865 to
   0.90 pF, Cm 5.8 to 6.0 pF: ss_cold 0.82 to 1.15 %, ff_hot 1.67 to 1.80 %): tt 0.39 %, ss_cold
   0.82 %, ff_hot 1.80 %, ss_hot's 20 fC peak 134.9 mV (scratch rate and pulse runs).
+
+## 54. `make spectra` stopped at every corner
+- Seen: tools/spectra.py failed at all five corners with "a train needs as many charges as times"
+  (run on the model bench's runs of bb6fcf8), and, once past that, stopped at 10^6 counts/s with
+  "the line's half height lies outside the histogram".
+- Cause: the rate bench's train gained a lone 40 fC pulse (seven charges), while the script kept
+  its own six-charge list; and a rate whose spectrum had no line left raised out of the sweep.
+- Fix: the charge list lives beside the train's times in benches/rate.py (CHARGES_FC), with a test
+  that it matches the step source (tests/test_rate_train.py); the sweep lists a rate with no line
+  and its reason instead of stopping.

@@ -42,84 +42,82 @@ Each charge goes through `Train` (fantail/model.py) at the corner's parameters.
   is the slow tail that the rate bench shows.
 - A charge that would lift vcsa above its room counts only as far as it fits, and its pulse is
   counted as clipped. The room is v(pc) - v(vcsa) - 2 UT from the channel's working point, an
-  estimate of where MP2, in weak inversion, leaves saturation: 0.21 V at ff_hot, 0.29 to 0.40 V
-  at the other corners.
+  estimate of where MP2, in weak inversion, leaves saturation: 0.33 V at ss_hot, 0.41 to 0.57 V
+  at the other corners (the level shift, design note 39).
 - A pulse's height is the largest output within twice the peaking time after it, against the idle
   baseline, plus the corner's model ENC as a normal deviate. There is no baseline restorer, so the
   mean current of the train shifts the baseline through the copies and A1's R1.
 
 A pulse counts as piled up when another arrives within the resolving time before or after it.
-The resolving time is the time the shaped pulse stays above 1 % of its peak, which is 3.6 to 3.9 us.
+The resolving time is the time the shaped pulse stays above 1 % of its peak, which is 2.8 to 2.9 us
+with the multiple-feedback shaper (design note 51).
 
 ## Results at 10^5 counts/s
 
-Run: `make spectra` (the model bench at each corner, then `python3 tools/spectra.py build/spectra`).
-The line's position and FWHM are those of the 5.9 keV line. The shift compares the train with the
-same charges 1 ms apart. `rate_bench_pct` repeats the rate bench's burst (20 fC, then 40 fC and four
-of 20 fC 5 us apart) on the model and measures it as that bench does.
+Run: `python3 tools/spectra.py` on the model bench's runs at the five corners of the `make test` run
+of commit bb6fcf8 (the same runs that `make spectra` makes; this record took 2 min 31 s). The
+line's position and FWHM are those of the 5.9 keV line. The shift compares the train with the
+same charges 1 ms apart. `rate_bench_pct` repeats the rate bench's train (a lone 20 fC and a lone
+40 fC charge, then 40 fC and four of 20 fC 5 us apart) on the model and measures it as that bench
+does.
 
 | corner | resolving time (us) | piled up (%) | 1 - exp(-2 r T) (%) | line (fC) | line shift (%) | FWHM lone (%) | FWHM at 10^5/s (%) | clipped (%) | baseline shift (fC) | rate bench case (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.74 | 52.6 | 52.7 | 19.55 | +0.84 | 14.6 | 15.1 | 0.67 | 3.07 | 1.05 |
-| ss_cold | 3.62 | 51.5 | 51.5 | 19.88 | +0.57 | 14.6 | 15.1 | 0.20 | 3.00 | 0.08 |
-| ss_hot | 3.72 | 52.4 | 52.4 | 19.90 | +0.56 | 14.7 | 15.3 | 0.28 | 3.09 | 0.07 |
-| ff_cold | 3.89 | 54.1 | 54.1 | 18.68 | +1.38 | 14.3 | 15.4 | 2.21 | 3.03 | 2.82 |
-| ff_hot | 3.94 | 54.5 | 54.5 | 19.10 | +1.06 | 14.4 | 15.3 | 6.41 | 3.10 | 2.91 |
+| tt | 2.92 | 44.17 | 44.20 | 19.88 | +0.20 | 14.60 | 15.03 | 0.00 | 2.73 | 0.45 |
+| ss_cold | 2.91 | 44.06 | 44.11 | 19.88 | +0.16 | 14.60 | 15.04 | 0.00 | 2.76 | 0.63 |
+| ss_hot | 2.89 | 43.83 | 43.90 | 19.90 | +0.17 | 14.62 | 15.03 | 0.01 | 2.72 | 0.49 |
+| ff_cold | 2.78 | 42.55 | 42.70 | 19.85 | +0.17 | 14.53 | 14.98 | 0.00 | 2.62 | 0.21 |
+| ff_hot | 2.85 | 43.34 | 43.42 | 19.87 | +0.18 | 14.58 | 15.07 | 0.01 | 2.68 | 0.29 |
 
 ![Fe-55 spectrum at tt, lone and at 1e5 counts/s](spectra-tt.png)
 
-At 10^5 counts/s half of the pulses have a neighbour within the resolving time, yet the line moves
-by less than 1.4 % and widens from 14.6 to 15.1 % FWHM at tt: the mean gap is 10 us, and a neighbour
-more than a peaking time away adds only its tail. The copies' saturation tail accounts for 0.3 to
-0.4 points of the shift (a run of 2 10^4 counts with it left out gave 0.43 % at tt and 0.86 % at
-ff_hot against 0.72 % and 1.28 % with it); the rest is the linear tails. The baseline carries 3.1 fC on average (about
-23 mV at the output at tt), since the channel passes the train's mean current; most pulses see
-much less, because the tails fall within a few microseconds. The continuum above the line holds the
-pulses whose next charge came within two peaking times, which the height measurement then reads on
-top of its own tail.
+At 10^5 counts/s 44 % of the pulses have a neighbour within the resolving time, yet the line moves
+by 0.2 % and widens from 14.6 to 15.0 % FWHM: the mean gap is 10 us, and a neighbour more than a
+peaking time away adds only its tail, which the complex pair brings through zero near 5 us. The
+baseline carries 2.7 fC on average, since the channel passes the train's mean current; most pulses
+see much less, because the tails fall within a few microseconds. The continuum above the line
+holds the pulses whose next charge came within two peaking times, which the height measurement
+then reads on top of its own tail.
 
 ## Rate sweep at tt
 
+2 10^4 counts a rate, same seed.
+
 | rate (1/s) | piled up (%) | 1 - exp(-2 r T) (%) | line shift (%) | FWHM (%) | clipped (%) | baseline shift (fC) |
 |---|---|---|---|---|---|---|
-| 1e3 | 0.84 | 0.74 | +0.05 | 14.6 | 0.00 | 0.03 |
-| 3e3 | 2.41 | 2.22 | +0.07 | 14.7 | 0.00 | 0.09 |
-| 1e4 | 7.03 | 7.20 | +0.10 | 14.8 | 0.00 | 0.31 |
-| 3e4 | 19.6 | 20.1 | +0.28 | 14.8 | 0.01 | 0.92 |
-| 1e5 | 52.7 | 52.7 | +0.77 | 15.0 | 0.69 | 3.07 |
-| 3e5 | 89.6 | 89.4 | line lost | 88 | 80.8 | 9.21 |
-| 1e6 | 99.95 | 99.94 | line lost | 89 | 99.98 | 30.7 |
+| 1e3 | 0.65 | 0.58 | +0.03 | 14.7 | 0.00 | 0.03 |
+| 3e3 | 1.86 | 1.73 | +0.04 | 14.7 | 0.00 | 0.08 |
+| 1e4 | 5.79 | 5.67 | +0.01 | 14.9 | 0.00 | 0.27 |
+| 3e4 | 15.62 | 16.06 | +0.07 | 14.9 | 0.00 | 0.82 |
+| 1e5 | 44.17 | 44.20 | +0.20 | 14.9 | 0.01 | 2.73 |
+| 3e5 | 82.73 | 82.62 | +0.54 | 15.2 | 1.36 | 8.19 |
+| 1e6 | no figures | | line lost | | | |
 
 ![Pile-up against rate at tt](pileup-tt.png)
 
-The piled-up fraction follows 1 - exp(-2 r T) within the statistics of 2 10^4 counts.
+The piled-up fraction follows 1 - exp(-2 r T) within the statistics of 2 10^4 counts. At 10^6/s
+the record has no line left to fit (the script lists the rate with its reason).
 
 ## Failures and open points
 
-- The channel loses its line between 10^5 and 3 10^5 counts/s (model, tt). At 3 10^5/s the mean
-  signal current (5.6 nA for a mean charge of 18.6 fC) nears what Mf can discharge above its DC
-  current (Isat less Mf's DC current, 6.0 nA at tt), the charge on Cf walks up to vcsa's room, and
-  81 % of the pulses are clipped. The rate limit is Isat's.
-- At ff_hot 6.4 % of the pulses are clipped at 10^5/s: vcsa's room there is 0.21 V, 38 fC on Cf,
-  which two charges of the line within a few microseconds fill. The first record took the room
-  as v(pc) - v(vcsa) - 4 UT, 0.146 V at ff_hot, and clipped 19.8 % there. The rate bench at ff_hot
-  lifted vcsa 0.188 V above idle with its 20 fC amplitudes within 0.64 %, which that estimate
-  could not hold, so the model now takes 2 UT. The room is still an estimate, not a transistor
-  figure.
-- The copies' saturation tail does not follow the transistors. The rate bench's case on the model
-  and on transistors, each at its own run:
+- The channel loses its line between 3 10^5 and 10^6 counts/s (model, tt). At 10^6/s the mean
+  signal current (about 19 nA for a mean charge near 19 fC) is above what Mf can discharge (Isat
+  less Mf's DC current, 10.6 nA at tt), so the charge on Cf walks up to vcsa's room. The rate
+  limit is Isat's; with Isat twice its first level (design note 53) the line now holds at
+  3 10^5/s, where it was lost before.
+- The model misses the rate bench's figure at ff_hot. Model against transistors, the transistors
+  from the `make test` run of commit bb6fcf8:
 
-| corner | model (%) | transistors, rate bench (%) | transistor run |
-|---|---|---|---|
-| tt | 1.05 | 1.43 (reset code, which tt's trim chooses) | the CI run of commit d6a972d |
-| ss_cold | 0.08 | 3.70 at the reset code, 1.06 trimmed | an earlier full run; the CI run of commit d6a972d |
-| ss_hot | 0.07 | 4.90 at the reset code, 1.63 trimmed | an earlier full run; the CI run of commit d6a972d |
-| ff_cold | 2.82 | 0.76 at the reset code, 1.24 trimmed | `signoff sim ... rate --corner ff_cold`; the CI run of commit d6a972d |
-| ff_hot | 2.91 | 0.64 at the reset code, 1.44 trimmed | `signoff sim ... rate --corner ff_hot`; the CI run of commit d6a972d |
+| corner | model (%) | transistors, rate bench (%) |
+|---|---|---|
+| tt | 0.45 | 0.39 |
+| ss_cold | 0.63 | 0.82 |
+| ss_hot | 0.49 | 0.31 |
+| ff_cold | 0.21 | 0.24 |
+| ff_hot | 0.29 | 1.80 |
 
-  The model's tail scales with gp - N gf, the copies' reverse current beyond N times Mf's: about
-  0.3 nA at ss_hot, 2 nA at tt and 5 nA at ff_hot. At the reset code the transistors show the opposite order, so
-  their tail comes from what the model leaves out, most likely A0's gain falling as the burst
-  lifts vcsa (the stab bench's A0 at the 40 fC peak is 76.2 dB at ss_hot) and the copies' own
-  voltages, which the model takes as Mf's. The model's pile-up figures beyond linear superposition
-  are therefore not validated; at 10^5/s they move the line by less than half a point.
+  The model takes the CSA's gain as infinite, so it leaves out the charge that the gain at the
+  decay's frequencies (about 3000 at ff_hot) holds on Cd while vcsa decays, which comes back into
+  the shaper as a slow rest (design note 53): that is the transistors' excess at ff_hot. The
+  model's pile-up figures beyond linear superposition are therefore not validated at the hot fast
+  corner; at 10^5/s they move the line by less than a quarter of a point.
