@@ -9,8 +9,9 @@
 * pair with Q above 0.5: with the rtrim units' switch capacitance it measures tau0 = 3.95 unit.pF
 * and Q 0.655 (AC with ideal amplifiers at code 3), tau_d.w0 = 1.01. Two real poles left a slow
 * tail that, with the CSA's own after a 40 fC charge, made the rate bench's burst 1.9 % low at
-* tt; this pair undershoots by 1.3 % at 3.5 us and returns through zero near 5 us, where the
-* burst's next charge comes (rate bench 0.39 % at tt; design notes 51 to 53).
+* tt; this pair undershoots by 1.3 % at 3.5 us (transient with ideal amplifiers, code 3) and
+* returns through zero near 5 us, where the burst's next charge comes (rate bench 0.39 % at tt,
+* make test run of bb6fcf8; design notes 51 to 53).
 * g2 = R2/Ra = 25/6 = 4.17, a ratio of identical units, centres the 20 fC peak between ss_hot
 * (135 mV) and ff_cold (172 mV) after trim; C2 and Cm put the tt process at code 3, and Cm
 * 5.8 pF rather than 6.0 pF keeps the burst at ss_cold 0.82 % high rather than 0.96 % (note 53).

@@ -50,4 +50,7 @@ Where the plan's risks stand:
   (about 45 nA) in weak inversion, where about 4 UT (87 mV at -20 C) keeps it saturated. This is its
   smallest room; the isat row reads 11.5 nA there.
 - vin - vin_rep is within 0.7 mV at five corners: the replica at one ratio (design note 21).
+- At ss_cold the bench's first .op fell back to a transient operating point (dc_op.log); as the
+  benches do there, it powered the channel up and solved the op again from those levels
+  (dc_op2.log, no fallback), so that column is the circuit's own working point.
 - v2 sits 15 to 19 mV above vlo, from A2's offset and A1's (v1 3 to 4 mV below vref1, times g2).
