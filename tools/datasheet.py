@@ -607,7 +607,7 @@ def change_table(data):
          [f"{100 * (1 - noise[c]['enc_e'] / noise[c]['enc_nodegen_e']):.0f}" for c in CORNERS]),
         ("A0 sink current (uA)", [f"{noise[c]['sink_ua']:.0f}" for c in CORNERS]),
         ("INL over 2 to 40 fC, trimmed (% FS)", [f"{lin[c]['inl_pct']:.2f}" for c in CORNERS]),
-        ("tail 5 us after the peak, 0 nA (% of peak)", [f"{pulse[c]['tail_pct']:.2f}" for c in CORNERS]),
+        ("tail 5 us after the peak, 20 fC, 0 nA (% of peak)", [f"{pulse[c]['tail_pct']:.2f}" for c in CORNERS]),
         ("trim step at 27 C, mean of seven (%)",
          [f"{100 * ((trim[c]['tpeak27_code7_us'] / trim[c]['tpeak27_code0_us']) ** (1 / 7) - 1):.1f}"
           for c in CORNERS]),
@@ -714,7 +714,9 @@ The figures are given at five corners of process, supply, temperature and passiv
 ## Characteristics
 
 Each figure is a row's worst over its conditions at that corner (leakage 0 and 1 nA, Cd 0 to 40 pF,
-supply ramps of 1 us and 1 ms). The mismatch rows give how many of their samples met the limit and
+supply ramps of 1 us and 1 ms). The undershoot row is for the pulse bench's 20 fC charge, not the
+worst over 2 to 40 fC: a 40 fC charge keeps Mf saturated for longer and leaves a larger tail, most
+at ff_hot (doc/design-notes.md: note 53 and the attempts on rate_pileup). The mismatch rows give how many of their samples met the limit and
 their range. Run: {run_name}. "-" marks a corner that the row does not cover or a figure the run
 does not have.
 

@@ -66,7 +66,7 @@ ff_cold 1.32 V, -20 C; ff_hot 1.32 V, 85 C.
 | enc (Cd 40 pF, 1 nA) | <= 1000 e | 746.6 | 696.9 | 817.6 | 693.6 | 816.9 | met |
 | peaking after trim | 0.92..1.08 us | 0.999 | 1.038 | 1.010 | 0.968 | 1.000 | met |
 | inl (2..40 fC, 1 nA) | <= 1 % FS | 0.13 | 0.12 | 0.04 | 0.41 | 0.50 | met |
-| undershoot, worst of 0 and 1 nA | <= 1 % | 0.05 | 0.07 | 0.08 | 0.07 | 0.17 | met |
+| undershoot (20 fC), worst of 0 and 1 nA | <= 1 % | 0.05 | 0.07 | 0.08 | 0.07 | 0.17 | met |
 | csa_pm, lowest of Cd 0, 10, 40 pF | >= 45 deg | 66.9 | 66.3 | 73.4 | 65.9 | 68.3 | met |
 | shaper1_pm, shaper2_pm | >= 45 deg | 81.2, 65.9 | 86.1, 69.5 | 83.5, 70.3 | 77.5, 60.7 | 77.8, 63.0 | met |
 | startup (iref 200 us after a 1 us and a 1 ms ramp) | >= 2.5 uA | 5.02 | 3.66 | 5.37 | 4.83 | 7.05 | met |
@@ -98,7 +98,7 @@ What changed the figures since the previous results (the CI run of a1bbc7a): the
 Mf's path with M1 2000/0.5 um in weak inversion (design notes 39 to 50) met ENC, csa_a0 and
 csa_a0_swing at every corner; the shaper's second stage in multiple feedback (notes 51, 52) and
 twice the Isat (note 53) took rate_pileup at tt from 1.87 to 0.39 % and ff_hot's from 5.12 to
-1.80 %, and the tail at ff_hot 5 us after the peak from 1.57 to 0.17 % (the first figures are
+1.80 %, and the 20 fC tail at ff_hot 5 us after the peak from 1.57 to 0.17 % (the first figures are
 scratch runs of 9eceba5), for 50 to 65 e of ENC (683.8 to 746.6 e at tt, 765.4 to 816.9 e at
 ff_hot).
 The ENC table by source is doc/noise-budget.md and the operating point doc/dc-levels.md, both from

@@ -76,7 +76,9 @@ The figures are given at five corners of process, supply, temperature and passiv
 ## Characteristics
 
 Each figure is a row's worst over its conditions at that corner (leakage 0 and 1 nA, Cd 0 to 40 pF,
-supply ramps of 1 us and 1 ms). The mismatch rows give how many of their samples met the limit and
+supply ramps of 1 us and 1 ms). The undershoot row is for the pulse bench's 20 fC charge, not the
+worst over 2 to 40 fC: a 40 fC charge keeps Mf saturated for longer and leaves a larger tail, most
+at ff_hot (doc/design-notes.md: note 53 and the attempts on rate_pileup). The mismatch rows give how many of their samples met the limit and
 their range. Run: the make test run of commit bb6fcf8. "-" marks a corner that the row does not cover or a figure the run
 does not have.
 
@@ -249,7 +251,7 @@ University, Chinese Journal of Semiconductors, 2007), sections 3.2 to 3.5, at 1.
 | saved by the degeneration (%) | 11 | 11 | 11 | 11 | 10 |
 | A0 sink current (uA) | 1067 | 1056 | 1041 | 1093 | 1101 |
 | INL over 2 to 40 fC, trimmed (% FS) | 0.13 | 0.12 | 0.04 | 0.41 | 0.50 |
-| tail 5 us after the peak, 0 nA (% of peak) | 0.04 | 0.07 | 0.08 | 0.05 | 0.12 |
+| tail 5 us after the peak, 20 fC, 0 nA (% of peak) | 0.04 | 0.07 | 0.08 | 0.05 | 0.12 |
 | trim step at 27 C, mean of seven (%) | 6.2 | 5.7 | 5.7 | 6.1 | 6.1 |
 
 ## Limits
