@@ -264,9 +264,8 @@ These rows are open in signoff/pending. The figures are this run's.
 
 The other items of signoff/pending:
 
-- `csa_core:spec:csa_pm`: the stab bench runs the drawn, extracted csa_core inside the channel, whose other leaves (sh_amp, rtrim, bias, sf_buf) are not drawn, so the analog configuration holds the row open; csa_pm is 71.16 deg or more at the five corners and Cd 0 to 40 pF in both channel.toml and csa_core.toml (CI run of 080170d)
+- `csa_core:spec:csa_pm`: the stab bench runs the drawn, extracted csa_core inside the channel, whose other leaves (sh_amp, rtrim, bias, sf_buf) are not drawn, so the analog configuration holds the row open; csa_pm is 65.94 deg or more at the five corners and Cd 0 to 40 pF in both channel.toml and csa_core.toml (make test run of bb6fcf8)
 - `tool_view_label`: tool: signoff's values.csv and table.md call every channel row 'schematic' because sh_amp, rtrim, bias and sf_buf have no layout, while csa_core is simulated extracted (netlists/csa_core.spice); the datasheet and README name the view from the run's netlists instead
-- `ci_time`: the same code took 2024 s on 8 cores in the CI run of a1bbc7a and 1492 s in that of 080170d, against the specification's 30-minute aim; the architecture's 1 minute a bench and corner is not met: the mismatch linearity runs took 90 to 140 s each and the stab deck 85 to 95 s a run in the slower run (it solves its operating point anew for each of its nine analyses); design note 38
 - `bias_drawn`: the bias is not drawn yet and has no configuration (the next issue): its locked row startup (signoff/bias.limits.toml, iref 2.5 uA or more 200 us after ramps of 1 us and 1 ms, extracted) is not run
 - `sh_amp_drawn`: sh_amp is not drawn yet and has no configuration (the next issue): its locked row shaper2_pm (signoff/sh_amp.limits.toml, 45 deg or more, extracted) is not run; on the schematic the channel's stab bench gives it
 - `rtrim_drawn`: rtrim is not drawn yet and has no configuration (the next issue): its locked row peaking (signoff/rtrim.limits.toml, 0.92 to 1.08 us after trim, extracted) is not run; on the schematic the channel's trim bench gives it
