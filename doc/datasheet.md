@@ -77,8 +77,8 @@ The figures are given at five corners of process, supply, temperature and passiv
 
 Each figure is a row's worst over its conditions at that corner (leakage 0 and 1 nA, Cd 0 to 40 pF,
 supply ramps of 1 us and 1 ms). The undershoot row is for the pulse bench's 20 fC charge, not the
-worst over 2 to 40 fC: a 40 fC charge keeps Mf saturated for longer and leaves a larger tail, most
-at ff_hot (doc/design-notes.md: note 53 and the attempts on rate_pileup). The mismatch rows give how many of their samples met the limit and
+worst over 2 to 40 fC: a 40 fC charge keeps Mf saturated for longer and leaves a larger tail, as
+measured at ff_hot (doc/design-notes.md: note 53 and the attempts on rate_pileup). The mismatch rows give how many of their samples met the limit and
 their range. Run: the make test run of commit bb6fcf8. "-" marks a corner that the row does not cover or a figure the run
 does not have.
 
