@@ -57,7 +57,7 @@ OPEN: everything that fails is in `signoff/pending`. Commits after bb6fcf8 chang
 empty HOME) exited 0 in 26 min 31 s on 8 cores with SIGNOFF OPEN on both configurations and
 every figure equal to this run's; the channel's spec check took 1257 s there, its faults 264 s.
 The commits after 5961ec4 change only this paragraph, doc/datasheet.md's list of open items and
-four words of the datasheet's text and its generator. "tt" is 1.2 V, 27 C; ss_cold 1.08 V, -20 C; ss_hot 1.08 V, 85 C;
+one phrase of the datasheet's text and of its generator. "tt" is 1.2 V, 27 C; ss_cold 1.08 V, -20 C; ss_hot 1.08 V, 85 C;
 ff_cold 1.32 V, -20 C; ff_hot 1.32 V, 85 C.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
